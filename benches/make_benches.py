@@ -1,0 +1,205 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# make_benches.py    types out the whole-macro benches
+# ==============================================================================
+"""Write benches/macro.sp, short.sp, unique.sp, disturb.sp and retention.sp.
+
+The decks are regular (one PWL source per pin, one load per output, one .ic per
+preloaded node), so they are typed out from measure/schedule.py, which the
+measurements read too. Run `python3 benches/make_benches.py` after changing it.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import schedule  # noqa: E402
+from measure.schedule import BITS, EDGE_NS, Q_WORDS, RAMP_NS, WORDS  # noqa: E402
+
+Q_LOAD_FF = 20
+DOUT_LOAD_FF = 20
+PRESET_UA = 30
+VT_PROBE_NA = 100       # constant-current threshold, per square of M1
+
+TITLES = {
+    "macro": "macro bench: checkerboard and its inverse through every word at 50 MHz",
+    "short": "short bench: four cycles of the macro bench, for timing and quick checks",
+    "unique": "unique bench: a different non-periodic code in every word at 50 MHz",
+    "disturb": "disturb bench: toggling writes to word 15 and reads of word 14",
+    "retention": "retention bench: idle supply current with the clock stopped",
+}
+
+
+def m1_size() -> tuple[str, str]:
+    """Width and length of the cell's access device, read from bitcell.sp."""
+    text = (ROOT / "circuit" / "bitcell.sp").read_text().lower()
+    match = re.search(r"^xm1\s+.*sg13_hv_nmos.*\bw=(\S+)\s+l=(\S+)", text, re.MULTILINE)
+    if not match:
+        raise SystemExit("circuit/bitcell.sp: no access device xm1 with w= and l= found")
+    return match.group(1), match.group(2)
+
+
+def microns(text: str) -> float:
+    return float(text.rstrip("u"))
+
+
+def pwl(points: list[tuple[float, str]]) -> str:
+    return "pwl(" + " ".join(f"{t:g}n {level}" for t, level in points) + ")"
+
+
+def level(bit: int) -> str:
+    return "{vdd}" if bit else "0"
+
+
+def input_levels(sequence) -> dict[str, list[int]]:
+    """Logic level of every input pin for each cycle."""
+    pins = {name: [] for name in ["en", "we"] + [f"a{i}" for i in range(4)]
+            + [f"d{i}" for i in range(BITS)]}
+    for cycle in sequence.cycles:
+        active = cycle.op != "idle"
+        pins["en"].append(int(active))
+        pins["we"].append(int(cycle.op == "write"))
+        for i in range(4):
+            pins[f"a{i}"].append((cycle.word >> i) & 1 if active else 0)
+        for i in range(BITS):
+            pins[f"d{i}"].append((cycle.data >> i) & 1 if cycle.op == "write" else 0)
+    return pins
+
+
+def input_source(name: str, levels: list[int], sequence) -> str:
+    points = [(0.0, level(0))]
+    current = 0
+    for k, bit in enumerate(levels):
+        if bit != current:
+            launch = sequence.rise_ns(k) - schedule.HIGH_NS
+            points += [(launch, level(current)), (launch + EDGE_NS, level(bit))]
+            current = bit
+    return f"vin_{name} {name}_in 0 {pwl(points)}"
+
+
+def clock_source(sequence) -> str:
+    start = 1 if sequence.ramp else 0
+    points = [(0.0, level(start))]
+    if sequence.ramp:
+        fall = sequence.rise_ns(0) - schedule.HIGH_NS
+        points += [(fall, level(1)), (fall + EDGE_NS, level(0))]
+    for k in range(len(sequence.cycles)):
+        rise, fall = sequence.rise_ns(k), sequence.fall_ns(k)
+        points += [(rise, level(0)), (rise + EDGE_NS, level(1)),
+                   (fall, level(1)), (fall + EDGE_NS, level(0))]
+    return f"vin_clk clk_in 0 {pwl(points)}"
+
+
+def q_net(word: int, bit: int) -> str:
+    return f"q{word}_{bit}" if word < Q_WORDS else f"xdut.xarray.q{word}_{bit}"
+
+
+def saved_vectors(sequence) -> list[str]:
+    if not sequence.cycles:
+        return ["i(vmacro)"]
+    names = ["v(vdd)", "v(clk)", "v(xdut.wl_end)", "v(vt_probe)", "i(vmacro)",
+             "v(xdut.r1q)", "v(xdut.r0q)"]
+    names += [f"v(xdut.wwl{w})" for w in range(WORDS)]
+    names += [f"v(xdut.rwl{w})" for w in range(WORDS)]
+    names += [f"v(xdut.bl{b})" for b in range(BITS)]
+    names += [f"v(dout{b})" for b in range(BITS)]
+    for w in sorted({c.word for c in sequence.cycles if c.op == "write"}):
+        names += [f"v({q_net(w, b)})" for b in range(BITS)]
+        names += [f"v(xdut.xarray.b{w}_{b})" for b in range(BITS)]
+    for w in range(Q_WORDS):
+        names += [f"v({q_net(w, b)})" for b in range(BITS)]
+    return list(dict.fromkeys(names))
+
+
+def preload_lines(sequence) -> list[str]:
+    lines = []
+    for word, data in sorted(sequence.preload.items()):
+        for bit in range(BITS):
+            value = (data >> bit) & 1
+            lines.append(f".ic v({q_net(word, bit)})={level(value)} "
+                         f"v(xdut.xarray.a{word}_{bit})={level(value)} "
+                         f"v(xdut.xarray.b{word}_{bit})={level(1 - value)}")
+    for bit in range(BITS):
+        lines.append(f".ic v(xdut.rl{bit})=0 v(dout{bit})=0")
+    return lines
+
+
+def deck(sequence) -> str:
+    name = sequence.name
+    width, length = m1_size()
+    vt_current = VT_PROBE_NA * microns(width) / microns(length)
+    lines = [TITLES[name], "* " + "=" * 78, f"* {name + '.sp':<18}{TITLES[name].split(': ')[1][:60]}",
+             "* " + "=" * 78,
+             "* Typed out by make_benches.py from measure/schedule.py; edit those, not this file.",
+             "",
+             ".include input_buffer.sp",
+             ".include ../circuit/array.sp",
+             ".include ../circuit/sessiletrimram.sp",
+             "", "* " + "-" * 78, "* Supplies", "* " + "-" * 78]
+    if sequence.ramp:
+        lines.append(f"vmacro vdd 0 pwl(0 0 {RAMP_NS:g}n {{vdd}})")
+    else:
+        lines.append("vmacro vdd 0 {vdd}")
+    lines.append("vbench vbench 0 {vdd}")
+
+    lines += ["", "* " + "-" * 78, "* Inputs through bench inverter pairs", "* " + "-" * 78]
+    lines.append(clock_source(sequence))
+    lines.append("xin_clk clk_in clk vbench 0 input_buffer")
+    for pin, levels in input_levels(sequence).items():
+        lines.append(input_source(pin, levels, sequence))
+        lines.append(f"xin_{pin} {pin}_in {pin} vbench 0 input_buffer")
+    for i in range(3):
+        bit = (schedule.DELAY_CODE >> i) & 1
+        lines.append(f"vin_dly{i} dly{i}_in 0 {level(bit)}")
+        lines.append(f"xin_dly{i} dly{i}_in dly{i} vbench 0 input_buffer")
+
+    pins = (["vdd", "0", "clk", "en", "we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(BITS)]
+            + [f"dly{i}" for i in range(3)] + [f"dout{i}" for i in range(BITS)]
+            + [f"q{w}_{b}" for w in range(Q_WORDS) for b in range(BITS)])
+    lines += ["", "* " + "-" * 78, "* Macro and its loads", "* " + "-" * 78, "xdut"]
+    for start in range(0, len(pins), 10):
+        lines.append("+ " + " ".join(pins[start:start + 10]))
+    lines.append("+ sessiletrimram")
+    for w in range(Q_WORDS):
+        for b in range(BITS):
+            lines.append(f"cload_q{w}_{b} q{w}_{b} 0 {Q_LOAD_FF}f")
+    for b in range(BITS):
+        lines.append(f"cload_dout{b} dout{b} 0 {DOUT_LOAD_FF}f")
+
+    lines += ["", "* " + "-" * 78, "* M1 threshold probe", "* " + "-" * 78,
+              f"ivt vbench vt_probe {vt_current:g}n",
+              f"xvt vt_probe vt_probe 0 0 sg13_hv_nmos w={width} l={length}"]
+
+    if sequence.ramp:
+        off = RAMP_NS + 0.5
+        current = pwl([(0, f"{PRESET_UA}u"), (RAMP_NS, f"{PRESET_UA}u"), (off, "0")])
+        lines += ["", "* " + "-" * 78, "* Replica cells preset to their written state", "* " + "-" * 78,
+                  "* Bench currents hold R1 written to 1 and R0 written to 0 through the",
+                  "* supply ramp and fall to zero after it, so they load nothing later.",
+                  f"ipreset_r1q 0 xdut.r1q {current}",
+                  f"ipreset_r1b xdut.r1b 0 {current}",
+                  f"ipreset_r0q xdut.r0q 0 {current}",
+                  f"ipreset_r0b 0 xdut.r0b {current}"]
+    if sequence.preload:
+        lines += ["", "* " + "-" * 78, "* Preloaded words", "* " + "-" * 78]
+        lines += preload_lines(sequence)
+
+    step = "100n" if not sequence.cycles else "0.1n"
+    lines += ["", f".tran {step} {sequence.end_ns():g}n", ".control", "set num_threads=1"]
+    saved = saved_vectors(sequence)
+    for start in range(0, len(saved), 8):
+        lines.append("save " + " ".join(saved[start:start + 8]))
+    lines += ["run", "set filetype=binary", f"write {name}.raw", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def main() -> None:
+    for name, build in schedule.SEQUENCES.items():
+        (ROOT / "benches" / f"{name}.sp").write_text(deck(build()))
+
+
+if __name__ == "__main__":
+    main()

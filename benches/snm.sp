@@ -1,0 +1,55 @@
+* ==============================================================================
+* snm.sp    bitcell hold butterfly, bitline low and high
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Cell in hold
+* ------------------------------------------------------------------------------
+vdd    vdd  0  {vdd}
+vbl    bl   0  0
+xcell  bl 0 0 vdd 0 q a b vdd 0 bitcell
+
+* ------------------------------------------------------------------------------
+* Forcing sources
+* ------------------------------------------------------------------------------
+* Each source reaches its node through a resistor that is altered between
+* 1 mohm (forcing) and 1e18 ohm (released), so both curves come from this one
+* instance and its mismatch draw.
+vfa    fa   0  0
+vfb    fb   0  0
+rfa    fa   a  1e18
+rfb    fb   b  1e18
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(vdd) v(a) v(b) v(q)
+
+op
+let vsupply = v(vdd)
+set vmax = $&vsupply
+
+* bitline at vss
+alter rfa = 1e-3
+alter rfb = 1e18
+dc vfa 0 $vmax 1m
+wrdata snm_bl_low_force_a.dat v(a) v(b)
+alter rfa = 1e18
+alter rfb = 1e-3
+dc vfb 0 $vmax 1m
+wrdata snm_bl_low_force_b.dat v(a) v(b)
+
+* bitline at vdd
+alter vbl dc = $vmax
+alter rfa = 1e-3
+alter rfb = 1e18
+dc vfa 0 $vmax 1m
+wrdata snm_bl_high_force_a.dat v(a) v(b)
+alter rfa = 1e18
+alter rfb = 1e-3
+dc vfb 0 $vmax 1m
+wrdata snm_bl_high_force_b.dat v(a) v(b)
+.endc
+.end
