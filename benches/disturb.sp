@@ -643,6 +643,10 @@ xvt vt_probe vt_probe 0 0 sg13_hv_nmos w=2.0u l=0.6u
 .ic v(xdut.rl14)=0 v(dout14)=0
 .ic v(xdut.rl15)=0 v(dout15)=0
 
+* The macro's operating point at full supply with a preload converges only
+* with a shunt of 1 Tohm on every node, which moves no held bit.
+.option rshunt=1e12
+
 .tran 0.1n 680n
 .control
 set num_threads=1

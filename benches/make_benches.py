@@ -98,7 +98,7 @@ def q_net(word: int, bit: int) -> str:
 
 
 def saved_vectors(sequence) -> list[str]:
-    if not sequence.cycles:
+    if sequence.name == "retention":
         return ["i(vmacro)"]
     names = ["v(vdd)", "v(clk)", "v(xdut.wl_end)", "v(vt_probe)", "i(vmacro)",
              "v(xdut.r1q)", "v(xdut.r0q)"]
@@ -187,8 +187,15 @@ def deck(sequence) -> str:
         lines += ["", "* " + "-" * 78, "* Preloaded words", "* " + "-" * 78]
         lines += preload_lines(sequence)
 
-    step = "100n" if not sequence.cycles else "0.1n"
-    lines += ["", f".tran {step} {sequence.end_ns():g}n", ".control", "set num_threads=1"]
+    if sequence.preload:
+        lines += ["", "* The macro's operating point at full supply with a preload converges only",
+                  "* with a shunt of 1 Tohm on every node, which moves no held bit.",
+                  ".option rshunt=1e12"]
+    if sequence.stop_ns is not None:
+        tran = f".tran 0.1n {sequence.end_ns():g}n 0 100n"
+    else:
+        tran = f".tran 0.1n {sequence.end_ns():g}n"
+    lines += ["", tran, ".control", "set num_threads=1"]
     saved = saved_vectors(sequence)
     for start in range(0, len(saved), 8):
         lines.append("save " + " ".join(saved[start:start + 8]))

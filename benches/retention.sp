@@ -11,57 +11,57 @@ retention bench: idle supply current with the clock stopped
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-vmacro vdd 0 {vdd}
+vmacro vdd 0 pwl(0 0 8n {vdd})
 vbench vbench 0 {vdd}
 
 * ------------------------------------------------------------------------------
 * Inputs through bench inverter pairs
 * ------------------------------------------------------------------------------
-vin_clk clk_in 0 pwl(0n 0)
+vin_clk clk_in 0 pwl(0n {vdd} 10n {vdd} 10.2n 0 20n 0 20.2n {vdd} 30n {vdd} 30.2n 0 40n 0 40.2n {vdd} 50n {vdd} 50.2n 0 60n 0 60.2n {vdd} 70n {vdd} 70.2n 0 80n 0 80.2n {vdd} 90n {vdd} 90.2n 0 100n 0 100.2n {vdd} 110n {vdd} 110.2n 0 120n 0 120.2n {vdd} 130n {vdd} 130.2n 0 140n 0 140.2n {vdd} 150n {vdd} 150.2n 0 160n 0 160.2n {vdd} 170n {vdd} 170.2n 0 180n 0 180.2n {vdd} 190n {vdd} 190.2n 0 200n 0 200.2n {vdd} 210n {vdd} 210.2n 0 220n 0 220.2n {vdd} 230n {vdd} 230.2n 0 240n 0 240.2n {vdd} 250n {vdd} 250.2n 0 260n 0 260.2n {vdd} 270n {vdd} 270.2n 0 280n 0 280.2n {vdd} 290n {vdd} 290.2n 0 300n 0 300.2n {vdd} 310n {vdd} 310.2n 0 320n 0 320.2n {vdd} 330n {vdd} 330.2n 0 340n 0 340.2n {vdd} 350n {vdd} 350.2n 0 360n 0 360.2n {vdd} 370n {vdd} 370.2n 0)
 xin_clk clk_in clk vbench 0 input_buffer
-vin_en en_in 0 pwl(0n 0)
+vin_en en_in 0 pwl(0n 0 30n 0 30.2n {vdd} 350n {vdd} 350.2n 0)
 xin_en en_in en vbench 0 input_buffer
-vin_we we_in 0 pwl(0n 0)
+vin_we we_in 0 pwl(0n 0 30n 0 30.2n {vdd} 350n {vdd} 350.2n 0)
 xin_we we_in we vbench 0 input_buffer
-vin_a0 a0_in 0 pwl(0n 0)
+vin_a0 a0_in 0 pwl(0n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 90n 0 90.2n {vdd} 110n {vdd} 110.2n 0 130n 0 130.2n {vdd} 150n {vdd} 150.2n 0 170n 0 170.2n {vdd} 190n {vdd} 190.2n 0 210n 0 210.2n {vdd} 230n {vdd} 230.2n 0 250n 0 250.2n {vdd} 270n {vdd} 270.2n 0 290n 0 290.2n {vdd} 310n {vdd} 310.2n 0 330n 0 330.2n {vdd} 350n {vdd} 350.2n 0)
 xin_a0 a0_in a0 vbench 0 input_buffer
-vin_a1 a1_in 0 pwl(0n 0)
+vin_a1 a1_in 0 pwl(0n 0 70n 0 70.2n {vdd} 110n {vdd} 110.2n 0 150n 0 150.2n {vdd} 190n {vdd} 190.2n 0 230n 0 230.2n {vdd} 270n {vdd} 270.2n 0 310n 0 310.2n {vdd} 350n {vdd} 350.2n 0)
 xin_a1 a1_in a1 vbench 0 input_buffer
-vin_a2 a2_in 0 pwl(0n 0)
+vin_a2 a2_in 0 pwl(0n 0 110n 0 110.2n {vdd} 190n {vdd} 190.2n 0 270n 0 270.2n {vdd} 350n {vdd} 350.2n 0)
 xin_a2 a2_in a2 vbench 0 input_buffer
-vin_a3 a3_in 0 pwl(0n 0)
+vin_a3 a3_in 0 pwl(0n 0 190n 0 190.2n {vdd} 350n {vdd} 350.2n 0)
 xin_a3 a3_in a3 vbench 0 input_buffer
-vin_d0 d0_in 0 pwl(0n 0)
+vin_d0 d0_in 0 pwl(0n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 90n 0 90.2n {vdd} 110n {vdd} 110.2n 0 130n 0 130.2n {vdd} 150n {vdd} 150.2n 0 170n 0 170.2n {vdd} 190n {vdd} 190.2n 0 210n 0 210.2n {vdd} 230n {vdd} 230.2n 0 250n 0 250.2n {vdd} 270n {vdd} 270.2n 0 290n 0 290.2n {vdd} 310n {vdd} 310.2n 0 330n 0 330.2n {vdd} 350n {vdd} 350.2n 0)
 xin_d0 d0_in d0 vbench 0 input_buffer
-vin_d1 d1_in 0 pwl(0n 0)
+vin_d1 d1_in 0 pwl(0n 0 30n 0 30.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 90n {vdd} 90.2n 0 110n 0 110.2n {vdd} 130n {vdd} 130.2n 0 150n 0 150.2n {vdd} 170n {vdd} 170.2n 0 190n 0 190.2n {vdd} 210n {vdd} 210.2n 0 230n 0 230.2n {vdd} 250n {vdd} 250.2n 0 270n 0 270.2n {vdd} 290n {vdd} 290.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0)
 xin_d1 d1_in d1 vbench 0 input_buffer
-vin_d2 d2_in 0 pwl(0n 0)
+vin_d2 d2_in 0 pwl(0n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 90n 0 90.2n {vdd} 110n {vdd} 110.2n 0 130n 0 130.2n {vdd} 150n {vdd} 150.2n 0 170n 0 170.2n {vdd} 190n {vdd} 190.2n 0 210n 0 210.2n {vdd} 230n {vdd} 230.2n 0 250n 0 250.2n {vdd} 270n {vdd} 270.2n 0 290n 0 290.2n {vdd} 310n {vdd} 310.2n 0 330n 0 330.2n {vdd} 350n {vdd} 350.2n 0)
 xin_d2 d2_in d2 vbench 0 input_buffer
-vin_d3 d3_in 0 pwl(0n 0)
+vin_d3 d3_in 0 pwl(0n 0 30n 0 30.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 90n {vdd} 90.2n 0 110n 0 110.2n {vdd} 130n {vdd} 130.2n 0 150n 0 150.2n {vdd} 170n {vdd} 170.2n 0 190n 0 190.2n {vdd} 210n {vdd} 210.2n 0 230n 0 230.2n {vdd} 250n {vdd} 250.2n 0 270n 0 270.2n {vdd} 290n {vdd} 290.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0)
 xin_d3 d3_in d3 vbench 0 input_buffer
-vin_d4 d4_in 0 pwl(0n 0)
+vin_d4 d4_in 0 pwl(0n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 90n 0 90.2n {vdd} 110n {vdd} 110.2n 0 130n 0 130.2n {vdd} 150n {vdd} 150.2n 0 170n 0 170.2n {vdd} 190n {vdd} 190.2n 0 210n 0 210.2n {vdd} 230n {vdd} 230.2n 0 250n 0 250.2n {vdd} 270n {vdd} 270.2n 0 290n 0 290.2n {vdd} 310n {vdd} 310.2n 0 330n 0 330.2n {vdd} 350n {vdd} 350.2n 0)
 xin_d4 d4_in d4 vbench 0 input_buffer
-vin_d5 d5_in 0 pwl(0n 0)
+vin_d5 d5_in 0 pwl(0n 0 30n 0 30.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 90n {vdd} 90.2n 0 110n 0 110.2n {vdd} 130n {vdd} 130.2n 0 150n 0 150.2n {vdd} 170n {vdd} 170.2n 0 190n 0 190.2n {vdd} 210n {vdd} 210.2n 0 230n 0 230.2n {vdd} 250n {vdd} 250.2n 0 270n 0 270.2n {vdd} 290n {vdd} 290.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0)
 xin_d5 d5_in d5 vbench 0 input_buffer
-vin_d6 d6_in 0 pwl(0n 0)
+vin_d6 d6_in 0 pwl(0n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 90n 0 90.2n {vdd} 110n {vdd} 110.2n 0 130n 0 130.2n {vdd} 150n {vdd} 150.2n 0 170n 0 170.2n {vdd} 190n {vdd} 190.2n 0 210n 0 210.2n {vdd} 230n {vdd} 230.2n 0 250n 0 250.2n {vdd} 270n {vdd} 270.2n 0 290n 0 290.2n {vdd} 310n {vdd} 310.2n 0 330n 0 330.2n {vdd} 350n {vdd} 350.2n 0)
 xin_d6 d6_in d6 vbench 0 input_buffer
-vin_d7 d7_in 0 pwl(0n 0)
+vin_d7 d7_in 0 pwl(0n 0 30n 0 30.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 90n {vdd} 90.2n 0 110n 0 110.2n {vdd} 130n {vdd} 130.2n 0 150n 0 150.2n {vdd} 170n {vdd} 170.2n 0 190n 0 190.2n {vdd} 210n {vdd} 210.2n 0 230n 0 230.2n {vdd} 250n {vdd} 250.2n 0 270n 0 270.2n {vdd} 290n {vdd} 290.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0)
 xin_d7 d7_in d7 vbench 0 input_buffer
-vin_d8 d8_in 0 pwl(0n 0)
+vin_d8 d8_in 0 pwl(0n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 90n 0 90.2n {vdd} 110n {vdd} 110.2n 0 130n 0 130.2n {vdd} 150n {vdd} 150.2n 0 170n 0 170.2n {vdd} 190n {vdd} 190.2n 0 210n 0 210.2n {vdd} 230n {vdd} 230.2n 0 250n 0 250.2n {vdd} 270n {vdd} 270.2n 0 290n 0 290.2n {vdd} 310n {vdd} 310.2n 0 330n 0 330.2n {vdd} 350n {vdd} 350.2n 0)
 xin_d8 d8_in d8 vbench 0 input_buffer
-vin_d9 d9_in 0 pwl(0n 0)
+vin_d9 d9_in 0 pwl(0n 0 30n 0 30.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 90n {vdd} 90.2n 0 110n 0 110.2n {vdd} 130n {vdd} 130.2n 0 150n 0 150.2n {vdd} 170n {vdd} 170.2n 0 190n 0 190.2n {vdd} 210n {vdd} 210.2n 0 230n 0 230.2n {vdd} 250n {vdd} 250.2n 0 270n 0 270.2n {vdd} 290n {vdd} 290.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0)
 xin_d9 d9_in d9 vbench 0 input_buffer
-vin_d10 d10_in 0 pwl(0n 0)
+vin_d10 d10_in 0 pwl(0n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 90n 0 90.2n {vdd} 110n {vdd} 110.2n 0 130n 0 130.2n {vdd} 150n {vdd} 150.2n 0 170n 0 170.2n {vdd} 190n {vdd} 190.2n 0 210n 0 210.2n {vdd} 230n {vdd} 230.2n 0 250n 0 250.2n {vdd} 270n {vdd} 270.2n 0 290n 0 290.2n {vdd} 310n {vdd} 310.2n 0 330n 0 330.2n {vdd} 350n {vdd} 350.2n 0)
 xin_d10 d10_in d10 vbench 0 input_buffer
-vin_d11 d11_in 0 pwl(0n 0)
+vin_d11 d11_in 0 pwl(0n 0 30n 0 30.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 90n {vdd} 90.2n 0 110n 0 110.2n {vdd} 130n {vdd} 130.2n 0 150n 0 150.2n {vdd} 170n {vdd} 170.2n 0 190n 0 190.2n {vdd} 210n {vdd} 210.2n 0 230n 0 230.2n {vdd} 250n {vdd} 250.2n 0 270n 0 270.2n {vdd} 290n {vdd} 290.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0)
 xin_d11 d11_in d11 vbench 0 input_buffer
-vin_d12 d12_in 0 pwl(0n 0)
+vin_d12 d12_in 0 pwl(0n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 90n 0 90.2n {vdd} 110n {vdd} 110.2n 0 130n 0 130.2n {vdd} 150n {vdd} 150.2n 0 170n 0 170.2n {vdd} 190n {vdd} 190.2n 0 210n 0 210.2n {vdd} 230n {vdd} 230.2n 0 250n 0 250.2n {vdd} 270n {vdd} 270.2n 0 290n 0 290.2n {vdd} 310n {vdd} 310.2n 0 330n 0 330.2n {vdd} 350n {vdd} 350.2n 0)
 xin_d12 d12_in d12 vbench 0 input_buffer
-vin_d13 d13_in 0 pwl(0n 0)
+vin_d13 d13_in 0 pwl(0n 0 30n 0 30.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 90n {vdd} 90.2n 0 110n 0 110.2n {vdd} 130n {vdd} 130.2n 0 150n 0 150.2n {vdd} 170n {vdd} 170.2n 0 190n 0 190.2n {vdd} 210n {vdd} 210.2n 0 230n 0 230.2n {vdd} 250n {vdd} 250.2n 0 270n 0 270.2n {vdd} 290n {vdd} 290.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0)
 xin_d13 d13_in d13 vbench 0 input_buffer
-vin_d14 d14_in 0 pwl(0n 0)
+vin_d14 d14_in 0 pwl(0n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 90n 0 90.2n {vdd} 110n {vdd} 110.2n 0 130n 0 130.2n {vdd} 150n {vdd} 150.2n 0 170n 0 170.2n {vdd} 190n {vdd} 190.2n 0 210n 0 210.2n {vdd} 230n {vdd} 230.2n 0 250n 0 250.2n {vdd} 270n {vdd} 270.2n 0 290n 0 290.2n {vdd} 310n {vdd} 310.2n 0 330n 0 330.2n {vdd} 350n {vdd} 350.2n 0)
 xin_d14 d14_in d14 vbench 0 input_buffer
-vin_d15 d15_in 0 pwl(0n 0)
+vin_d15 d15_in 0 pwl(0n 0 30n 0 30.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 90n {vdd} 90.2n 0 110n 0 110.2n {vdd} 130n {vdd} 130.2n 0 150n 0 150.2n {vdd} 170n {vdd} 170.2n 0 190n 0 190.2n {vdd} 210n {vdd} 210.2n 0 230n 0 230.2n {vdd} 250n {vdd} 250.2n 0 270n 0 270.2n {vdd} 290n {vdd} 290.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0)
 xin_d15 d15_in d15 vbench 0 input_buffer
 vin_dly0 dly0_in 0 0
 xin_dly0 dly0_in dly0 vbench 0 input_buffer
@@ -368,282 +368,16 @@ ivt vbench vt_probe 333.333n
 xvt vt_probe vt_probe 0 0 sg13_hv_nmos w=2.0u l=0.6u
 
 * ------------------------------------------------------------------------------
-* Preloaded words
+* Replica cells preset to their written state
 * ------------------------------------------------------------------------------
-.ic v(q0_0)=0 v(xdut.xarray.a0_0)=0 v(xdut.xarray.b0_0)={vdd}
-.ic v(q0_1)={vdd} v(xdut.xarray.a0_1)={vdd} v(xdut.xarray.b0_1)=0
-.ic v(q0_2)=0 v(xdut.xarray.a0_2)=0 v(xdut.xarray.b0_2)={vdd}
-.ic v(q0_3)={vdd} v(xdut.xarray.a0_3)={vdd} v(xdut.xarray.b0_3)=0
-.ic v(q0_4)=0 v(xdut.xarray.a0_4)=0 v(xdut.xarray.b0_4)={vdd}
-.ic v(q0_5)={vdd} v(xdut.xarray.a0_5)={vdd} v(xdut.xarray.b0_5)=0
-.ic v(q0_6)=0 v(xdut.xarray.a0_6)=0 v(xdut.xarray.b0_6)={vdd}
-.ic v(q0_7)={vdd} v(xdut.xarray.a0_7)={vdd} v(xdut.xarray.b0_7)=0
-.ic v(q0_8)=0 v(xdut.xarray.a0_8)=0 v(xdut.xarray.b0_8)={vdd}
-.ic v(q0_9)={vdd} v(xdut.xarray.a0_9)={vdd} v(xdut.xarray.b0_9)=0
-.ic v(q0_10)=0 v(xdut.xarray.a0_10)=0 v(xdut.xarray.b0_10)={vdd}
-.ic v(q0_11)={vdd} v(xdut.xarray.a0_11)={vdd} v(xdut.xarray.b0_11)=0
-.ic v(q0_12)=0 v(xdut.xarray.a0_12)=0 v(xdut.xarray.b0_12)={vdd}
-.ic v(q0_13)={vdd} v(xdut.xarray.a0_13)={vdd} v(xdut.xarray.b0_13)=0
-.ic v(q0_14)=0 v(xdut.xarray.a0_14)=0 v(xdut.xarray.b0_14)={vdd}
-.ic v(q0_15)={vdd} v(xdut.xarray.a0_15)={vdd} v(xdut.xarray.b0_15)=0
-.ic v(q1_0)={vdd} v(xdut.xarray.a1_0)={vdd} v(xdut.xarray.b1_0)=0
-.ic v(q1_1)=0 v(xdut.xarray.a1_1)=0 v(xdut.xarray.b1_1)={vdd}
-.ic v(q1_2)={vdd} v(xdut.xarray.a1_2)={vdd} v(xdut.xarray.b1_2)=0
-.ic v(q1_3)=0 v(xdut.xarray.a1_3)=0 v(xdut.xarray.b1_3)={vdd}
-.ic v(q1_4)={vdd} v(xdut.xarray.a1_4)={vdd} v(xdut.xarray.b1_4)=0
-.ic v(q1_5)=0 v(xdut.xarray.a1_5)=0 v(xdut.xarray.b1_5)={vdd}
-.ic v(q1_6)={vdd} v(xdut.xarray.a1_6)={vdd} v(xdut.xarray.b1_6)=0
-.ic v(q1_7)=0 v(xdut.xarray.a1_7)=0 v(xdut.xarray.b1_7)={vdd}
-.ic v(q1_8)={vdd} v(xdut.xarray.a1_8)={vdd} v(xdut.xarray.b1_8)=0
-.ic v(q1_9)=0 v(xdut.xarray.a1_9)=0 v(xdut.xarray.b1_9)={vdd}
-.ic v(q1_10)={vdd} v(xdut.xarray.a1_10)={vdd} v(xdut.xarray.b1_10)=0
-.ic v(q1_11)=0 v(xdut.xarray.a1_11)=0 v(xdut.xarray.b1_11)={vdd}
-.ic v(q1_12)={vdd} v(xdut.xarray.a1_12)={vdd} v(xdut.xarray.b1_12)=0
-.ic v(q1_13)=0 v(xdut.xarray.a1_13)=0 v(xdut.xarray.b1_13)={vdd}
-.ic v(q1_14)={vdd} v(xdut.xarray.a1_14)={vdd} v(xdut.xarray.b1_14)=0
-.ic v(q1_15)=0 v(xdut.xarray.a1_15)=0 v(xdut.xarray.b1_15)={vdd}
-.ic v(q2_0)=0 v(xdut.xarray.a2_0)=0 v(xdut.xarray.b2_0)={vdd}
-.ic v(q2_1)={vdd} v(xdut.xarray.a2_1)={vdd} v(xdut.xarray.b2_1)=0
-.ic v(q2_2)=0 v(xdut.xarray.a2_2)=0 v(xdut.xarray.b2_2)={vdd}
-.ic v(q2_3)={vdd} v(xdut.xarray.a2_3)={vdd} v(xdut.xarray.b2_3)=0
-.ic v(q2_4)=0 v(xdut.xarray.a2_4)=0 v(xdut.xarray.b2_4)={vdd}
-.ic v(q2_5)={vdd} v(xdut.xarray.a2_5)={vdd} v(xdut.xarray.b2_5)=0
-.ic v(q2_6)=0 v(xdut.xarray.a2_6)=0 v(xdut.xarray.b2_6)={vdd}
-.ic v(q2_7)={vdd} v(xdut.xarray.a2_7)={vdd} v(xdut.xarray.b2_7)=0
-.ic v(q2_8)=0 v(xdut.xarray.a2_8)=0 v(xdut.xarray.b2_8)={vdd}
-.ic v(q2_9)={vdd} v(xdut.xarray.a2_9)={vdd} v(xdut.xarray.b2_9)=0
-.ic v(q2_10)=0 v(xdut.xarray.a2_10)=0 v(xdut.xarray.b2_10)={vdd}
-.ic v(q2_11)={vdd} v(xdut.xarray.a2_11)={vdd} v(xdut.xarray.b2_11)=0
-.ic v(q2_12)=0 v(xdut.xarray.a2_12)=0 v(xdut.xarray.b2_12)={vdd}
-.ic v(q2_13)={vdd} v(xdut.xarray.a2_13)={vdd} v(xdut.xarray.b2_13)=0
-.ic v(q2_14)=0 v(xdut.xarray.a2_14)=0 v(xdut.xarray.b2_14)={vdd}
-.ic v(q2_15)={vdd} v(xdut.xarray.a2_15)={vdd} v(xdut.xarray.b2_15)=0
-.ic v(q3_0)={vdd} v(xdut.xarray.a3_0)={vdd} v(xdut.xarray.b3_0)=0
-.ic v(q3_1)=0 v(xdut.xarray.a3_1)=0 v(xdut.xarray.b3_1)={vdd}
-.ic v(q3_2)={vdd} v(xdut.xarray.a3_2)={vdd} v(xdut.xarray.b3_2)=0
-.ic v(q3_3)=0 v(xdut.xarray.a3_3)=0 v(xdut.xarray.b3_3)={vdd}
-.ic v(q3_4)={vdd} v(xdut.xarray.a3_4)={vdd} v(xdut.xarray.b3_4)=0
-.ic v(q3_5)=0 v(xdut.xarray.a3_5)=0 v(xdut.xarray.b3_5)={vdd}
-.ic v(q3_6)={vdd} v(xdut.xarray.a3_6)={vdd} v(xdut.xarray.b3_6)=0
-.ic v(q3_7)=0 v(xdut.xarray.a3_7)=0 v(xdut.xarray.b3_7)={vdd}
-.ic v(q3_8)={vdd} v(xdut.xarray.a3_8)={vdd} v(xdut.xarray.b3_8)=0
-.ic v(q3_9)=0 v(xdut.xarray.a3_9)=0 v(xdut.xarray.b3_9)={vdd}
-.ic v(q3_10)={vdd} v(xdut.xarray.a3_10)={vdd} v(xdut.xarray.b3_10)=0
-.ic v(q3_11)=0 v(xdut.xarray.a3_11)=0 v(xdut.xarray.b3_11)={vdd}
-.ic v(q3_12)={vdd} v(xdut.xarray.a3_12)={vdd} v(xdut.xarray.b3_12)=0
-.ic v(q3_13)=0 v(xdut.xarray.a3_13)=0 v(xdut.xarray.b3_13)={vdd}
-.ic v(q3_14)={vdd} v(xdut.xarray.a3_14)={vdd} v(xdut.xarray.b3_14)=0
-.ic v(q3_15)=0 v(xdut.xarray.a3_15)=0 v(xdut.xarray.b3_15)={vdd}
-.ic v(q4_0)=0 v(xdut.xarray.a4_0)=0 v(xdut.xarray.b4_0)={vdd}
-.ic v(q4_1)={vdd} v(xdut.xarray.a4_1)={vdd} v(xdut.xarray.b4_1)=0
-.ic v(q4_2)=0 v(xdut.xarray.a4_2)=0 v(xdut.xarray.b4_2)={vdd}
-.ic v(q4_3)={vdd} v(xdut.xarray.a4_3)={vdd} v(xdut.xarray.b4_3)=0
-.ic v(q4_4)=0 v(xdut.xarray.a4_4)=0 v(xdut.xarray.b4_4)={vdd}
-.ic v(q4_5)={vdd} v(xdut.xarray.a4_5)={vdd} v(xdut.xarray.b4_5)=0
-.ic v(q4_6)=0 v(xdut.xarray.a4_6)=0 v(xdut.xarray.b4_6)={vdd}
-.ic v(q4_7)={vdd} v(xdut.xarray.a4_7)={vdd} v(xdut.xarray.b4_7)=0
-.ic v(q4_8)=0 v(xdut.xarray.a4_8)=0 v(xdut.xarray.b4_8)={vdd}
-.ic v(q4_9)={vdd} v(xdut.xarray.a4_9)={vdd} v(xdut.xarray.b4_9)=0
-.ic v(q4_10)=0 v(xdut.xarray.a4_10)=0 v(xdut.xarray.b4_10)={vdd}
-.ic v(q4_11)={vdd} v(xdut.xarray.a4_11)={vdd} v(xdut.xarray.b4_11)=0
-.ic v(q4_12)=0 v(xdut.xarray.a4_12)=0 v(xdut.xarray.b4_12)={vdd}
-.ic v(q4_13)={vdd} v(xdut.xarray.a4_13)={vdd} v(xdut.xarray.b4_13)=0
-.ic v(q4_14)=0 v(xdut.xarray.a4_14)=0 v(xdut.xarray.b4_14)={vdd}
-.ic v(q4_15)={vdd} v(xdut.xarray.a4_15)={vdd} v(xdut.xarray.b4_15)=0
-.ic v(q5_0)={vdd} v(xdut.xarray.a5_0)={vdd} v(xdut.xarray.b5_0)=0
-.ic v(q5_1)=0 v(xdut.xarray.a5_1)=0 v(xdut.xarray.b5_1)={vdd}
-.ic v(q5_2)={vdd} v(xdut.xarray.a5_2)={vdd} v(xdut.xarray.b5_2)=0
-.ic v(q5_3)=0 v(xdut.xarray.a5_3)=0 v(xdut.xarray.b5_3)={vdd}
-.ic v(q5_4)={vdd} v(xdut.xarray.a5_4)={vdd} v(xdut.xarray.b5_4)=0
-.ic v(q5_5)=0 v(xdut.xarray.a5_5)=0 v(xdut.xarray.b5_5)={vdd}
-.ic v(q5_6)={vdd} v(xdut.xarray.a5_6)={vdd} v(xdut.xarray.b5_6)=0
-.ic v(q5_7)=0 v(xdut.xarray.a5_7)=0 v(xdut.xarray.b5_7)={vdd}
-.ic v(q5_8)={vdd} v(xdut.xarray.a5_8)={vdd} v(xdut.xarray.b5_8)=0
-.ic v(q5_9)=0 v(xdut.xarray.a5_9)=0 v(xdut.xarray.b5_9)={vdd}
-.ic v(q5_10)={vdd} v(xdut.xarray.a5_10)={vdd} v(xdut.xarray.b5_10)=0
-.ic v(q5_11)=0 v(xdut.xarray.a5_11)=0 v(xdut.xarray.b5_11)={vdd}
-.ic v(q5_12)={vdd} v(xdut.xarray.a5_12)={vdd} v(xdut.xarray.b5_12)=0
-.ic v(q5_13)=0 v(xdut.xarray.a5_13)=0 v(xdut.xarray.b5_13)={vdd}
-.ic v(q5_14)={vdd} v(xdut.xarray.a5_14)={vdd} v(xdut.xarray.b5_14)=0
-.ic v(q5_15)=0 v(xdut.xarray.a5_15)=0 v(xdut.xarray.b5_15)={vdd}
-.ic v(q6_0)=0 v(xdut.xarray.a6_0)=0 v(xdut.xarray.b6_0)={vdd}
-.ic v(q6_1)={vdd} v(xdut.xarray.a6_1)={vdd} v(xdut.xarray.b6_1)=0
-.ic v(q6_2)=0 v(xdut.xarray.a6_2)=0 v(xdut.xarray.b6_2)={vdd}
-.ic v(q6_3)={vdd} v(xdut.xarray.a6_3)={vdd} v(xdut.xarray.b6_3)=0
-.ic v(q6_4)=0 v(xdut.xarray.a6_4)=0 v(xdut.xarray.b6_4)={vdd}
-.ic v(q6_5)={vdd} v(xdut.xarray.a6_5)={vdd} v(xdut.xarray.b6_5)=0
-.ic v(q6_6)=0 v(xdut.xarray.a6_6)=0 v(xdut.xarray.b6_6)={vdd}
-.ic v(q6_7)={vdd} v(xdut.xarray.a6_7)={vdd} v(xdut.xarray.b6_7)=0
-.ic v(q6_8)=0 v(xdut.xarray.a6_8)=0 v(xdut.xarray.b6_8)={vdd}
-.ic v(q6_9)={vdd} v(xdut.xarray.a6_9)={vdd} v(xdut.xarray.b6_9)=0
-.ic v(q6_10)=0 v(xdut.xarray.a6_10)=0 v(xdut.xarray.b6_10)={vdd}
-.ic v(q6_11)={vdd} v(xdut.xarray.a6_11)={vdd} v(xdut.xarray.b6_11)=0
-.ic v(q6_12)=0 v(xdut.xarray.a6_12)=0 v(xdut.xarray.b6_12)={vdd}
-.ic v(q6_13)={vdd} v(xdut.xarray.a6_13)={vdd} v(xdut.xarray.b6_13)=0
-.ic v(q6_14)=0 v(xdut.xarray.a6_14)=0 v(xdut.xarray.b6_14)={vdd}
-.ic v(q6_15)={vdd} v(xdut.xarray.a6_15)={vdd} v(xdut.xarray.b6_15)=0
-.ic v(q7_0)={vdd} v(xdut.xarray.a7_0)={vdd} v(xdut.xarray.b7_0)=0
-.ic v(q7_1)=0 v(xdut.xarray.a7_1)=0 v(xdut.xarray.b7_1)={vdd}
-.ic v(q7_2)={vdd} v(xdut.xarray.a7_2)={vdd} v(xdut.xarray.b7_2)=0
-.ic v(q7_3)=0 v(xdut.xarray.a7_3)=0 v(xdut.xarray.b7_3)={vdd}
-.ic v(q7_4)={vdd} v(xdut.xarray.a7_4)={vdd} v(xdut.xarray.b7_4)=0
-.ic v(q7_5)=0 v(xdut.xarray.a7_5)=0 v(xdut.xarray.b7_5)={vdd}
-.ic v(q7_6)={vdd} v(xdut.xarray.a7_6)={vdd} v(xdut.xarray.b7_6)=0
-.ic v(q7_7)=0 v(xdut.xarray.a7_7)=0 v(xdut.xarray.b7_7)={vdd}
-.ic v(q7_8)={vdd} v(xdut.xarray.a7_8)={vdd} v(xdut.xarray.b7_8)=0
-.ic v(q7_9)=0 v(xdut.xarray.a7_9)=0 v(xdut.xarray.b7_9)={vdd}
-.ic v(q7_10)={vdd} v(xdut.xarray.a7_10)={vdd} v(xdut.xarray.b7_10)=0
-.ic v(q7_11)=0 v(xdut.xarray.a7_11)=0 v(xdut.xarray.b7_11)={vdd}
-.ic v(q7_12)={vdd} v(xdut.xarray.a7_12)={vdd} v(xdut.xarray.b7_12)=0
-.ic v(q7_13)=0 v(xdut.xarray.a7_13)=0 v(xdut.xarray.b7_13)={vdd}
-.ic v(q7_14)={vdd} v(xdut.xarray.a7_14)={vdd} v(xdut.xarray.b7_14)=0
-.ic v(q7_15)=0 v(xdut.xarray.a7_15)=0 v(xdut.xarray.b7_15)={vdd}
-.ic v(q8_0)=0 v(xdut.xarray.a8_0)=0 v(xdut.xarray.b8_0)={vdd}
-.ic v(q8_1)={vdd} v(xdut.xarray.a8_1)={vdd} v(xdut.xarray.b8_1)=0
-.ic v(q8_2)=0 v(xdut.xarray.a8_2)=0 v(xdut.xarray.b8_2)={vdd}
-.ic v(q8_3)={vdd} v(xdut.xarray.a8_3)={vdd} v(xdut.xarray.b8_3)=0
-.ic v(q8_4)=0 v(xdut.xarray.a8_4)=0 v(xdut.xarray.b8_4)={vdd}
-.ic v(q8_5)={vdd} v(xdut.xarray.a8_5)={vdd} v(xdut.xarray.b8_5)=0
-.ic v(q8_6)=0 v(xdut.xarray.a8_6)=0 v(xdut.xarray.b8_6)={vdd}
-.ic v(q8_7)={vdd} v(xdut.xarray.a8_7)={vdd} v(xdut.xarray.b8_7)=0
-.ic v(q8_8)=0 v(xdut.xarray.a8_8)=0 v(xdut.xarray.b8_8)={vdd}
-.ic v(q8_9)={vdd} v(xdut.xarray.a8_9)={vdd} v(xdut.xarray.b8_9)=0
-.ic v(q8_10)=0 v(xdut.xarray.a8_10)=0 v(xdut.xarray.b8_10)={vdd}
-.ic v(q8_11)={vdd} v(xdut.xarray.a8_11)={vdd} v(xdut.xarray.b8_11)=0
-.ic v(q8_12)=0 v(xdut.xarray.a8_12)=0 v(xdut.xarray.b8_12)={vdd}
-.ic v(q8_13)={vdd} v(xdut.xarray.a8_13)={vdd} v(xdut.xarray.b8_13)=0
-.ic v(q8_14)=0 v(xdut.xarray.a8_14)=0 v(xdut.xarray.b8_14)={vdd}
-.ic v(q8_15)={vdd} v(xdut.xarray.a8_15)={vdd} v(xdut.xarray.b8_15)=0
-.ic v(q9_0)={vdd} v(xdut.xarray.a9_0)={vdd} v(xdut.xarray.b9_0)=0
-.ic v(q9_1)=0 v(xdut.xarray.a9_1)=0 v(xdut.xarray.b9_1)={vdd}
-.ic v(q9_2)={vdd} v(xdut.xarray.a9_2)={vdd} v(xdut.xarray.b9_2)=0
-.ic v(q9_3)=0 v(xdut.xarray.a9_3)=0 v(xdut.xarray.b9_3)={vdd}
-.ic v(q9_4)={vdd} v(xdut.xarray.a9_4)={vdd} v(xdut.xarray.b9_4)=0
-.ic v(q9_5)=0 v(xdut.xarray.a9_5)=0 v(xdut.xarray.b9_5)={vdd}
-.ic v(q9_6)={vdd} v(xdut.xarray.a9_6)={vdd} v(xdut.xarray.b9_6)=0
-.ic v(q9_7)=0 v(xdut.xarray.a9_7)=0 v(xdut.xarray.b9_7)={vdd}
-.ic v(q9_8)={vdd} v(xdut.xarray.a9_8)={vdd} v(xdut.xarray.b9_8)=0
-.ic v(q9_9)=0 v(xdut.xarray.a9_9)=0 v(xdut.xarray.b9_9)={vdd}
-.ic v(q9_10)={vdd} v(xdut.xarray.a9_10)={vdd} v(xdut.xarray.b9_10)=0
-.ic v(q9_11)=0 v(xdut.xarray.a9_11)=0 v(xdut.xarray.b9_11)={vdd}
-.ic v(q9_12)={vdd} v(xdut.xarray.a9_12)={vdd} v(xdut.xarray.b9_12)=0
-.ic v(q9_13)=0 v(xdut.xarray.a9_13)=0 v(xdut.xarray.b9_13)={vdd}
-.ic v(q9_14)={vdd} v(xdut.xarray.a9_14)={vdd} v(xdut.xarray.b9_14)=0
-.ic v(q9_15)=0 v(xdut.xarray.a9_15)=0 v(xdut.xarray.b9_15)={vdd}
-.ic v(q10_0)=0 v(xdut.xarray.a10_0)=0 v(xdut.xarray.b10_0)={vdd}
-.ic v(q10_1)={vdd} v(xdut.xarray.a10_1)={vdd} v(xdut.xarray.b10_1)=0
-.ic v(q10_2)=0 v(xdut.xarray.a10_2)=0 v(xdut.xarray.b10_2)={vdd}
-.ic v(q10_3)={vdd} v(xdut.xarray.a10_3)={vdd} v(xdut.xarray.b10_3)=0
-.ic v(q10_4)=0 v(xdut.xarray.a10_4)=0 v(xdut.xarray.b10_4)={vdd}
-.ic v(q10_5)={vdd} v(xdut.xarray.a10_5)={vdd} v(xdut.xarray.b10_5)=0
-.ic v(q10_6)=0 v(xdut.xarray.a10_6)=0 v(xdut.xarray.b10_6)={vdd}
-.ic v(q10_7)={vdd} v(xdut.xarray.a10_7)={vdd} v(xdut.xarray.b10_7)=0
-.ic v(q10_8)=0 v(xdut.xarray.a10_8)=0 v(xdut.xarray.b10_8)={vdd}
-.ic v(q10_9)={vdd} v(xdut.xarray.a10_9)={vdd} v(xdut.xarray.b10_9)=0
-.ic v(q10_10)=0 v(xdut.xarray.a10_10)=0 v(xdut.xarray.b10_10)={vdd}
-.ic v(q10_11)={vdd} v(xdut.xarray.a10_11)={vdd} v(xdut.xarray.b10_11)=0
-.ic v(q10_12)=0 v(xdut.xarray.a10_12)=0 v(xdut.xarray.b10_12)={vdd}
-.ic v(q10_13)={vdd} v(xdut.xarray.a10_13)={vdd} v(xdut.xarray.b10_13)=0
-.ic v(q10_14)=0 v(xdut.xarray.a10_14)=0 v(xdut.xarray.b10_14)={vdd}
-.ic v(q10_15)={vdd} v(xdut.xarray.a10_15)={vdd} v(xdut.xarray.b10_15)=0
-.ic v(q11_0)={vdd} v(xdut.xarray.a11_0)={vdd} v(xdut.xarray.b11_0)=0
-.ic v(q11_1)=0 v(xdut.xarray.a11_1)=0 v(xdut.xarray.b11_1)={vdd}
-.ic v(q11_2)={vdd} v(xdut.xarray.a11_2)={vdd} v(xdut.xarray.b11_2)=0
-.ic v(q11_3)=0 v(xdut.xarray.a11_3)=0 v(xdut.xarray.b11_3)={vdd}
-.ic v(q11_4)={vdd} v(xdut.xarray.a11_4)={vdd} v(xdut.xarray.b11_4)=0
-.ic v(q11_5)=0 v(xdut.xarray.a11_5)=0 v(xdut.xarray.b11_5)={vdd}
-.ic v(q11_6)={vdd} v(xdut.xarray.a11_6)={vdd} v(xdut.xarray.b11_6)=0
-.ic v(q11_7)=0 v(xdut.xarray.a11_7)=0 v(xdut.xarray.b11_7)={vdd}
-.ic v(q11_8)={vdd} v(xdut.xarray.a11_8)={vdd} v(xdut.xarray.b11_8)=0
-.ic v(q11_9)=0 v(xdut.xarray.a11_9)=0 v(xdut.xarray.b11_9)={vdd}
-.ic v(q11_10)={vdd} v(xdut.xarray.a11_10)={vdd} v(xdut.xarray.b11_10)=0
-.ic v(q11_11)=0 v(xdut.xarray.a11_11)=0 v(xdut.xarray.b11_11)={vdd}
-.ic v(q11_12)={vdd} v(xdut.xarray.a11_12)={vdd} v(xdut.xarray.b11_12)=0
-.ic v(q11_13)=0 v(xdut.xarray.a11_13)=0 v(xdut.xarray.b11_13)={vdd}
-.ic v(q11_14)={vdd} v(xdut.xarray.a11_14)={vdd} v(xdut.xarray.b11_14)=0
-.ic v(q11_15)=0 v(xdut.xarray.a11_15)=0 v(xdut.xarray.b11_15)={vdd}
-.ic v(q12_0)=0 v(xdut.xarray.a12_0)=0 v(xdut.xarray.b12_0)={vdd}
-.ic v(q12_1)={vdd} v(xdut.xarray.a12_1)={vdd} v(xdut.xarray.b12_1)=0
-.ic v(q12_2)=0 v(xdut.xarray.a12_2)=0 v(xdut.xarray.b12_2)={vdd}
-.ic v(q12_3)={vdd} v(xdut.xarray.a12_3)={vdd} v(xdut.xarray.b12_3)=0
-.ic v(q12_4)=0 v(xdut.xarray.a12_4)=0 v(xdut.xarray.b12_4)={vdd}
-.ic v(q12_5)={vdd} v(xdut.xarray.a12_5)={vdd} v(xdut.xarray.b12_5)=0
-.ic v(q12_6)=0 v(xdut.xarray.a12_6)=0 v(xdut.xarray.b12_6)={vdd}
-.ic v(q12_7)={vdd} v(xdut.xarray.a12_7)={vdd} v(xdut.xarray.b12_7)=0
-.ic v(q12_8)=0 v(xdut.xarray.a12_8)=0 v(xdut.xarray.b12_8)={vdd}
-.ic v(q12_9)={vdd} v(xdut.xarray.a12_9)={vdd} v(xdut.xarray.b12_9)=0
-.ic v(q12_10)=0 v(xdut.xarray.a12_10)=0 v(xdut.xarray.b12_10)={vdd}
-.ic v(q12_11)={vdd} v(xdut.xarray.a12_11)={vdd} v(xdut.xarray.b12_11)=0
-.ic v(q12_12)=0 v(xdut.xarray.a12_12)=0 v(xdut.xarray.b12_12)={vdd}
-.ic v(q12_13)={vdd} v(xdut.xarray.a12_13)={vdd} v(xdut.xarray.b12_13)=0
-.ic v(q12_14)=0 v(xdut.xarray.a12_14)=0 v(xdut.xarray.b12_14)={vdd}
-.ic v(q12_15)={vdd} v(xdut.xarray.a12_15)={vdd} v(xdut.xarray.b12_15)=0
-.ic v(q13_0)={vdd} v(xdut.xarray.a13_0)={vdd} v(xdut.xarray.b13_0)=0
-.ic v(q13_1)=0 v(xdut.xarray.a13_1)=0 v(xdut.xarray.b13_1)={vdd}
-.ic v(q13_2)={vdd} v(xdut.xarray.a13_2)={vdd} v(xdut.xarray.b13_2)=0
-.ic v(q13_3)=0 v(xdut.xarray.a13_3)=0 v(xdut.xarray.b13_3)={vdd}
-.ic v(q13_4)={vdd} v(xdut.xarray.a13_4)={vdd} v(xdut.xarray.b13_4)=0
-.ic v(q13_5)=0 v(xdut.xarray.a13_5)=0 v(xdut.xarray.b13_5)={vdd}
-.ic v(q13_6)={vdd} v(xdut.xarray.a13_6)={vdd} v(xdut.xarray.b13_6)=0
-.ic v(q13_7)=0 v(xdut.xarray.a13_7)=0 v(xdut.xarray.b13_7)={vdd}
-.ic v(q13_8)={vdd} v(xdut.xarray.a13_8)={vdd} v(xdut.xarray.b13_8)=0
-.ic v(q13_9)=0 v(xdut.xarray.a13_9)=0 v(xdut.xarray.b13_9)={vdd}
-.ic v(q13_10)={vdd} v(xdut.xarray.a13_10)={vdd} v(xdut.xarray.b13_10)=0
-.ic v(q13_11)=0 v(xdut.xarray.a13_11)=0 v(xdut.xarray.b13_11)={vdd}
-.ic v(q13_12)={vdd} v(xdut.xarray.a13_12)={vdd} v(xdut.xarray.b13_12)=0
-.ic v(q13_13)=0 v(xdut.xarray.a13_13)=0 v(xdut.xarray.b13_13)={vdd}
-.ic v(q13_14)={vdd} v(xdut.xarray.a13_14)={vdd} v(xdut.xarray.b13_14)=0
-.ic v(q13_15)=0 v(xdut.xarray.a13_15)=0 v(xdut.xarray.b13_15)={vdd}
-.ic v(q14_0)=0 v(xdut.xarray.a14_0)=0 v(xdut.xarray.b14_0)={vdd}
-.ic v(q14_1)={vdd} v(xdut.xarray.a14_1)={vdd} v(xdut.xarray.b14_1)=0
-.ic v(q14_2)=0 v(xdut.xarray.a14_2)=0 v(xdut.xarray.b14_2)={vdd}
-.ic v(q14_3)={vdd} v(xdut.xarray.a14_3)={vdd} v(xdut.xarray.b14_3)=0
-.ic v(q14_4)=0 v(xdut.xarray.a14_4)=0 v(xdut.xarray.b14_4)={vdd}
-.ic v(q14_5)={vdd} v(xdut.xarray.a14_5)={vdd} v(xdut.xarray.b14_5)=0
-.ic v(q14_6)=0 v(xdut.xarray.a14_6)=0 v(xdut.xarray.b14_6)={vdd}
-.ic v(q14_7)={vdd} v(xdut.xarray.a14_7)={vdd} v(xdut.xarray.b14_7)=0
-.ic v(q14_8)=0 v(xdut.xarray.a14_8)=0 v(xdut.xarray.b14_8)={vdd}
-.ic v(q14_9)={vdd} v(xdut.xarray.a14_9)={vdd} v(xdut.xarray.b14_9)=0
-.ic v(q14_10)=0 v(xdut.xarray.a14_10)=0 v(xdut.xarray.b14_10)={vdd}
-.ic v(q14_11)={vdd} v(xdut.xarray.a14_11)={vdd} v(xdut.xarray.b14_11)=0
-.ic v(q14_12)=0 v(xdut.xarray.a14_12)=0 v(xdut.xarray.b14_12)={vdd}
-.ic v(q14_13)={vdd} v(xdut.xarray.a14_13)={vdd} v(xdut.xarray.b14_13)=0
-.ic v(q14_14)=0 v(xdut.xarray.a14_14)=0 v(xdut.xarray.b14_14)={vdd}
-.ic v(q14_15)={vdd} v(xdut.xarray.a14_15)={vdd} v(xdut.xarray.b14_15)=0
-.ic v(xdut.xarray.q15_0)={vdd} v(xdut.xarray.a15_0)={vdd} v(xdut.xarray.b15_0)=0
-.ic v(xdut.xarray.q15_1)=0 v(xdut.xarray.a15_1)=0 v(xdut.xarray.b15_1)={vdd}
-.ic v(xdut.xarray.q15_2)={vdd} v(xdut.xarray.a15_2)={vdd} v(xdut.xarray.b15_2)=0
-.ic v(xdut.xarray.q15_3)=0 v(xdut.xarray.a15_3)=0 v(xdut.xarray.b15_3)={vdd}
-.ic v(xdut.xarray.q15_4)={vdd} v(xdut.xarray.a15_4)={vdd} v(xdut.xarray.b15_4)=0
-.ic v(xdut.xarray.q15_5)=0 v(xdut.xarray.a15_5)=0 v(xdut.xarray.b15_5)={vdd}
-.ic v(xdut.xarray.q15_6)={vdd} v(xdut.xarray.a15_6)={vdd} v(xdut.xarray.b15_6)=0
-.ic v(xdut.xarray.q15_7)=0 v(xdut.xarray.a15_7)=0 v(xdut.xarray.b15_7)={vdd}
-.ic v(xdut.xarray.q15_8)={vdd} v(xdut.xarray.a15_8)={vdd} v(xdut.xarray.b15_8)=0
-.ic v(xdut.xarray.q15_9)=0 v(xdut.xarray.a15_9)=0 v(xdut.xarray.b15_9)={vdd}
-.ic v(xdut.xarray.q15_10)={vdd} v(xdut.xarray.a15_10)={vdd} v(xdut.xarray.b15_10)=0
-.ic v(xdut.xarray.q15_11)=0 v(xdut.xarray.a15_11)=0 v(xdut.xarray.b15_11)={vdd}
-.ic v(xdut.xarray.q15_12)={vdd} v(xdut.xarray.a15_12)={vdd} v(xdut.xarray.b15_12)=0
-.ic v(xdut.xarray.q15_13)=0 v(xdut.xarray.a15_13)=0 v(xdut.xarray.b15_13)={vdd}
-.ic v(xdut.xarray.q15_14)={vdd} v(xdut.xarray.a15_14)={vdd} v(xdut.xarray.b15_14)=0
-.ic v(xdut.xarray.q15_15)=0 v(xdut.xarray.a15_15)=0 v(xdut.xarray.b15_15)={vdd}
-.ic v(xdut.rl0)=0 v(dout0)=0
-.ic v(xdut.rl1)=0 v(dout1)=0
-.ic v(xdut.rl2)=0 v(dout2)=0
-.ic v(xdut.rl3)=0 v(dout3)=0
-.ic v(xdut.rl4)=0 v(dout4)=0
-.ic v(xdut.rl5)=0 v(dout5)=0
-.ic v(xdut.rl6)=0 v(dout6)=0
-.ic v(xdut.rl7)=0 v(dout7)=0
-.ic v(xdut.rl8)=0 v(dout8)=0
-.ic v(xdut.rl9)=0 v(dout9)=0
-.ic v(xdut.rl10)=0 v(dout10)=0
-.ic v(xdut.rl11)=0 v(dout11)=0
-.ic v(xdut.rl12)=0 v(dout12)=0
-.ic v(xdut.rl13)=0 v(dout13)=0
-.ic v(xdut.rl14)=0 v(dout14)=0
-.ic v(xdut.rl15)=0 v(dout15)=0
+* Bench currents hold R1 written to 1 and R0 written to 0 through the
+* supply ramp and fall to zero after it, so they load nothing later.
+ipreset_r1q 0 xdut.r1q pwl(0n 30u 8n 30u 8.5n 0)
+ipreset_r1b xdut.r1b 0 pwl(0n 30u 8n 30u 8.5n 0)
+ipreset_r0q xdut.r0q 0 pwl(0n 30u 8n 30u 8.5n 0)
+ipreset_r0b 0 xdut.r0b pwl(0n 30u 8n 30u 8.5n 0)
 
-.tran 100n 100000n
+.tran 0.1n 100000n 0 100n
 .control
 set num_threads=1
 save i(vmacro)

@@ -110,8 +110,14 @@ def disturb() -> Sequence:
 
 
 def retention() -> Sequence:
-    preload = {w: checkerboard(w) for w in range(WORDS)}
-    return Sequence("retention", [], ramp=False, preload=preload, stop_ns=100_000.0)
+    """Every word written after the supply ramp, then the clock stopped low.
+
+    Writing rather than preloading by .ic takes every cell out of its power-up
+    state and needs no operating point of the macro at full supply.
+    """
+    cycles = [Cycle("idle")] + [Cycle("write", w, checkerboard(w)) for w in range(WORDS)]
+    cycles.append(Cycle("idle"))
+    return Sequence("retention", cycles, ramp=True, stop_ns=100_000.0)
 
 
 SEQUENCES = {"macro": macro, "short": short, "unique": unique, "disturb": disturb, "retention": retention}
