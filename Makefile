@@ -8,7 +8,7 @@ CORNER    ?= tt
 GENERATED := circuit/array.sp circuit/sessiletrimram.sp \
              benches/macro.sp benches/short.sp benches/unique.sp benches/disturb.sp benches/retention.sp
 
-.PHONY: run check deps tools netlists generated test signoff bench
+.PHONY: run check deps tools netlists generated test signoff pending bench
 
 # ------------------------------------------------------------------------------
 # Main targets
@@ -17,7 +17,7 @@ GENERATED := circuit/array.sp circuit/sessiletrimram.sp \
 run: deps netlists
 	signoff sim $(CONFIG) macro --corner $(CORNER)
 
-check: deps generated test signoff
+check: deps generated test pending signoff
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -51,6 +51,10 @@ generated: netlists
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "Open rows and parts (signoff/pending):"
+	@cat signoff/pending
 
 signoff:
 	signoff run $(CONFIG)
