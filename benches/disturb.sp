@@ -1,6 +1,6 @@
-disturb bench: toggling writes to word 15 and reads of word 14
+disturb bench: toggling writes to word 15 and reads of words 14 and 13
 * ==============================================================================
-* disturb.sp        toggling writes to word 15 and reads of word 14
+* disturb.sp        toggling writes to word 15 and reads of words 14 and 13
 * ==============================================================================
 * Typed out by make_benches.py from measure/schedule.py; edit those, not this file.
 
@@ -23,9 +23,9 @@ vin_en en_in 0 pwl(0n 0 30n 0 30.2n {vdd})
 xin_en en_in en vbench 0 input_buffer
 vin_we we_in 0 pwl(0n 0 30n 0 30.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 90n {vdd} 90.2n 0 110n 0 110.2n {vdd} 130n {vdd} 130.2n 0 150n 0 150.2n {vdd} 170n {vdd} 170.2n 0 190n 0 190.2n {vdd} 210n {vdd} 210.2n 0 230n 0 230.2n {vdd} 250n {vdd} 250.2n 0 270n 0 270.2n {vdd} 290n {vdd} 290.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0 350n 0 350.2n {vdd} 370n {vdd} 370.2n 0 390n 0 390.2n {vdd} 410n {vdd} 410.2n 0 430n 0 430.2n {vdd} 450n {vdd} 450.2n 0 470n 0 470.2n {vdd} 490n {vdd} 490.2n 0 510n 0 510.2n {vdd} 530n {vdd} 530.2n 0 550n 0 550.2n {vdd} 570n {vdd} 570.2n 0 590n 0 590.2n {vdd} 610n {vdd} 610.2n 0 630n 0 630.2n {vdd} 650n {vdd} 650.2n 0)
 xin_we we_in we vbench 0 input_buffer
-vin_a0 a0_in 0 pwl(0n 0 30n 0 30.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 90n {vdd} 90.2n 0 110n 0 110.2n {vdd} 130n {vdd} 130.2n 0 150n 0 150.2n {vdd} 170n {vdd} 170.2n 0 190n 0 190.2n {vdd} 210n {vdd} 210.2n 0 230n 0 230.2n {vdd} 250n {vdd} 250.2n 0 270n 0 270.2n {vdd} 290n {vdd} 290.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0 350n 0 350.2n {vdd} 370n {vdd} 370.2n 0 390n 0 390.2n {vdd} 410n {vdd} 410.2n 0 430n 0 430.2n {vdd} 450n {vdd} 450.2n 0 470n 0 470.2n {vdd} 490n {vdd} 490.2n 0 510n 0 510.2n {vdd} 530n {vdd} 530.2n 0 550n 0 550.2n {vdd} 570n {vdd} 570.2n 0 590n 0 590.2n {vdd} 610n {vdd} 610.2n 0 630n 0 630.2n {vdd} 650n {vdd} 650.2n 0)
+vin_a0 a0_in 0 pwl(0n 0 30n 0 30.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 130n {vdd} 130.2n 0 150n 0 150.2n {vdd} 210n {vdd} 210.2n 0 230n 0 230.2n {vdd} 290n {vdd} 290.2n 0 310n 0 310.2n {vdd} 370n {vdd} 370.2n 0 390n 0 390.2n {vdd} 450n {vdd} 450.2n 0 470n 0 470.2n {vdd} 530n {vdd} 530.2n 0 550n 0 550.2n {vdd} 610n {vdd} 610.2n 0 630n 0 630.2n {vdd})
 xin_a0 a0_in a0 vbench 0 input_buffer
-vin_a1 a1_in 0 pwl(0n 0 30n 0 30.2n {vdd})
+vin_a1 a1_in 0 pwl(0n 0 30n 0 30.2n {vdd} 90n {vdd} 90.2n 0 110n 0 110.2n {vdd} 170n {vdd} 170.2n 0 190n 0 190.2n {vdd} 250n {vdd} 250.2n 0 270n 0 270.2n {vdd} 330n {vdd} 330.2n 0 350n 0 350.2n {vdd} 410n {vdd} 410.2n 0 430n 0 430.2n {vdd} 490n {vdd} 490.2n 0 510n 0 510.2n {vdd} 570n {vdd} 570.2n 0 590n 0 590.2n {vdd} 650n {vdd} 650.2n 0)
 xin_a1 a1_in a1 vbench 0 input_buffer
 vin_a2 a2_in 0 pwl(0n 0 30n 0 30.2n {vdd})
 xin_a2 a2_in a2 vbench 0 input_buffer
@@ -643,11 +643,19 @@ xvt vt_probe vt_probe 0 0 sg13_hv_nmos w=2.0u l=0.6u
 .ic v(xdut.rl14)=0 v(dout14)=0
 .ic v(xdut.rl15)=0 v(dout15)=0
 
-* The macro's operating point at full supply with a preload converges only
-* with a shunt of 1 Tohm on every node, which moves no held bit.
-.option rshunt=1e12
+* ------------------------------------------------------------------------------
+* INV1 trip point
+* ------------------------------------------------------------------------------
+* A spare cell in hold on the bench supply, node a ramped over the whole run.
+vtrip_a trip_a 0 pwl(0 0 680n {vdd})
+xtrip 0 0 0 vbench 0 trip_q trip_a trip_b vbench 0 bitcell
 
-.tran 0.1n 680n
+* The kit's MOS model keeps its own 1e-15 S from drain to source. gmin is
+* set no higher and no shunt is used, so that the leakage of the devices
+* alone sets a cold stored level.
+.option gmin=1e-15
+
+.tran 0.1n 680n 0 2n
 .control
 set num_threads=1
 save v(vdd) v(clk) v(xdut.wl_end) v(vt_probe) i(vmacro) v(xdut.r1q) v(xdut.r0q) v(xdut.wwl0)
@@ -692,7 +700,23 @@ save v(q12_9) v(q12_10) v(q12_11) v(q12_12) v(q12_13) v(q12_14) v(q12_15) v(q13_
 save v(q13_1) v(q13_2) v(q13_3) v(q13_4) v(q13_5) v(q13_6) v(q13_7) v(q13_8)
 save v(q13_9) v(q13_10) v(q13_11) v(q13_12) v(q13_13) v(q13_14) v(q13_15) v(q14_0)
 save v(q14_1) v(q14_2) v(q14_3) v(q14_4) v(q14_5) v(q14_6) v(q14_7) v(q14_8)
-save v(q14_9) v(q14_10) v(q14_11) v(q14_12) v(q14_13) v(q14_14) v(q14_15)
+save v(q14_9) v(q14_10) v(q14_11) v(q14_12) v(q14_13) v(q14_14) v(q14_15) v(xdut.xarray.a0_0)
+save v(xdut.xarray.a0_2) v(xdut.xarray.a0_4) v(xdut.xarray.a0_6) v(xdut.xarray.a0_8) v(xdut.xarray.a0_10) v(xdut.xarray.a0_12) v(xdut.xarray.a0_14) v(xdut.xarray.a1_1)
+save v(xdut.xarray.a1_3) v(xdut.xarray.a1_5) v(xdut.xarray.a1_7) v(xdut.xarray.a1_9) v(xdut.xarray.a1_11) v(xdut.xarray.a1_13) v(xdut.xarray.a1_15) v(xdut.xarray.a2_0)
+save v(xdut.xarray.a2_2) v(xdut.xarray.a2_4) v(xdut.xarray.a2_6) v(xdut.xarray.a2_8) v(xdut.xarray.a2_10) v(xdut.xarray.a2_12) v(xdut.xarray.a2_14) v(xdut.xarray.a3_1)
+save v(xdut.xarray.a3_3) v(xdut.xarray.a3_5) v(xdut.xarray.a3_7) v(xdut.xarray.a3_9) v(xdut.xarray.a3_11) v(xdut.xarray.a3_13) v(xdut.xarray.a3_15) v(xdut.xarray.a4_0)
+save v(xdut.xarray.a4_2) v(xdut.xarray.a4_4) v(xdut.xarray.a4_6) v(xdut.xarray.a4_8) v(xdut.xarray.a4_10) v(xdut.xarray.a4_12) v(xdut.xarray.a4_14) v(xdut.xarray.a5_1)
+save v(xdut.xarray.a5_3) v(xdut.xarray.a5_5) v(xdut.xarray.a5_7) v(xdut.xarray.a5_9) v(xdut.xarray.a5_11) v(xdut.xarray.a5_13) v(xdut.xarray.a5_15) v(xdut.xarray.a6_0)
+save v(xdut.xarray.a6_2) v(xdut.xarray.a6_4) v(xdut.xarray.a6_6) v(xdut.xarray.a6_8) v(xdut.xarray.a6_10) v(xdut.xarray.a6_12) v(xdut.xarray.a6_14) v(xdut.xarray.a7_1)
+save v(xdut.xarray.a7_3) v(xdut.xarray.a7_5) v(xdut.xarray.a7_7) v(xdut.xarray.a7_9) v(xdut.xarray.a7_11) v(xdut.xarray.a7_13) v(xdut.xarray.a7_15) v(xdut.xarray.a8_0)
+save v(xdut.xarray.a8_2) v(xdut.xarray.a8_4) v(xdut.xarray.a8_6) v(xdut.xarray.a8_8) v(xdut.xarray.a8_10) v(xdut.xarray.a8_12) v(xdut.xarray.a8_14) v(xdut.xarray.a9_1)
+save v(xdut.xarray.a9_3) v(xdut.xarray.a9_5) v(xdut.xarray.a9_7) v(xdut.xarray.a9_9) v(xdut.xarray.a9_11) v(xdut.xarray.a9_13) v(xdut.xarray.a9_15) v(xdut.xarray.a10_0)
+save v(xdut.xarray.a10_2) v(xdut.xarray.a10_4) v(xdut.xarray.a10_6) v(xdut.xarray.a10_8) v(xdut.xarray.a10_10) v(xdut.xarray.a10_12) v(xdut.xarray.a10_14) v(xdut.xarray.a11_1)
+save v(xdut.xarray.a11_3) v(xdut.xarray.a11_5) v(xdut.xarray.a11_7) v(xdut.xarray.a11_9) v(xdut.xarray.a11_11) v(xdut.xarray.a11_13) v(xdut.xarray.a11_15) v(xdut.xarray.a12_0)
+save v(xdut.xarray.a12_2) v(xdut.xarray.a12_4) v(xdut.xarray.a12_6) v(xdut.xarray.a12_8) v(xdut.xarray.a12_10) v(xdut.xarray.a12_12) v(xdut.xarray.a12_14) v(xdut.xarray.a13_1)
+save v(xdut.xarray.a13_3) v(xdut.xarray.a13_5) v(xdut.xarray.a13_7) v(xdut.xarray.a13_9) v(xdut.xarray.a13_11) v(xdut.xarray.a13_13) v(xdut.xarray.a13_15) v(xdut.xarray.a14_0)
+save v(xdut.xarray.a14_2) v(xdut.xarray.a14_4) v(xdut.xarray.a14_6) v(xdut.xarray.a14_8) v(xdut.xarray.a14_10) v(xdut.xarray.a14_12) v(xdut.xarray.a14_14) v(trip_a)
+save v(trip_b)
 run
 set filetype=binary
 write disturb.raw

@@ -12,12 +12,12 @@ macro bench: checkerboard and its inverse through every word at 50 MHz
 * Supplies
 * ------------------------------------------------------------------------------
 vmacro vdd 0 pwl(0 0 8n {vdd})
-vbench vbench 0 {vdd}
+vbench vbench 0 pwl(0 0 8n {vdd})
 
 * ------------------------------------------------------------------------------
 * Inputs through bench inverter pairs
 * ------------------------------------------------------------------------------
-vin_clk clk_in 0 pwl(0n {vdd} 10n {vdd} 10.2n 0 20n 0 20.2n {vdd} 30n {vdd} 30.2n 0 40n 0 40.2n {vdd} 50n {vdd} 50.2n 0 60n 0 60.2n {vdd} 70n {vdd} 70.2n 0 80n 0 80.2n {vdd} 90n {vdd} 90.2n 0 100n 0 100.2n {vdd} 110n {vdd} 110.2n 0 120n 0 120.2n {vdd} 130n {vdd} 130.2n 0 140n 0 140.2n {vdd} 150n {vdd} 150.2n 0 160n 0 160.2n {vdd} 170n {vdd} 170.2n 0 180n 0 180.2n {vdd} 190n {vdd} 190.2n 0 200n 0 200.2n {vdd} 210n {vdd} 210.2n 0 220n 0 220.2n {vdd} 230n {vdd} 230.2n 0 240n 0 240.2n {vdd} 250n {vdd} 250.2n 0 260n 0 260.2n {vdd} 270n {vdd} 270.2n 0 280n 0 280.2n {vdd} 290n {vdd} 290.2n 0 300n 0 300.2n {vdd} 310n {vdd} 310.2n 0 320n 0 320.2n {vdd} 330n {vdd} 330.2n 0 340n 0 340.2n {vdd} 350n {vdd} 350.2n 0 360n 0 360.2n {vdd} 370n {vdd} 370.2n 0 380n 0 380.2n {vdd} 390n {vdd} 390.2n 0 400n 0 400.2n {vdd} 410n {vdd} 410.2n 0 420n 0 420.2n {vdd} 430n {vdd} 430.2n 0 440n 0 440.2n {vdd} 450n {vdd} 450.2n 0 460n 0 460.2n {vdd} 470n {vdd} 470.2n 0 480n 0 480.2n {vdd} 490n {vdd} 490.2n 0 500n 0 500.2n {vdd} 510n {vdd} 510.2n 0 520n 0 520.2n {vdd} 530n {vdd} 530.2n 0 540n 0 540.2n {vdd} 550n {vdd} 550.2n 0 560n 0 560.2n {vdd} 570n {vdd} 570.2n 0 580n 0 580.2n {vdd} 590n {vdd} 590.2n 0 600n 0 600.2n {vdd} 610n {vdd} 610.2n 0 620n 0 620.2n {vdd} 630n {vdd} 630.2n 0 640n 0 640.2n {vdd} 650n {vdd} 650.2n 0 660n 0 660.2n {vdd} 670n {vdd} 670.2n 0 680n 0 680.2n {vdd} 690n {vdd} 690.2n 0 700n 0 700.2n {vdd} 710n {vdd} 710.2n 0 720n 0 720.2n {vdd} 730n {vdd} 730.2n 0 740n 0 740.2n {vdd} 750n {vdd} 750.2n 0 760n 0 760.2n {vdd} 770n {vdd} 770.2n 0 780n 0 780.2n {vdd} 790n {vdd} 790.2n 0 800n 0 800.2n {vdd} 810n {vdd} 810.2n 0 820n 0 820.2n {vdd} 830n {vdd} 830.2n 0 840n 0 840.2n {vdd} 850n {vdd} 850.2n 0 860n 0 860.2n {vdd} 870n {vdd} 870.2n 0 880n 0 880.2n {vdd} 890n {vdd} 890.2n 0 900n 0 900.2n {vdd} 910n {vdd} 910.2n 0 920n 0 920.2n {vdd} 930n {vdd} 930.2n 0 940n 0 940.2n {vdd} 950n {vdd} 950.2n 0 960n 0 960.2n {vdd} 970n {vdd} 970.2n 0 980n 0 980.2n {vdd} 990n {vdd} 990.2n 0 1000n 0 1000.2n {vdd} 1010n {vdd} 1010.2n 0 1020n 0 1020.2n {vdd} 1030n {vdd} 1030.2n 0 1040n 0 1040.2n {vdd} 1050n {vdd} 1050.2n 0 1060n 0 1060.2n {vdd} 1070n {vdd} 1070.2n 0 1080n 0 1080.2n {vdd} 1090n {vdd} 1090.2n 0 1100n 0 1100.2n {vdd} 1110n {vdd} 1110.2n 0 1120n 0 1120.2n {vdd} 1130n {vdd} 1130.2n 0 1140n 0 1140.2n {vdd} 1150n {vdd} 1150.2n 0 1160n 0 1160.2n {vdd} 1170n {vdd} 1170.2n 0 1180n 0 1180.2n {vdd} 1190n {vdd} 1190.2n 0 1200n 0 1200.2n {vdd} 1210n {vdd} 1210.2n 0 1220n 0 1220.2n {vdd} 1230n {vdd} 1230.2n 0 1240n 0 1240.2n {vdd} 1250n {vdd} 1250.2n 0 1260n 0 1260.2n {vdd} 1270n {vdd} 1270.2n 0 1280n 0 1280.2n {vdd} 1290n {vdd} 1290.2n 0 1300n 0 1300.2n {vdd} 1310n {vdd} 1310.2n 0)
+vin_clk clk_in 0 pwl(0n 0 8n {vdd} 10n {vdd} 10.2n 0 20n 0 20.2n {vdd} 30n {vdd} 30.2n 0 40n 0 40.2n {vdd} 50n {vdd} 50.2n 0 60n 0 60.2n {vdd} 70n {vdd} 70.2n 0 80n 0 80.2n {vdd} 90n {vdd} 90.2n 0 100n 0 100.2n {vdd} 110n {vdd} 110.2n 0 120n 0 120.2n {vdd} 130n {vdd} 130.2n 0 140n 0 140.2n {vdd} 150n {vdd} 150.2n 0 160n 0 160.2n {vdd} 170n {vdd} 170.2n 0 180n 0 180.2n {vdd} 190n {vdd} 190.2n 0 200n 0 200.2n {vdd} 210n {vdd} 210.2n 0 220n 0 220.2n {vdd} 230n {vdd} 230.2n 0 240n 0 240.2n {vdd} 250n {vdd} 250.2n 0 260n 0 260.2n {vdd} 270n {vdd} 270.2n 0 280n 0 280.2n {vdd} 290n {vdd} 290.2n 0 300n 0 300.2n {vdd} 310n {vdd} 310.2n 0 320n 0 320.2n {vdd} 330n {vdd} 330.2n 0 340n 0 340.2n {vdd} 350n {vdd} 350.2n 0 360n 0 360.2n {vdd} 370n {vdd} 370.2n 0 380n 0 380.2n {vdd} 390n {vdd} 390.2n 0 400n 0 400.2n {vdd} 410n {vdd} 410.2n 0 420n 0 420.2n {vdd} 430n {vdd} 430.2n 0 440n 0 440.2n {vdd} 450n {vdd} 450.2n 0 460n 0 460.2n {vdd} 470n {vdd} 470.2n 0 480n 0 480.2n {vdd} 490n {vdd} 490.2n 0 500n 0 500.2n {vdd} 510n {vdd} 510.2n 0 520n 0 520.2n {vdd} 530n {vdd} 530.2n 0 540n 0 540.2n {vdd} 550n {vdd} 550.2n 0 560n 0 560.2n {vdd} 570n {vdd} 570.2n 0 580n 0 580.2n {vdd} 590n {vdd} 590.2n 0 600n 0 600.2n {vdd} 610n {vdd} 610.2n 0 620n 0 620.2n {vdd} 630n {vdd} 630.2n 0 640n 0 640.2n {vdd} 650n {vdd} 650.2n 0 660n 0 660.2n {vdd} 670n {vdd} 670.2n 0 680n 0 680.2n {vdd} 690n {vdd} 690.2n 0 700n 0 700.2n {vdd} 710n {vdd} 710.2n 0 720n 0 720.2n {vdd} 730n {vdd} 730.2n 0 740n 0 740.2n {vdd} 750n {vdd} 750.2n 0 760n 0 760.2n {vdd} 770n {vdd} 770.2n 0 780n 0 780.2n {vdd} 790n {vdd} 790.2n 0 800n 0 800.2n {vdd} 810n {vdd} 810.2n 0 820n 0 820.2n {vdd} 830n {vdd} 830.2n 0 840n 0 840.2n {vdd} 850n {vdd} 850.2n 0 860n 0 860.2n {vdd} 870n {vdd} 870.2n 0 880n 0 880.2n {vdd} 890n {vdd} 890.2n 0 900n 0 900.2n {vdd} 910n {vdd} 910.2n 0 920n 0 920.2n {vdd} 930n {vdd} 930.2n 0 940n 0 940.2n {vdd} 950n {vdd} 950.2n 0 960n 0 960.2n {vdd} 970n {vdd} 970.2n 0 980n 0 980.2n {vdd} 990n {vdd} 990.2n 0 1000n 0 1000.2n {vdd} 1010n {vdd} 1010.2n 0 1020n 0 1020.2n {vdd} 1030n {vdd} 1030.2n 0 1040n 0 1040.2n {vdd} 1050n {vdd} 1050.2n 0 1060n 0 1060.2n {vdd} 1070n {vdd} 1070.2n 0 1080n 0 1080.2n {vdd} 1090n {vdd} 1090.2n 0 1100n 0 1100.2n {vdd} 1110n {vdd} 1110.2n 0 1120n 0 1120.2n {vdd} 1130n {vdd} 1130.2n 0 1140n 0 1140.2n {vdd} 1150n {vdd} 1150.2n 0 1160n 0 1160.2n {vdd} 1170n {vdd} 1170.2n 0 1180n 0 1180.2n {vdd} 1190n {vdd} 1190.2n 0 1200n 0 1200.2n {vdd} 1210n {vdd} 1210.2n 0 1220n 0 1220.2n {vdd} 1230n {vdd} 1230.2n 0 1240n 0 1240.2n {vdd} 1250n {vdd} 1250.2n 0 1260n 0 1260.2n {vdd} 1270n {vdd} 1270.2n 0 1280n 0 1280.2n {vdd} 1290n {vdd} 1290.2n 0 1300n 0 1300.2n {vdd} 1310n {vdd} 1310.2n 0)
 xin_clk clk_in clk vbench 0 input_buffer
 vin_en en_in 0 pwl(0n 0 30n 0 30.2n {vdd})
 xin_en en_in en vbench 0 input_buffer
@@ -377,7 +377,7 @@ ipreset_r1b xdut.r1b 0 pwl(0n 30u 8n 30u 8.5n 0)
 ipreset_r0q xdut.r0q 0 pwl(0n 30u 8n 30u 8.5n 0)
 ipreset_r0b 0 xdut.r0b pwl(0n 30u 8n 30u 8.5n 0)
 
-.tran 0.1n 1320n
+.tran 0.1n 1320n 0 2n
 .control
 set num_threads=1
 save v(vdd) v(clk) v(xdut.wl_end) v(vt_probe) i(vmacro) v(xdut.r1q) v(xdut.r0q) v(xdut.wwl0)

@@ -2,7 +2,7 @@
 # ==============================================================================
 # make_benches.py    types out the whole-macro benches
 # ==============================================================================
-"""Write benches/macro.sp, short.sp, unique.sp, disturb.sp and retention.sp.
+"""Write the whole-macro decks named in measure/schedule.py into benches/.
 
 The decks are regular (one PWL source per pin, one load per output, one .ic per
 preloaded node), so they are typed out from measure/schedule.py, which the
@@ -23,13 +23,18 @@ Q_LOAD_FF = 20
 DOUT_LOAD_FF = 20
 PRESET_UA = 30
 VT_PROBE_NA = 100       # constant-current threshold, per square of M1
+PACE_NS = 0.5
+IDLE_MAX_STEP = "100n"
+ACCESS_MAX_STEP = "2n"
 
 TITLES = {
     "macro": "macro bench: checkerboard and its inverse through every word at 50 MHz",
     "short": "short bench: four cycles of the macro bench, for timing and quick checks",
+    "first_write": "first_write bench: a write after one short clock-low phase from power-up",
     "unique": "unique bench: a different non-periodic code in every word at 50 MHz",
-    "disturb": "disturb bench: toggling writes to word 15 and reads of word 14",
+    "disturb": "disturb bench: toggling writes to word 15 and reads of words 14 and 13",
     "retention": "retention bench: idle supply current with the clock stopped",
+    "idle_states": "idle_states bench: supply current with the clock stopped high or low",
 }
 
 
@@ -46,51 +51,71 @@ def microns(text: str) -> float:
     return float(text.rstrip("u"))
 
 
+def nanoseconds(time: float) -> str:
+    return f"{time:.3f}".rstrip("0").rstrip(".") + "n"
+
+
 def pwl(points: list[tuple[float, str]]) -> str:
-    return "pwl(" + " ".join(f"{t:g}n {level}" for t, level in points) + ")"
+    return "pwl(" + " ".join(f"{nanoseconds(t)} {level}" for t, level in points) + ")"
 
 
 def level(bit: int) -> str:
     return "{vdd}" if bit else "0"
 
 
-def input_levels(sequence) -> dict[str, list[int]]:
-    """Logic level of every input pin for each cycle."""
+def input_events(sequence) -> dict[str, list[tuple[float, int]]]:
+    """Times at which each input pin takes a new logic level."""
     pins = {name: [] for name in ["en", "we"] + [f"a{i}" for i in range(4)]
             + [f"d{i}" for i in range(BITS)]}
-    for cycle in sequence.cycles:
+    for k, cycle in enumerate(sequence.cycles):
         active = cycle.op != "idle"
-        pins["en"].append(int(active))
-        pins["we"].append(int(cycle.op == "write"))
+        levels = {"en": int(active), "we": int(cycle.op == "write")}
         for i in range(4):
-            pins[f"a{i}"].append((cycle.word >> i) & 1 if active else 0)
+            levels[f"a{i}"] = (cycle.word >> i) & 1 if active else 0
         for i in range(BITS):
-            pins[f"d{i}"].append((cycle.data >> i) & 1 if cycle.op == "write" else 0)
+            levels[f"d{i}"] = (cycle.data >> i) & 1 if cycle.op == "write" else 0
+        launch, release = sequence.launch_ns(k), sequence.release_ns(k)
+        for name, bit in levels.items():
+            pins[name].append((launch, bit))
+            if release is not None:
+                pins[name].append((release, 0))
     return pins
 
 
-def input_source(name: str, levels: list[int], sequence) -> str:
+def input_source(name: str, events: list[tuple[float, int]]) -> str:
     points = [(0.0, level(0))]
     current = 0
-    for k, bit in enumerate(levels):
+    for time, bit in events:
         if bit != current:
-            launch = sequence.rise_ns(k) - schedule.HIGH_NS
-            points += [(launch, level(current)), (launch + EDGE_NS, level(bit))]
+            points += [(time, level(current)), (time + EDGE_NS, level(bit))]
             current = bit
     return f"vin_{name} {name}_in 0 {pwl(points)}"
 
 
 def clock_source(sequence) -> str:
-    start = 1 if sequence.ramp else 0
-    points = [(0.0, level(start))]
+    points = [(0.0, level(0))]
     if sequence.ramp:
-        fall = sequence.rise_ns(0) - schedule.HIGH_NS
+        # CLK is held high from power-up: it rises with the bench supply.
+        points += [(RAMP_NS, level(1))]
+        fall = schedule.FIRST_FALL_NS
         points += [(fall, level(1)), (fall + EDGE_NS, level(0))]
     for k in range(len(sequence.cycles)):
         rise, fall = sequence.rise_ns(k), sequence.fall_ns(k)
-        points += [(rise, level(0)), (rise + EDGE_NS, level(1)),
-                   (fall, level(1)), (fall + EDGE_NS, level(0))]
+        points += [(rise, level(0)), (rise + EDGE_NS, level(1))]
+        if fall < sequence.end_ns():
+            points += [(fall, level(1)), (fall + EDGE_NS, level(0))]
     return f"vin_clk clk_in 0 {pwl(points)}"
+
+
+def pace_source(sequence) -> str:
+    """Breakpoints every PACE_NS from each cycle's input launch to a period after its edge."""
+    ticks = set()
+    for k in range(len(sequence.cycles)):
+        start = 0.0 if k == 0 else sequence.launch_ns(k)
+        stop = min(sequence.rise_ns(k) + schedule.PERIOD_NS, sequence.end_ns())
+        first, last = round(start / PACE_NS), round(stop / PACE_NS)
+        ticks.update(range(first, last + 1))
+    return f"vpace pace 0 {pwl([(tick * PACE_NS, '0') for tick in sorted(ticks)])}"
 
 
 def q_net(word: int, bit: int) -> str:
@@ -100,6 +125,8 @@ def q_net(word: int, bit: int) -> str:
 def saved_vectors(sequence) -> list[str]:
     if sequence.name == "retention":
         return ["i(vmacro)"]
+    if sequence.idle_states:
+        return ["v(vdd)", "v(clk)", "i(vmacro)"]
     names = ["v(vdd)", "v(clk)", "v(xdut.wl_end)", "v(vt_probe)", "i(vmacro)",
              "v(xdut.r1q)", "v(xdut.r0q)"]
     names += [f"v(xdut.wwl{w})" for w in range(WORDS)]
@@ -111,6 +138,9 @@ def saved_vectors(sequence) -> list[str]:
         names += [f"v(xdut.xarray.b{w}_{b})" for b in range(BITS)]
     for w in range(Q_WORDS):
         names += [f"v({q_net(w, b)})" for b in range(BITS)]
+    if sequence.name == "disturb":
+        names += [f"v(xdut.xarray.a{w}_{b})" for w, b in sequence.held_zeros()]
+        names += ["v(trip_a)", "v(trip_b)"]
     return list(dict.fromkeys(names))
 
 
@@ -140,16 +170,20 @@ def deck(sequence) -> str:
              ".include ../circuit/sessiletrimram.sp",
              "", "* " + "-" * 78, "* Supplies", "* " + "-" * 78]
     if sequence.ramp:
+        # The input drivers ramp with the macro, as on a chip. With the drivers
+        # up and VDD at zero, the operating point at -40 C found no solution
+        # once the guard delay's rppd string came from its extracted layout.
         lines.append(f"vmacro vdd 0 pwl(0 0 {RAMP_NS:g}n {{vdd}})")
+        lines.append(f"vbench vbench 0 pwl(0 0 {RAMP_NS:g}n {{vdd}})")
     else:
         lines.append("vmacro vdd 0 {vdd}")
-    lines.append("vbench vbench 0 {vdd}")
+        lines.append("vbench vbench 0 {vdd}")
 
     lines += ["", "* " + "-" * 78, "* Inputs through bench inverter pairs", "* " + "-" * 78]
     lines.append(clock_source(sequence))
     lines.append("xin_clk clk_in clk vbench 0 input_buffer")
-    for pin, levels in input_levels(sequence).items():
-        lines.append(input_source(pin, levels, sequence))
+    for pin, events in input_events(sequence).items():
+        lines.append(input_source(pin, events))
         lines.append(f"xin_{pin} {pin}_in {pin} vbench 0 input_buffer")
     for i in range(3):
         bit = (schedule.DELAY_CODE >> i) & 1
@@ -186,15 +220,27 @@ def deck(sequence) -> str:
     if sequence.preload:
         lines += ["", "* " + "-" * 78, "* Preloaded words", "* " + "-" * 78]
         lines += preload_lines(sequence)
+    if sequence.name == "disturb":
+        lines += ["", "* " + "-" * 78, "* INV1 trip point", "* " + "-" * 78,
+                  "* A spare cell in hold on the bench supply, node a ramped over the whole run.",
+                  f"vtrip_a trip_a 0 pwl(0 0 {nanoseconds(sequence.end_ns())} {{vdd}})",
+                  "xtrip 0 0 0 vbench 0 trip_q trip_a trip_b vbench 0 bitcell",
+                  "", "* The kit's MOS model keeps its own 1e-15 S from drain to source. gmin is",
+                  "* set no higher and no shunt is used, so that the leakage of the devices",
+                  "* alone sets a cold stored level.",
+                  ".option gmin=1e-15"]
 
-    if sequence.preload:
-        lines += ["", "* The macro's operating point at full supply with a preload converges only",
-                  "* with a shunt of 1 Tohm on every node, which moves no held bit.",
-                  ".option rshunt=1e12"]
     if sequence.stop_ns is not None:
-        tran = f".tran 0.1n {sequence.end_ns():g}n 0 100n"
+        lines += ["", "* Breakpoints every 0.5 ns while the clock runs hold the time step near that",
+                  "* of the access benches. With the 100 ns maximum step alone, the step grew",
+                  "* through the supply ramp until the solver failed.",
+                  pace_source(sequence)]
+        tran = f".tran 0.1n {nanoseconds(sequence.end_ns())} 0 {IDLE_MAX_STEP}"
     else:
-        tran = f".tran 0.1n {sequence.end_ns():g}n"
+        # The PWL corners are breakpoints, so a 2 ns step cap still resolves
+        # every edge. The short bench ran 19% faster than with 0.1 ns and its
+        # figures moved by 0.03 ns or less.
+        tran = f".tran 0.1n {nanoseconds(sequence.end_ns())} 0 {ACCESS_MAX_STEP}"
     lines += ["", tran, ".control", "set num_threads=1"]
     saved = saved_vectors(sequence)
     for start in range(0, len(saved), 8):

@@ -12,12 +12,12 @@ short bench: four cycles of the macro bench, for timing and quick checks
 * Supplies
 * ------------------------------------------------------------------------------
 vmacro vdd 0 pwl(0 0 8n {vdd})
-vbench vbench 0 {vdd}
+vbench vbench 0 pwl(0 0 8n {vdd})
 
 * ------------------------------------------------------------------------------
 * Inputs through bench inverter pairs
 * ------------------------------------------------------------------------------
-vin_clk clk_in 0 pwl(0n {vdd} 10n {vdd} 10.2n 0 20n 0 20.2n {vdd} 30n {vdd} 30.2n 0 40n 0 40.2n {vdd} 50n {vdd} 50.2n 0 60n 0 60.2n {vdd} 70n {vdd} 70.2n 0 80n 0 80.2n {vdd} 90n {vdd} 90.2n 0)
+vin_clk clk_in 0 pwl(0n 0 8n {vdd} 10n {vdd} 10.2n 0 20n 0 20.2n {vdd} 30n {vdd} 30.2n 0 40n 0 40.2n {vdd} 50n {vdd} 50.2n 0 60n 0 60.2n {vdd} 70n {vdd} 70.2n 0 80n 0 80.2n {vdd} 90n {vdd} 90.2n 0)
 xin_clk clk_in clk vbench 0 input_buffer
 vin_en en_in 0 pwl(0n 0 30n 0 30.2n {vdd})
 xin_en en_in en vbench 0 input_buffer
@@ -377,7 +377,7 @@ ipreset_r1b xdut.r1b 0 pwl(0n 30u 8n 30u 8.5n 0)
 ipreset_r0q xdut.r0q 0 pwl(0n 30u 8n 30u 8.5n 0)
 ipreset_r0b 0 xdut.r0b pwl(0n 30u 8n 30u 8.5n 0)
 
-.tran 0.1n 100n
+.tran 0.1n 100n 0 2n
 .control
 set num_threads=1
 save v(vdd) v(clk) v(xdut.wl_end) v(vt_probe) i(vmacro) v(xdut.r1q) v(xdut.r0q) v(xdut.wwl0)

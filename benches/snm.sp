@@ -9,6 +9,11 @@ vdd    vdd  0  {vdd}
 vbl    bl   0  0
 xcell  bl 0 0 vdd 0 q a b vdd 0 bitcell
 
+* The kit's MOS model keeps its own 1e-15 S from drain to source. gmin is set
+* no higher and no shunt is used, so that the leakage of the devices alone
+* sets a cold stored level.
+.option gmin=1e-15
+
 * ------------------------------------------------------------------------------
 * Forcing sources
 * ------------------------------------------------------------------------------

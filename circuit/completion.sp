@@ -22,11 +22,11 @@ xhr0bn r0bh r0b vss vss sg13_hv_nmos w=0.3u l=2u    $ weak pull-down, high trip
 
 * r1b below the low trip (R1 written), r1bl high
 xlr1bn r1bl r1b vss vss sg13_hv_nmos w=0.8u l=0.6u  $ strong pull-down, low trip
-xlr1bp r1bl r1b vdd vdd sg13_hv_pmos w=0.3u l=1.5u  $ weak pull-up, low trip
+xlr1bp r1bl r1b vdd vdd sg13_hv_pmos w=0.5u l=1u    $ weaker pull-up, low trip, quick with wiring
 
 * r0q below the low trip (R0 written), r0ql high
 xlr0qn r0ql r0q vss vss sg13_hv_nmos w=0.8u l=0.6u  $ strong pull-down, low trip
-xlr0qp r0ql r0q vdd vdd sg13_hv_pmos w=0.3u l=1.5u  $ weak pull-up, low trip
+xlr0qp r0ql r0q vdd vdd sg13_hv_pmos w=0.5u l=1u    $ weaker pull-up, low trip, quick with wiring
 
 * ------------------------------------------------------------------------------
 * Detector buffers
@@ -39,9 +39,9 @@ xbr1qn r1qf r1qh vss vss sg13_hv_nmos w=0.3u l=1u    $ weak, little crowbar curr
 xbr0bp r0bf r0bh vdd vdd sg13_hv_pmos w=0.6u l=0.5u  $ high trip, catches the slow fall early
 xbr0bn r0bf r0bh vss vss sg13_hv_nmos w=0.3u l=1u    $ weak, little crowbar current
 xbr1bp r1bf r1bl vdd vdd sg13_hv_pmos w=0.3u l=1u    $ weak, little crowbar current
-xbr1bn r1bf r1bl vss vss sg13_hv_nmos w=0.3u l=0.6u  $ low trip, catches the slow rise early
+xbr1bn r1bf r1bl vss vss sg13_hv_nmos w=0.6u l=0.6u  $ low trip, catches the slow rise early
 xbr0qp r0qf r0ql vdd vdd sg13_hv_pmos w=0.3u l=1u    $ weak, little crowbar current
-xbr0qn r0qf r0ql vss vss sg13_hv_nmos w=0.3u l=0.6u  $ low trip, catches the slow rise early
+xbr0qn r0qf r0ql vss vss sg13_hv_nmos w=0.6u l=0.6u  $ low trip, catches the slow rise early
 
 * ------------------------------------------------------------------------------
 * Cleared detectors
@@ -90,9 +90,9 @@ xhighp1 highb armed vdd vdd sg13_hv_pmos w=0.3u l=0.5u  $ one NOR input
 xhighp2 highb r1qf  vdd vdd sg13_hv_pmos w=0.3u l=0.5u  $ one NOR input
 xhighp3 highb r0bf  vdd vdd sg13_hv_pmos w=0.3u l=0.5u  $ one NOR input
 
-xdonep1 done highb dn1 vdd sg13_hv_pmos w=1u   l=0.5u  $ three-stack, drives the guard delay
-xdonep2 dn1  r1bf  dn2 vdd sg13_hv_pmos w=1u   l=0.5u  $ three-stack
-xdonep3 dn2  r0qf  vdd vdd sg13_hv_pmos w=1u   l=0.5u  $ three-stack
+xdonep1 done highb dn1 vdd sg13_hv_pmos w=2u   l=0.5u  $ three-stack, drives the guard delay and its wiring
+xdonep2 dn1  r1bf  dn2 vdd sg13_hv_pmos w=2u   l=0.5u  $ three-stack
+xdonep3 dn2  r0qf  vdd vdd sg13_hv_pmos w=2u   l=0.5u  $ three-stack
 xdonen1 done highb vss vss sg13_hv_nmos w=0.3u l=0.6u  $ falls as WLEN resets the latch
 xdonen2 done r1bf  vss vss sg13_hv_nmos w=0.3u l=0.6u  $ not timed
 xdonen3 done r0qf  vss vss sg13_hv_nmos w=0.3u l=0.6u  $ not timed

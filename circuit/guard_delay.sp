@@ -16,10 +16,10 @@
 
 xinvrunp runb  run   vdd   vdd  sg13_hv_pmos w=0.5u l=0.5u  $ enable inverter, one gate load
 xinvrunn runb  run   vss   vss  sg13_hv_nmos w=0.3u l=0.6u  $ enable inverter
-xrtop    vdd   rmidt vss   rppd w=0.5u       l=340u         $ upper 2/3 of 270 kohm, 8.5 uA at tt
+xrtop    vdd   rmidt vss   rppd w=0.5u       l=340u         $ upper 2/3 of 270 kohm for 8.5 uA at tt, as 20 bars of 17 um
 xenable  rmidt run   rmidb vss  sg13_hv_nmos w=1u   l=0.6u  $ enable switch near mid-rail, low ron
-xrbot    rmidb vbn   vss   rppd w=0.5u       l=175u         $ lower 1/3, balances rest charge
-xdiode   vbn   vbn   vss   vss  sg13_hv_nmos w=1u   l=1u    $ reference, same finger as the foot
+xrbot    rmidb vbn   vss   rppd w=0.5u       l=175u         $ lower 1/3, balances rest charge, as 10 bars of 17.5 um
+xdiode   vbn   vbn   vss   vss  sg13_hv_nmos w=0.3u l=1u    $ reference, 0.3 of a foot finger, so the foot mirrors 27x
 xbiasoff vbn   runb  vss   vss  sg13_hv_nmos w=0.3u l=0.6u  $ holds vbn at VSS while run is low
 
 * ------------------------------------------------------------------------------
@@ -32,9 +32,9 @@ xbiasoff vbn   runb  vss   vss  sg13_hv_nmos w=0.3u l=0.6u  $ holds vbn at VSS w
 * done outlasts WLEN, and wl_end is gated by wlen in any case.
 
 xpulldone x done vdd vdd sg13_hv_pmos w=0.5u l=0.5u       $ unstarved return, small x load
-xpullwlen x wlen vdd vdd sg13_hv_pmos w=0.5u l=0.5u       $ unstarved return, 3x the foot current
-xstackd   x done s   vss sg13_hv_nmos w=0.5u l=0.6u       $ small, little charge shared with s
-xfoot     s vbn  vss vss sg13_hv_nmos w=4u   l=1u   ng=4  $ 4x mirror of the diode
+xpullwlen x wlen vdd vdd sg13_hv_pmos w=1u   l=0.5u       $ unstarved return, 3x the foot current
+xstackd   x done s   vss sg13_hv_nmos w=0.8u l=0.6u       $ small, little charge shared with s
+xfoot     s vbn  vss vss sg13_hv_nmos w=8u   l=1u   ng=8  $ 27x mirror of the diode, code 0 under 1 ns at fs_hot with its wiring
 xfootoff  s runb vss vss sg13_hv_nmos w=0.3u l=0.6u       $ ties s while the bias is off
 
 * ------------------------------------------------------------------------------
@@ -61,9 +61,13 @@ xtie0 c0 dlyb0 vss vss sg13_hv_nmos w=0.3u l=0.6u  $ minimum, holds a deselected
 xtie1 c1 dlyb1 vss vss sg13_hv_nmos w=0.3u l=0.6u  $ minimum, holds a deselected capacitor
 xtie2 c2 dlyb2 vss vss sg13_hv_nmos w=0.3u l=0.6u  $ minimum, holds a deselected capacitor
 
-xcap0 c0 vss cap_cmim w=1.8u  l=1.8u   $ 1 LSB, 5 fF, about 0.25 ns at tt
-xcap1 c1 vss cap_cmim w=2.55u l=2.55u  $ 2 LSB, 10 fF
-xcap2 c2 vss cap_cmim w=3.6u  l=3.6u   $ 4 LSB, 20 fF
+xcap0a c0 vss cap_cmim w=1.8u l=1.8u  $ 1 LSB, one 5 fF unit, about 0.25 ns at tt
+xcap1a c1 vss cap_cmim w=1.8u l=1.8u  $ 2 LSB, two units
+xcap1b c1 vss cap_cmim w=1.8u l=1.8u  $ 2 LSB, two units
+xcap2a c2 vss cap_cmim w=1.8u l=1.8u  $ 4 LSB, four units
+xcap2b c2 vss cap_cmim w=1.8u l=1.8u  $ 4 LSB, four units
+xcap2c c2 vss cap_cmim w=1.8u l=1.8u  $ 4 LSB, four units
+xcap2d c2 vss cap_cmim w=1.8u l=1.8u  $ 4 LSB, four units
 
 * ------------------------------------------------------------------------------
 * Output

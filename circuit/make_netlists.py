@@ -84,12 +84,12 @@ def top_netlist() -> str:
 
     lines += [""] + rule("Control")
     lines += wrap("xcontrol clk en we a0 a1 a2 a3",
-                  indexed("d", BITS) + ["wl_end", "rwwl"] + indexed("aq", 4)
-                  + indexed("dq", BITS) + ["wlen", "blen", "rden", "clear", "clearb", "run",
+                  indexed("d", BITS) + ["wl_end", "rwwl", "rbl1"] + indexed("aq", 4)
+                  + indexed("dq", BITS) + ["wlen", "wlenb", "blen", "rden", "rdenb", "clear", "run",
                                            "vdd", "vss", "control"])
 
     lines += [""] + rule("Row decoder")
-    lines += wrap("xdecoder aq0 aq1 aq2 aq3 wlen rden",
+    lines += wrap("xdecoder aq0 aq1 aq2 aq3 wlenb rdenb",
                   indexed("wwl", WORDS) + indexed("rwl", WORDS) + indexed("rwlb", WORDS)
                   + ["vdd", "vss", "row_decoder"])
 
@@ -103,7 +103,7 @@ def top_netlist() -> str:
     lines.append("xwrite_r0 vss blen rbl0 vdd vss write_driver")
 
     lines += [""] + rule("Replica column, detector and guard delay")
-    lines.append("xreplica wlen rbl1 rbl0 clear clearb r1q r1b r0q r0b rwwl vdd vss replica_column")
+    lines.append("xreplica wlenb rbl1 rbl0 clear r1q r1b r0q r0b rwwl vdd vss replica_column")
     lines.append("xcompletion wlen r1q r1b r0q r0b done vdd vss completion")
     lines.append("xguard done wlen run dly0 dly1 dly2 wl_end vdd vss guard_delay")
 

@@ -2,25 +2,45 @@
 * replica_column.sp    replica word line, replica cells and clear devices
 * ==============================================================================
 
-.subckt replica_column wlen rbl1 rbl0 clear clearb r1q r1b r0q r0b rwwl vdd vss
+* ------------------------------------------------------------------------------
+* Copy of the decoder's enable gate, select input tied to its selected level
+* ------------------------------------------------------------------------------
+
+.subckt enable_nor_copy out enb vdd vss
+xp1   out  enb  np   vdd sg13_hv_pmos w=2u   l=0.5u  $ half of enable_nor
+xp2   np   vss  vdd  vdd sg13_hv_pmos w=2u   l=0.5u  $ half, select tied low
+xn1   out  enb  vss  vss sg13_hv_nmos w=1u   l=0.6u  $ half of enable_nor
+xn2   out  vss  vss  vss sg13_hv_nmos w=0.3u l=0.6u  $ copy, off, load only
+.ends enable_nor_copy
+
+.subckt replica_column wlenb rbl1 rbl0 clear r1q r1b r0q r0b rwwl vdd vss
 
 * ------------------------------------------------------------------------------
 * Replica word-line driver
 * ------------------------------------------------------------------------------
-* NAND3 and driver copied from the row of row_decoder.sp, sizes unchanged, so
-* that rwwl rises and falls with a data word line. The predecode inputs are
-* tied high, and their devices stay in place for the load they put on wg.
+* The enable gate, the enabled predecode line with its load, the row NAND2
+* and the driver are copied from row_decoder.sp at half width, so that
+* rwwl rises and falls with a data word line. The select inputs are tied to
+* their selected levels, and their devices stay in place for their load.
+* Each wire estimate copied from the data side is drawn as the column's own
+* wire and topped up with 5 fF MIM units to the estimate. The extracted
+* wiring of this layout gave whi 10.5 fF and rwwl 22 fF, above the 5 fF and
+* 15 fF they copy, so neither has a unit.
 
-xwn1 wg   wlen w1  vss sg13_hv_nmos w=1.5u l=0.6u  $ row copy, WLEN next to the output
-xwn2 w1   vdd  w2  vss sg13_hv_nmos w=1.5u l=0.6u  $ row copy, predecode tied high
-xwn3 w2   vdd  vss vss sg13_hv_nmos w=1.5u l=0.6u  $ row copy, predecode tied high
-xwp1 wg   wlen vdd vdd sg13_hv_pmos w=1.5u l=0.5u  $ row copy
-xwp2 wg   vdd  vdd vdd sg13_hv_pmos w=0.5u l=0.5u  $ row copy, off, load only
-xwp3 wg   vdd  vdd vdd sg13_hv_pmos w=0.5u l=0.5u  $ row copy, off, load only
-xwdn rwwl wg   vss vss sg13_hv_nmos w=3u   l=0.6u  $ row copy
-xwdp rwwl wg   vdd vdd sg13_hv_pmos w=8u   l=0.5u  $ row copy
+xwe   whi  wlenb vdd vss enable_nor_copy
+xwl1  vss  whi vss vss sg13_hv_nmos w=0.75u l=0.6u  $ half row NAND2 input load, three unselected rows
+xwl2  vss  whi vss vss sg13_hv_nmos w=0.75u l=0.6u  $ half row NAND2 input load
+xwl3  vss  whi vss vss sg13_hv_nmos w=0.75u l=0.6u  $ half row NAND2 input load
+xwl1p vdd  whi vdd vdd sg13_hv_pmos w=1.25u l=0.5u  $ half row NAND2 input load
+xwl2p vdd  whi vdd vdd sg13_hv_pmos w=1.25u l=0.5u  $ half row NAND2 input load
+xwl3p vdd  whi vdd vdd sg13_hv_pmos w=1.25u l=0.5u  $ half row NAND2 input load
 
-cwwl rwwl vss 30f  $ word-line wire estimate
+xwn1 wg   whi  w1  vss sg13_hv_nmos w=0.75u l=0.6u $ half row, whi next to the output
+xwn2 w1   vdd  vss vss sg13_hv_nmos w=0.75u l=0.6u $ half row, low predecode tied high
+xwp1 wg   whi  vdd vdd sg13_hv_pmos w=1.25u l=0.5u $ half row
+xwp2 wg   vdd  vdd vdd sg13_hv_pmos w=0.3u l=0.5u  $ row copy, off, load only
+xwdn rwwl wg   vss vss sg13_hv_nmos w=1.5u l=0.6u  $ half row driver
+xwdp rwwl wg   vdd vdd sg13_hv_pmos w=4u   l=0.5u  $ half row driver
 
 * ------------------------------------------------------------------------------
 * Dummy gate loads on rwwl
@@ -28,38 +48,20 @@ cwwl rwwl vss 30f  $ word-line wire estimate
 * Each position copies a cell's M1 and M2 gates. Source, drain and body sit on
 * one rail, so a dummy has no channel or junction leakage path.
 
-xd0m1  vss rwwl vss vss sg13_hv_nmos w=2u   l=0.6u  $ cell M1 gate
+xd0m1  vss rwwl vss vss sg13_hv_nmos w=2u   l=0.6u ng=2  $ cell M1 gate
 xd0m2  vdd rwwl vdd vdd sg13_hv_pmos w=0.3u l=0.5u  $ cell M2 gate
-xd1m1  vss rwwl vss vss sg13_hv_nmos w=2u   l=0.6u  $ cell M1 gate
+xd1m1  vss rwwl vss vss sg13_hv_nmos w=2u   l=0.6u ng=2  $ cell M1 gate
 xd1m2  vdd rwwl vdd vdd sg13_hv_pmos w=0.3u l=0.5u  $ cell M2 gate
-xd2m1  vss rwwl vss vss sg13_hv_nmos w=2u   l=0.6u  $ cell M1 gate
+xd2m1  vss rwwl vss vss sg13_hv_nmos w=2u   l=0.6u ng=2  $ cell M1 gate
 xd2m2  vdd rwwl vdd vdd sg13_hv_pmos w=0.3u l=0.5u  $ cell M2 gate
-xd3m1  vss rwwl vss vss sg13_hv_nmos w=2u   l=0.6u  $ cell M1 gate
+xd3m1  vss rwwl vss vss sg13_hv_nmos w=2u   l=0.6u ng=2  $ cell M1 gate
 xd3m2  vdd rwwl vdd vdd sg13_hv_pmos w=0.3u l=0.5u  $ cell M2 gate
-xd4m1  vss rwwl vss vss sg13_hv_nmos w=2u   l=0.6u  $ cell M1 gate
+xd4m1  vss rwwl vss vss sg13_hv_nmos w=2u   l=0.6u ng=2  $ cell M1 gate
 xd4m2  vdd rwwl vdd vdd sg13_hv_pmos w=0.3u l=0.5u  $ cell M2 gate
-xd5m1  vss rwwl vss vss sg13_hv_nmos w=2u   l=0.6u  $ cell M1 gate
+xd5m1  vss rwwl vss vss sg13_hv_nmos w=2u   l=0.6u ng=2  $ cell M1 gate
 xd5m2  vdd rwwl vdd vdd sg13_hv_pmos w=0.3u l=0.5u  $ cell M2 gate
-xd6m1  vss rwwl vss vss sg13_hv_nmos w=2u   l=0.6u  $ cell M1 gate
+xd6m1  vss rwwl vss vss sg13_hv_nmos w=2u   l=0.6u ng=2  $ cell M1 gate
 xd6m2  vdd rwwl vdd vdd sg13_hv_pmos w=0.3u l=0.5u  $ cell M2 gate
-xd7m1  vss rwwl vss vss sg13_hv_nmos w=2u   l=0.6u  $ cell M1 gate
-xd7m2  vdd rwwl vdd vdd sg13_hv_pmos w=0.3u l=0.5u  $ cell M2 gate
-xd8m1  vss rwwl vss vss sg13_hv_nmos w=2u   l=0.6u  $ cell M1 gate
-xd8m2  vdd rwwl vdd vdd sg13_hv_pmos w=0.3u l=0.5u  $ cell M2 gate
-xd9m1  vss rwwl vss vss sg13_hv_nmos w=2u   l=0.6u  $ cell M1 gate
-xd9m2  vdd rwwl vdd vdd sg13_hv_pmos w=0.3u l=0.5u  $ cell M2 gate
-xd10m1 vss rwwl vss vss sg13_hv_nmos w=2u   l=0.6u  $ cell M1 gate
-xd10m2 vdd rwwl vdd vdd sg13_hv_pmos w=0.3u l=0.5u  $ cell M2 gate
-xd11m1 vss rwwl vss vss sg13_hv_nmos w=2u   l=0.6u  $ cell M1 gate
-xd11m2 vdd rwwl vdd vdd sg13_hv_pmos w=0.3u l=0.5u  $ cell M2 gate
-xd12m1 vss rwwl vss vss sg13_hv_nmos w=2u   l=0.6u  $ cell M1 gate
-xd12m2 vdd rwwl vdd vdd sg13_hv_pmos w=0.3u l=0.5u  $ cell M2 gate
-xd13m1 vss rwwl vss vss sg13_hv_nmos w=2u   l=0.6u  $ cell M1 gate
-xd13m2 vdd rwwl vdd vdd sg13_hv_pmos w=0.3u l=0.5u  $ cell M2 gate
-xd14m1 vss rwwl vss vss sg13_hv_nmos w=2u   l=0.6u  $ cell M1 gate
-xd14m2 vdd rwwl vdd vdd sg13_hv_pmos w=0.3u l=0.5u  $ cell M2 gate
-xd15m1 vss rwwl vss vss sg13_hv_nmos w=2u   l=0.6u  $ cell M1 gate
-xd15m2 vdd rwwl vdd vdd sg13_hv_pmos w=0.3u l=0.5u  $ cell M2 gate
 
 * ------------------------------------------------------------------------------
 * Replica cells
@@ -72,18 +74,21 @@ xr0   rbl0 rwwl vss vdd vss r0q r0a r0b vdd vss bitcell
 
 * q loads, a copy of a data q
 xr1trim r1q vss cap_cmim w=3.6u l=3.6u  $ 20 fF trim input
-cr1q    r1q vss 15f                     $ q wire estimate
+xcr1qa  r1q vss cap_cmim w=1.8u l=1.8u  $ 15 fF q wire estimate less 5.7 fF drawn, two units
+xcr1qb  r1q vss cap_cmim w=1.8u l=1.8u  $ q wire estimate top-up
 xr0trim r0q vss cap_cmim w=3.6u l=3.6u  $ 20 fF trim input
-cr0q    r0q vss 15f                     $ q wire estimate
+xcr0qa  r0q vss cap_cmim w=1.8u l=1.8u  $ 15 fF q wire estimate less 5.5 fF drawn, two units
+xcr0qb  r0q vss cap_cmim w=1.8u l=1.8u  $ q wire estimate top-up
 
 * ------------------------------------------------------------------------------
 * Clear devices
 * ------------------------------------------------------------------------------
-* Each overrides only M2 (0.3 um) on node a, so the clear takes about as long
-* as a write of the same cell.
+* Both are NMOS, so neither puts a p+ junction on a node A. R0 holds 0 while
+* CLK is stopped high after a write, and a PMOS clear on its node A leaked it
+* up to INV1's trip at ff_hot (doc/failures/replica_clear_junction.rst).
 
 xclr1 r1a clear  vss vss sg13_hv_nmos w=0.6u l=0.6u  $ twice M2's strength, R1 to 0
-xclr0 r0a clearb vdd vdd sg13_hv_pmos w=1u   l=0.5u  $ beats INV2's NMOS through M2, R0 to 1
+xclr0 r0b clear  vss vss sg13_hv_nmos w=0.6u l=0.6u  $ beats INV1's 0.3 um PMOS on node b, R0 to 1
 
 * ------------------------------------------------------------------------------
 * Replica bitlines
@@ -91,39 +96,39 @@ xclr0 r0a clearb vdd vdd sg13_hv_pmos w=1u   l=0.5u  $ beats INV2's NMOS through
 * 20 fF wire and the M1 drains of the other 15 cells of a column, each
 * dummy with its gate and source on VSS like a cell that stores 0.
 
-crbl1 rbl1 vss 20f  $ bitline wire estimate
-crbl0 rbl0 vss 20f  $ bitline wire estimate
+xcrbl1a rbl1 vss cap_cmim w=1.8u l=1.8u  $ 20 fF bitline wire estimate less 15.7 fF drawn, one unit
+xcrbl0a rbl0 vss cap_cmim w=1.8u l=1.8u  $ 20 fF bitline wire estimate less 14.2 fF drawn, one unit
 
-xb1d0  rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb1d1  rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb1d2  rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb1d3  rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb1d4  rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb1d5  rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb1d6  rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb1d7  rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb1d8  rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb1d9  rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb1d10 rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb1d11 rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb1d12 rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb1d13 rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb1d14 rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
+xb1d0  rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb1d1  rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb1d2  rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb1d3  rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb1d4  rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb1d5  rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb1d6  rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb1d7  rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb1d8  rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb1d9  rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb1d10 rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb1d11 rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb1d12 rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb1d13 rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb1d14 rbl1 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
 
-xb0d0  rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb0d1  rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb0d2  rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb0d3  rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb0d4  rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb0d5  rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb0d6  rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb0d7  rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb0d8  rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb0d9  rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb0d10 rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb0d11 rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb0d12 rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb0d13 rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
-xb0d14 rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u  $ cell M1 drain
+xb0d0  rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb0d1  rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb0d2  rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb0d3  rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb0d4  rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb0d5  rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb0d6  rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb0d7  rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb0d8  rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb0d9  rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb0d10 rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb0d11 rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb0d12 rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb0d13 rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
+xb0d14 rbl0 vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2  $ cell M1 drain
 
 .ends replica_column

@@ -47,15 +47,16 @@
 xcontrol clk en we a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7
 + d8 d9 d10 d11 d12 d13 d14 d15
-+ wl_end rwwl aq0 aq1 aq2 aq3 dq0 dq1
-+ dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9
-+ dq10 dq11 dq12 dq13 dq14 dq15 wlen blen
-+ rden clear clearb run vdd vss control
++ wl_end rwwl rbl1 aq0 aq1 aq2 aq3 dq0
++ dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8
++ dq9 dq10 dq11 dq12 dq13 dq14 dq15 wlen
++ wlenb blen rden rdenb clear run vdd vss
++ control
 
 * ------------------------------------------------------------------------------
 * Row decoder
 * ------------------------------------------------------------------------------
-xdecoder aq0 aq1 aq2 aq3 wlen rden
+xdecoder aq0 aq1 aq2 aq3 wlenb rdenb
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7
 + wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7
@@ -135,7 +136,7 @@ xwrite_r0 vss blen rbl0 vdd vss write_driver
 * ------------------------------------------------------------------------------
 * Replica column, detector and guard delay
 * ------------------------------------------------------------------------------
-xreplica wlen rbl1 rbl0 clear clearb r1q r1b r0q r0b rwwl vdd vss replica_column
+xreplica wlenb rbl1 rbl0 clear r1q r1b r0q r0b rwwl vdd vss replica_column
 xcompletion wlen r1q r1b r0q r0b done vdd vss completion
 xguard done wlen run dly0 dly1 dly2 wl_end vdd vss guard_delay
 

@@ -11,7 +11,7 @@ xgp1  g   blen vdd vdd sg13_hv_pmos w=0.3u l=0.5u  $ releases the bitline, not t
 xgp2  g   d    vdd vdd sg13_hv_pmos w=0.3u l=0.5u  $ not timed
 
 * driver
-xdn   bl  g    vss vss sg13_hv_nmos w=1u   l=0.6u  $ returns the bitline to VSS before CLK rises
-xdp   bl  g    vdd vdd sg13_hv_pmos w=3.5u l=0.5u  $ 20 fF plus 16 M1 drains to 90% in 0.4 ns
+xdn   bl  g    vss vss sg13_hv_nmos w=0.6u l=0.6u  $ returns the bitline to VSS, not timed
+xdp   bl  g    vdd vdd sg13_hv_pmos w=2u   l=0.5u  $ 20 fF plus 16 M1 drains, WLEN waits for the replica bitline
 
 .ends write_driver

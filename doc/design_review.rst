@@ -29,7 +29,10 @@ The findings are listed as the review numbered them.
        write at sf_cold, loses its hold margin.
      - serious
      - Bitlines return to VSS after every write. INV1's trip window is settled
-       on single-cell benches before the array, with M2 wide and M1 narrow.
+       on single-cell benches before the array. The benches showed the
+       opposite of the plan's sizing: M2's well junction, not M1, lifts node A
+       at 125 C, so M2 is minimum and M1 wide
+       (``doc/failures/bitcell_node_a_float.rst``).
      - ``cell_write`` at sf_cold and ss_cold; ``snm`` (``snm_v`` and
        ``snm_bl_high_v``) at every corner at -40 and 125 C
    * - R2
@@ -40,8 +43,11 @@ The findings are listed as the review numbered them.
      - Two replica cells, one per write direction, each Q loaded like a data Q.
        The replica word line runs through a copy of a row's NAND and driver. The
        detector needs both nodes of both cells past its trip points.
-     - ``replica`` bench (``done_minus_settle_ns``) at every corner; ``macro``
-       ``write_slack_ns`` at every corner
+     - ``replica`` bench, project row ``replica_after_data``
+       (``done_minus_settle_ns`` at least 0) at every corner; ``macro``
+       ``write_slack_ns`` at every corner, with the replica column, detector
+       and delay extracted. The static detector gates trip at 0.61 to 0.71 of
+       VDD, not 90%, and the guard delay covers the rest of the swing.
    * - R3
      - A replica that powers up written, or a clear cut short, lets the armed
        detector fire at once and the word is lost.
@@ -49,9 +55,11 @@ The findings are listed as the review numbered them.
      - Clear devices in every clock-low phase, once WLEN and the replica word
        line are low. The detector arms only on seeing both replicas cleared
        after WLEN rose.
-     - ``replica`` bench with the replicas started in the wrong state; ``macro``
-       starts from a supply ramp with both replicas preset wrong
-       (``replica_preset_ok``) and one idle cycle
+     - ``replica`` bench with the replicas started in the wrong state, project
+       row ``stale_replica_backstop``; ``first_write`` after a single 5 ns
+       clock-low phase from a supply ramp with both replicas preset wrong
+       (rows ``first_write_function``, ``first_write_slack``,
+       ``first_write_replica_preset``)
    * - R4
      - A delay chain starved on both edges, with its bias gated by WLEN, cannot
        return after a write, and floating idle stages draw current.
@@ -67,8 +75,8 @@ The findings are listed as the review numbered them.
      - serious
      - The macro bench prints no ``write_slack_ns`` when any write was ended by
        CLK falling rather than by wl_end.
-     - ``macro`` (``backstop_writes``); the planted fault that ties the detector
-       output low is not built yet
+     - ``macro`` (``backstop_writes``); planted fault ``detector_stuck_low``,
+       caught by the ``replica`` row ``replica_after_data``
    * - R6
      - One macro run of about 4,000 PSP devices over 64 cycles takes 30 to 70
        minutes, and faults aimed at macro rows would rerun it at every corner.
@@ -80,8 +88,11 @@ The findings are listed as the review numbered them.
      - Write energy is 18 to 20 pJ net by net, not 15.
      - serious
      - Minimum clocked devices, a clear by device rather than a second word-line
-       pulse, bench input drivers on their own supply.
-     - ``macro`` ``write_energy_pj`` at tt
+       pulse, bench input drivers on their own supply. Three designs were
+       measured (29.5, 25.0 and 22.4 pJ); the timing repair F2 and the drawn
+       core raised it to 25.1 pJ. The row stays unmet with its
+       analysis in ``doc/energy.rst``.
+     - ``macro`` ``write_energy_pj`` at tt; ``make energy`` for the split
    * - R8
      - An rhigh bias makes the guard delay 2.4 times shorter at ff_hot than at
        sf_cold.
@@ -93,9 +104,11 @@ The findings are listed as the review numbered them.
      - Eight front-end stages put the word line's fall close to CLK falling at
        ss_cold.
      - minor
-     - At least 0.5 ns between the word line's fall and CLK falling is kept at
-       ss_cold.
-     - ``macro`` ``wl_to_clk_fall_ns``
+     - fs_hot, not ss_cold, turned out to be the slow corner of the control
+       and decoder. The front end was rebuilt (F2 below) and at least 0.5 ns
+       between the word line's fall and CLK falling is held at every corner.
+     - ``macro`` ``wl_to_clk_fall_ns`` at every corner, project row
+       ``word_line_before_clk_fall``
    * - R10
      - The 3.6 V rail exceeds the 3.3 V rating of the thick-oxide devices.
      - minor
@@ -139,3 +152,173 @@ and are closed in the design as follows.
        before its own word line is below M1's threshold.
      - ``macro`` ``bl_release_margin_ns`` at every corner (project row
        ``bitline_release``)
+
+3 Findings of the review of the first circuit
+=============================================
+
+The landed schematic of the first circuit was read by a reviewer who had not
+designed it (netlists, benches and measurements), and its findings were
+checked against a sign-off run of all five corners and a whole-macro run with
+the clock stopped high. Each is closed in the circuit or the benches as
+follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 28 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - BLEN was wr AND (ck1 OR wlen OR rwwl_high), and the guard-delay bias
+       followed it, so a clock stopped high after a write kept every bitline
+       written 1 at VDD and the bias on: 10.9 uA at ff_hot, and node A of the
+       stored zeros of those columns at 0.65 to 0.90 V.
+     - serious
+     - BLEN is (wr AND CLK AND endlb) OR rwwl_high. The write term ends with
+       wl_end or CLK falling, and the replica word line sensed low releases
+       the drivers and the bias, whatever CLK does
+       (``doc/failures/bitline_enable_clock_high.rst``). The first run of the
+       new bench then found R0's node A leaking up through its PMOS clear
+       device, fixed by NMOS clears
+       (``doc/failures/replica_clear_junction.rst``).
+     - ``idle_states`` at ff_hot, project row ``idle_high_after_write``
+       (132 nA), with ``idle_low_after_read`` and
+       ``idle_high_after_read``; planted fault ``blen_without_end``
+   * - F2
+     - At fs_hot the word line fell 0.08 ns after CLK fell: CLK to the word
+       line 4.5 ns, cells settled 2.2 ns later, wl_end 2.1 ns after that and
+       the word line low 1.3 ns later.
+     - serious
+     - Latches transparent while CLK is low instead of flip-flops, no
+       delayed-clock chains, WLEN started by the replica bitline sensed at
+       half VDD, and, once the completion detector and guard delay were drawn
+       and their wiring slowed them at fs_hot, a stronger done stack and an
+       8x bias mirror in the guard delay
+       (``doc/failures/write_end_clock_race.rst``). The clock's high time is
+       stated in the README.
+     - ``macro`` ``wl_to_clk_fall_ns`` at every corner, project row
+       ``word_line_before_clk_fall`` (at least 0.5 ns)
+   * - F3
+     - The disturb bench read word 14 sixteen times with the same data, so no
+       read line toggled, and the macro bench compared Q only after each fill.
+     - serious
+     - The disturb readbacks alternate between words 14 and 13, which hold
+       opposite data. The macro bench compares every Q after each read pass
+       too, apart from the locked ``bits_ok``.
+     - ``disturb`` ``dout_matched`` at every corner; ``macro``
+       ``q_after_read_ok``, project row ``q_after_read``
+   * - F4
+     - The disturb bench watched Q only, while a stored 0 could drift towards
+       INV1's trip unseen.
+     - minor
+     - The bench saves node A of the 120 unselected stored zeros and prints
+       the highest over the run beside INV1's trip, measured in the same deck
+       on a spare cell.
+     - ``disturb`` ``node_a_margin_v`` at every corner, project row
+       ``node_a_margin`` (at least 0.5 V, which keeps node A under INV1's
+       NMOS threshold)
+   * - F5
+     - At -40 C the disturb deck's 1 Tohm shunt and the solver's gmin were
+       taken to be stronger than M1's leakage on node A.
+     - minor
+     - The disturb and snm decks run with ``gmin=1e-15`` and no shunt. The
+       shunt moved node A by at most 0.2 mV and the trip by 1 mV at ss_cold.
+       ngspice's gmin does not reach the kit's MOS model, which keeps its own
+       1e-15 S from drain to source, so the nominal cold figures are the same
+       with either gmin. In the mismatch runs of the snm bench the lowered
+       gmin removed some samples that showed node A at 0.9 mV with the
+       bitline at VDD, and sigma at ss_cold fell from 0.0156 to 0.0113 V.
+     - ``disturb`` and ``snm`` at ss_cold and sf_cold, in CI
+   * - F6
+     - The macro bench cleared its preset replicas in two clock-low phases
+       before the first write, so it did not test a stale replica.
+     - minor
+     - A bench whose first write follows a single clock-low phase of 5 ns,
+       the shortest the README allows, after a supply ramp with both
+       replicas preset to their written state.
+     - ``first_write`` at every corner, project rows
+       ``first_write_function``, ``first_write_slack`` and
+       ``first_write_replica_preset``
+   * - F7
+     - The replica and guard benches ran in no row, so CI never repeated what
+       they showed for R2 to R4.
+     - minor
+     - Both benches now drive the blocks with the real control and decoder
+       (replica) or a copy of the end latch (guard), and each has rows.
+     - ``replica`` rows ``replica_after_data`` and
+       ``stale_replica_backstop``; ``guard`` row ``guard_code0``; planted
+       fault ``detector_stuck_low``
+
+4 Findings of the review of the changed plan
+============================================
+
+The control and decoder changes above, and three proposed changes to the
+cell and the replica (M1 in two fingers with the bitline on the shared
+drain, a narrower read-tap PMOS, and a replica word line scaled to half),
+were reviewed before they were built by a reviewer who had only the
+specification, the limits, the plan and a note of the changes. The findings
+and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 28 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The proposed cell and replica changes save about 1.7 pJ, which leaves
+       the write energy near 22 pJ against 20 pJ.
+     - serious
+     - Built as a third attempt with further trims of the drivers, which
+       gave 22.4 pJ. The row stays unmet, now at 25.1 pJ after the timing
+       repair F2 and the drawn core, with the analysis of what remains
+       (``doc/energy.rst``).
+     - ``macro`` ``write_energy_pj`` at tt; ``make energy``
+   * - C2
+     - The whole CI run of the first circuit took about 250 CPU-minutes,
+       which does not fit 120 minutes on two cores.
+     - serious
+     - Whole-macro decks take a 2 ns maximum step, the benches were timed and
+       the CPU time of the whole run is recorded in the README.
+     - README, run times
+   * - C3
+     - With latches transparent while CLK is low, a write ended by the clock
+       backstop keeps BLEN on after CLK falls, so the next cycle's data
+       reaches the bitlines and the next address the decoder while the word
+       line is still up.
+     - minor
+     - The latch clock is CLK OR BLEN: the latches stay closed until the
+       drivers have released the bitlines.
+     - ``macro`` ``bl_release_margin_ns`` at every corner (project row
+       ``bitline_release``)
+   * - C4
+     - With CLK held high through power-up, the wr latch and the end latch
+       can come up set, so BLEN, WLEN and a random word line stay on until
+       CLK first falls.
+     - minor
+     - The end latch is skewed by two small gate capacitors so that the
+       supply ramp finds the write already ended.
+     - ``macro`` starts with CLK high through the supply ramp, project row
+       ``powerup_word_lines`` (every word line below M1's threshold from the
+       ramp to the first CLK rising)
+   * - C5
+     - At exactly half scale, with the replica's Q load a kit MIM and the
+       data Q's load an ideal capacitor, the replica can lead the data cell
+       at the bcs capacitor corners.
+     - minor
+     - The half-scale replica word line keeps 9 gate positions (7 dummies
+       and the two replica cells), half of the 18 it had, so it stays about
+       10% heavier than a data word line.
+     - ``replica`` ``done_minus_settle_ns`` at sf_cold and ff_hot
+   * - C6
+     - No hold time was stated, although the latches close about 0.6 ns
+       after CLK rises at ss_cold.
+     - minor
+     - Setup and hold against CLK rising are stated in the README.
+     - README, pins; no bench changes an input inside the hold window

@@ -13,7 +13,8 @@ from measure.waveform import (first_crossing, integral, settle_time, value_at,
 
 SETTLE_BAND = 0.1
 EDGE_SEARCH_NS = 2.0
-RETENTION_WINDOW_NS = 10_000.0
+RETENTION_WINDOW_NS = schedule.IDLE_WINDOW_NS
+CLOCK_STOPPED_BAND = 0.1
 
 
 class MeasureError(Exception):
@@ -33,7 +34,10 @@ class Signals:
         key = name.lower()
         if key not in self.vectors:
             raise MeasureError(f"the run did not save {name}")
-        return np.asarray(self.vectors[key])
+        vector = np.asarray(self.vectors[key])
+        if not np.all(np.isfinite(vector)):
+            raise MeasureError(f"{name} holds a value that is not a finite number")
+        return vector
 
     def q(self, word: int, bit: int) -> np.ndarray:
         net = f"q{word}_{bit}" if word < Q_WORDS else f"xdut.xarray.q{word}_{bit}"
@@ -41,6 +45,9 @@ class Signals:
 
     def b(self, word: int, bit: int) -> np.ndarray:
         return self[f"v(xdut.xarray.b{word}_{bit})"]
+
+    def a(self, word: int, bit: int) -> np.ndarray:
+        return self[f"v(xdut.xarray.a{word}_{bit})"]
 
 
 def supply(signals: Signals) -> float:
@@ -93,6 +100,18 @@ def row_faults(sequence, signals: Signals, rises, vdd: float) -> int:
     return faults
 
 
+def q_compared(sequence, signals: Signals, k: int, sample: float, vdd: float) -> tuple[int, int]:
+    """Each Q of words 0 to 14 held in memory after cycle k, against its contents."""
+    matched = compared = 0
+    memory = sequence.memory_after(k)
+    for word in [w for w in range(Q_WORDS) if w in memory]:
+        for bit in range(BITS):
+            seen = logic(value_at(signals.time, signals.q(word, bit), sample), vdd)
+            matched += int(seen == (memory[word] >> bit) & 1)
+            compared += 1
+    return matched, compared
+
+
 def compared_bits(sequence, signals: Signals, rises, vdd: float) -> tuple[int, int]:
     """DOUT of every read and each Q after each fill, against the expected contents."""
     matched = compared = 0
@@ -105,12 +124,20 @@ def compared_bits(sequence, signals: Signals, rises, vdd: float) -> tuple[int, i
                 matched += int(expected is not None and seen == (expected >> bit) & 1)
                 compared += 1
         if k in sequence.q_checks:
-            memory = sequence.memory_after(k)
-            for word in [w for w in range(Q_WORDS) if w in memory]:
-                for bit in range(BITS):
-                    seen = logic(value_at(signals.time, signals.q(word, bit), sample), vdd)
-                    matched += int(seen == (memory[word] >> bit) & 1)
-                    compared += 1
+            found = q_compared(sequence, signals, k, sample, vdd)
+            matched += found[0]
+            compared += found[1]
+    return matched, compared
+
+
+def q_after_reads(sequence, signals: Signals, rises, vdd: float) -> tuple[int, int]:
+    """Each Q after the read passes, compared apart from bits_ok."""
+    matched = compared = 0
+    for k in sequence.q_read_checks:
+        sample = window_end(sequence, signals, rises, k) - schedule.SAMPLE_BEFORE_NS
+        found = q_compared(sequence, signals, k, sample, vdd)
+        matched += found[0]
+        compared += found[1]
     return matched, compared
 
 
@@ -192,10 +219,13 @@ def access_figures(sequence, signals: Signals) -> tuple[dict, list[str]]:
 
     faults = row_faults(sequence, signals, rises, vdd)
     matched, compared = compared_bits(sequence, signals, rises, vdd)
+    read_matched, read_compared = q_after_reads(sequence, signals, rises, vdd)
     writes = write_figures(sequence, signals, rises, falls, vdd)
 
     figures["bits_compared"] = compared
     figures["bits_matched"] = matched
+    if sequence.q_read_checks:
+        figures["q_after_read_compared"] = read_compared
     figures["row_faults"] = faults
     figures["backstop_writes"] = writes["backstop"]
     figures["m1_vt_v"] = writes["vt"]
@@ -222,6 +252,8 @@ def access_figures(sequence, signals: Signals) -> tuple[dict, list[str]]:
                      "below M1's threshold")
     else:
         figures["bits_ok"] = matched
+        if sequence.q_read_checks:
+            figures["q_after_read_ok"] = read_matched
 
     if writes["backstop"]:
         notes.append(f"write_slack_ns withheld: {writes['backstop']} writes were ended "
@@ -236,10 +268,29 @@ def access_figures(sequence, signals: Signals) -> tuple[dict, list[str]]:
 
     if sequence.ramp:
         when = schedule.RAMP_NS + 0.4
-        preset = (value_at(signals.time, signals["v(xdut.r1q)"], when) > 0.9 * vdd
-                  and value_at(signals.time, signals["v(xdut.r0q)"], when) < 0.1 * vdd)
+        r1q = value_at(signals.time, signals["v(xdut.r1q)"], when)
+        r0q = value_at(signals.time, signals["v(xdut.r0q)"], when)
+        preset = r1q > 0.9 * vdd and r0q < 0.1 * vdd
         figures["replica_preset_ok"] = int(preset)
+        figures["powerup_wl_below_vt_v"] = powerup_margin(signals, rises[0], writes["vt"])
     return figures, notes
+
+
+def powerup_margin(signals: Signals, first_rise: float, vt: float) -> float:
+    """M1's threshold less the highest word line from the supply ramp to the first CLK rising."""
+    start = float(signals.time[0])
+    highest = max(window_max(signals.time, signals[f"v(xdut.wwl{word})"], start, first_rise)
+                  for word in range(WORDS))
+    return vt - highest
+
+
+def inv1_trip(signals: Signals, vdd: float) -> float:
+    """Node a of the spare cell where its b falls through half supply."""
+    when = first_crossing(signals.time, signals["v(trip_b)"], vdd / 2, "fall",
+                          float(signals.time[0]))
+    if when is None:
+        raise MeasureError("the spare cell's b never falls through half supply")
+    return value_at(signals.time, signals["v(trip_a)"], when)
 
 
 def disturb_figures(sequence, signals: Signals) -> tuple[dict, list[str]]:
@@ -248,14 +299,22 @@ def disturb_figures(sequence, signals: Signals) -> tuple[dict, list[str]]:
     start, stop = float(signals.time[0]), float(signals.time[-1])
     held = 0
     for word in range(Q_WORDS):
+        if word not in sequence.preload:
+            raise MeasureError(f"word {word} is not preloaded")
         expected = sequence.preload[word]
         for bit in range(BITS):
             settled = settle_time(signals.time, signals.q(word, bit),
                                   *band((expected >> bit) & 1, vdd), start, stop)
             held += int(settled == start)
+    zeros = sequence.held_zeros()
+    if not zeros:
+        raise MeasureError("no stored 0 is watched")
+    node_a = max(window_max(signals.time, signals.a(w, b), start, stop) for w, b in zeros)
+    trip = inv1_trip(signals, vdd)
     matched, compared = compared_bits(sequence, signals, rises, vdd)
     figures = {"bits_held": held, "dout_matched": matched, "dout_compared": compared,
-               "row_faults": row_faults(sequence, signals, rises, vdd)}
+               "row_faults": row_faults(sequence, signals, rises, vdd),
+               "node_a_max_v": node_a, "inv1_trip_v": trip, "node_a_margin_v": trip - node_a}
     return figures, []
 
 
@@ -268,5 +327,29 @@ def retention_figures(sequence, signals: Signals) -> tuple[dict, list[str]]:
     return {"idle_current_na": charge / RETENTION_WINDOW_NS * 1e9}, []
 
 
-FIGURES = {"macro": access_figures, "short": access_figures, "unique": access_figures,
-           "disturb": disturb_figures, "retention": retention_figures}
+def idle_figures(sequence, signals: Signals) -> tuple[dict, list[str]]:
+    """Supply current over the last IDLE_WINDOW_NS of each stopped-clock state."""
+    if not sequence.idle_states:
+        raise MeasureError("the sequence names no idle state")
+    vdd = supply(signals)
+    clock, current = signals["v(clk)"], -signals["i(vmacro)"]
+    figures = {}
+    for name, (end, level) in sequence.idle_states.items():
+        start = end - RETENTION_WINDOW_NS
+        if start < signals.time[0] or end > signals.time[-1] + 1e-3:
+            raise MeasureError(f"{name}: the run does not cover {start:g} to {end:g} ns")
+        # the edge that leaves the state starts at the window's end
+        inside = (signals.time >= start) & (signals.time <= end - EDGE_SEARCH_NS)
+        held = clock[inside] > (1 - CLOCK_STOPPED_BAND) * vdd if level \
+            else clock[inside] < CLOCK_STOPPED_BAND * vdd
+        if not held.all():
+            raise MeasureError(f"{name}: CLK is not held {'high' if level else 'low'} "
+                               f"from {start:g} to {end:g} ns")
+        charge = integral(signals.time, current, start, end)
+        figures[name] = charge / RETENTION_WINDOW_NS * 1e9
+    return figures, []
+
+
+FIGURES = {"macro": access_figures, "short": access_figures, "first_write": access_figures,
+           "unique": access_figures, "disturb": disturb_figures, "retention": retention_figures,
+           "idle_states": idle_figures}

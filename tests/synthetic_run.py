@@ -17,6 +17,8 @@ CELL_START = 3.0
 CELL_RAMP = 1.0
 WRITE_CURRENT = 1e-3    # A, for 1 ns in each write cycle
 VT = 0.7
+TRIP = 1.2              # spare cell's b falls through VDD/2 at this a
+TRIP_WIDTH = 0.1
 
 
 def short_sequence(slow_bits=None) -> Sequence:
@@ -33,7 +35,6 @@ class Run:
         self.slow = slow or {}              # cycle -> (bit, extra settling ns)
         self.time = np.arange(0, sequence.end_ns() + STEP_NS / 2, STEP_NS)
         self.vectors = {}
-        self.memory = {}
         self._build(extra_row, no_wl_end, early_release)
 
     def pulse(self, start, stop, low=0.0, high=VDD):
@@ -57,6 +58,10 @@ class Run:
         v["time"] = t * 1e-9
         v["v(vdd)"] = zero + VDD
         v["v(vt_probe)"] = zero + VT
+        v["v(xdut.r1q)"] = zero + VDD
+        v["v(xdut.r0q)"] = zero.copy()
+        v["v(trip_a)"] = VDD * t / t[-1]
+        v["v(trip_b)"] = VDD * np.clip((TRIP + TRIP_WIDTH / 2 - v["v(trip_a)"]) / TRIP_WIDTH, 0, 1)
         v["i(vmacro)"] = zero.copy()
         v["v(xdut.wl_end)"] = zero.copy()
         clock = zero.copy()
@@ -72,8 +77,10 @@ class Run:
         for w in range(WORDS):
             for b in range(BITS):
                 q = "q{0}_{1}".format(w, b) if w < Q_WORDS else f"xdut.xarray.q{w}_{b}"
-                v[f"v({q})"] = zero.copy()
-                v[f"v(xdut.xarray.b{w}_{b})"] = zero + VDD
+                stored = (seq.preload.get(w, 0) >> b) & 1
+                v[f"v({q})"] = zero + VDD * stored
+                v[f"v(xdut.xarray.b{w}_{b})"] = zero + VDD * (1 - stored)
+        self.memory = dict(seq.preload)
 
         for k, cycle in enumerate(seq.cycles):
             rise = seq.rise_ns(k)
@@ -105,6 +112,12 @@ class Run:
                 data = self.memory.get(cycle.word, 0)
                 for b in range(BITS):
                     self.ramp_to(v[f"v(dout{b})"], rise + 3, 0.5, VDD * ((data >> b) & 1))
+
+        # node a follows q in hold
+        for w in range(WORDS):
+            for b in range(BITS):
+                q = "q{0}_{1}".format(w, b) if w < Q_WORDS else f"xdut.xarray.q{w}_{b}"
+                v[f"v(xdut.xarray.a{w}_{b})"] = v[f"v({q})"].copy()
 
 
 def settle_of(duration):

@@ -5,10 +5,10 @@
 import numpy as np
 import pytest
 
-from measure import macro
+from measure import macro, schedule
 from measure.macro import MeasureError, Signals
-from measure.schedule import Sequence
-from synthetic_run import (CELL_RAMP, CELL_START, EDGE, VDD, WL_FALL, WRITE_CURRENT, Run,
+from measure.schedule import Sequence, checkerboard
+from synthetic_run import (CELL_RAMP, CELL_START, EDGE, TRIP, VDD, VT, WL_FALL, WRITE_CURRENT, Run,
                            short_sequence)
 
 # word line falls through VDD/2 half an edge after it starts to fall
@@ -102,17 +102,194 @@ def test_missing_vector_and_missing_clock_fail():
         figures(run)
 
 
+# ------------------------------------------------------------------------------
+# Q after the read passes
+# ------------------------------------------------------------------------------
+
+def with_read_check(sequence):
+    sequence.q_read_checks = [4]
+    return sequence
+
+
+def test_q_after_reads_known_answer():
+    found, notes = figures(Run(filled(with_read_check(short_sequence()))))
+    assert notes == []
+    assert found["q_after_read_compared"] == 15 * 16
+    assert found["q_after_read_ok"] == 15 * 16
+    assert found["bits_compared"] == 32 + 15 * 16
+
+
+def test_q_lost_in_a_read_pass_misses_only_there():
+    run = Run(filled(with_read_check(short_sequence())))
+    # word 3 bit 0 holds 1; it falls in the second read cycle, after the fill was checked
+    q = run.vectors["v(q3_0)"]
+    q[run.time > run.sequence.rise_ns(4) + 3] = 0.0
+    found = figures(run)[0]
+    assert found["q_after_read_ok"] == 15 * 16 - 1
+    assert found["bits_ok"] == found["bits_compared"]
+
+
+def test_q_after_reads_withheld_with_bits_ok():
+    found, notes = figures(Run(with_read_check(short_sequence()), extra_row=(1, 1)))
+    assert "bits_ok" not in found
+    assert "q_after_read_ok" not in found
+    assert found["q_after_read_compared"] == 2 * 16
+
+
+def test_no_read_checks_print_no_read_figure():
+    found = figures(Run(short_sequence()))[0]
+    assert "q_after_read_ok" not in found
+    assert "q_after_read_compared" not in found
+
+
+# ------------------------------------------------------------------------------
+# First write after power-up
+# ------------------------------------------------------------------------------
+
+def test_first_write_known_answers():
+    sequence = schedule.first_write()
+    found, notes = figures(Run(sequence))
+    assert notes == []
+    # DOUT of the one read, and Q of word 0 after its write
+    assert found["bits_compared"] == 2 * 16
+    assert found["bits_ok"] == 2 * 16
+    assert found["q_after_read_ok"] == 16
+    assert found["replica_preset_ok"] == 1
+    assert found["backstop_writes"] == 0
+    assert found["write_slack_ns"] == pytest.approx(WL_HALF - (CELL_START + 0.9 * CELL_RAMP),
+                                                    abs=0.02)
+    # read access from the read's own rising edge, 5 ns earlier than a uniform clock
+    assert found["read_access_ns"] == pytest.approx(3 + 0.45 - EDGE / 2, abs=0.01)
+
+
+def test_first_write_slow_cell_sets_slack():
+    found = figures(Run(schedule.first_write(), slow={0: (1, 2.0)}))[0]
+    assert found["write_slack_ns"] == pytest.approx(
+        WL_HALF - (CELL_START + 0.9 * (CELL_RAMP + 2.0)), abs=0.02)
+
+
+def test_first_write_ended_by_the_clock_withholds_slack():
+    found, notes = figures(Run(schedule.first_write(), no_wl_end=0))
+    assert found["backstop_writes"] == 1
+    assert "write_slack_ns" not in found
+    assert any("CLK falling" in note for note in notes)
+
+
+def test_first_write_replica_not_preset_is_flagged():
+    run = Run(schedule.first_write())
+    run.vectors["v(xdut.r1q)"][:] = 0.0
+    assert figures(run)[0]["replica_preset_ok"] == 0
+    del run.vectors["v(xdut.r0q)"]
+    with pytest.raises(MeasureError):
+        figures(run)
+
+
+def test_first_write_on_a_uniform_clock_fails():
+    run = Run(schedule.first_write())
+    uniform = Sequence("first_write", [schedule.Cycle(c.op, c.word, c.data)
+                                       for c in run.sequence.cycles], ramp=True)
+    with pytest.raises(MeasureError):
+        macro.access_figures(uniform, Signals(run.vectors))
+
+
+# ------------------------------------------------------------------------------
+# Disturb
+# ------------------------------------------------------------------------------
+
+def disturb_run(preload=None):
+    preload = preload or {w: checkerboard(w) for w in range(16)}
+    cycles = [schedule.Cycle("idle"), schedule.Cycle("read", 14), schedule.Cycle("read", 13)]
+    sequence = Sequence("disturb", cycles, ramp=False, preload=preload)
+    return sequence, Run(sequence)
+
+
+def disturb_figures(sequence, run):
+    return macro.disturb_figures(sequence, Signals(run.vectors))[0]
+
+
+def bump(run, node, height, start_ns=30.0, width_ns=0.2):
+    vector = run.vectors[node]
+    inside = (run.time >= start_ns) & (run.time < start_ns + width_ns)
+    vector[inside] = np.maximum(vector[inside], height)
+
+
 def test_disturb_counts_each_bit_that_leaves_its_band():
-    sequence = short_sequence()
-    preload = {w: 0 for w in range(16)}
-    held = Sequence("disturb", [c for c in sequence.cycles if c.op != "write"],
-                    ramp=False, preload=preload)
-    run = Run(held)
-    found = macro.disturb_figures(held, Signals(run.vectors))[0]
+    sequence, run = disturb_run({w: 0 for w in range(16)})
+    found = disturb_figures(sequence, run)
     assert found["bits_held"] == 240
-    run.vectors["v(q2_7)"][500:520] = 0.5          # 0.5 V is outside 10% of a 0
-    found = macro.disturb_figures(held, Signals(run.vectors))[0]
-    assert found["bits_held"] == 239
+    bump(run, "v(q2_7)", 0.5)          # 0.5 V is outside 10% of a 0
+    assert disturb_figures(sequence, run)["bits_held"] == 239
+
+
+def test_disturb_reads_of_opposite_words_match():
+    sequence, run = disturb_run()
+    found = disturb_figures(sequence, run)
+    assert found["dout_compared"] == 2 * 16
+    assert found["dout_matched"] == 2 * 16
+    assert found["row_faults"] == 0
+
+
+def test_node_a_known_answer():
+    sequence, run = disturb_run()
+    # word 2 holds 0xAAAA, so its bit 0 is a stored 0
+    bump(run, "v(xdut.xarray.a2_0)", 0.4)
+    found = disturb_figures(sequence, run)
+    assert found["node_a_max_v"] == pytest.approx(0.4, abs=1e-6)
+    assert found["inv1_trip_v"] == pytest.approx(TRIP, abs=2e-3)
+    assert found["node_a_margin_v"] == pytest.approx(TRIP - 0.4, abs=2e-3)
+
+
+@pytest.mark.parametrize("heights", [(0.3, 0.5), (0.5, 0.3)])
+def test_node_a_takes_the_highest_in_either_order(heights):
+    sequence, run = disturb_run()
+    bump(run, "v(xdut.xarray.a0_0)", heights[0], start_ns=25.0)
+    bump(run, "v(xdut.xarray.a13_15)", heights[1], start_ns=45.0)
+    assert disturb_figures(sequence, run)["node_a_max_v"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_node_a_of_a_stored_one_is_not_watched():
+    sequence, run = disturb_run()
+    # a2_1 holds 1 and sits at VDD, a2_0 holds 0
+    assert run.vectors["v(xdut.xarray.a2_1)"].min() == VDD
+    assert disturb_figures(sequence, run)["node_a_max_v"] == pytest.approx(0.0, abs=1e-9)
+    del run.vectors["v(xdut.xarray.a2_1)"]
+    assert disturb_figures(sequence, run)["node_a_max_v"] == pytest.approx(0.0, abs=1e-9)
+    del run.vectors["v(xdut.xarray.a2_0)"]
+    with pytest.raises(MeasureError):
+        disturb_figures(sequence, run)
+
+
+def test_trip_on_the_falling_edge_of_b():
+    sequence, run = disturb_run()
+    # a rising b after the trip must not move it
+    b = run.vectors["v(trip_b)"]
+    b[run.time > run.time[-1] * 0.9] = VDD
+    assert disturb_figures(sequence, run)["inv1_trip_v"] == pytest.approx(TRIP, abs=2e-3)
+
+
+def test_disturb_missing_trip_fails():
+    sequence, run = disturb_run()
+    run.vectors["v(trip_b)"][:] = VDD
+    with pytest.raises(MeasureError):
+        disturb_figures(sequence, run)
+    sequence, run = disturb_run()
+    del run.vectors["v(trip_a)"]
+    with pytest.raises(MeasureError):
+        disturb_figures(sequence, run)
+
+
+def test_disturb_garbled_node_a_fails():
+    sequence, run = disturb_run()
+    run.vectors["v(xdut.xarray.a4_0)"][300] = np.nan
+    with pytest.raises(MeasureError):
+        disturb_figures(sequence, run)
+
+
+def test_disturb_without_a_preload_fails():
+    sequence, run = disturb_run()
+    del sequence.preload[7]
+    with pytest.raises(MeasureError):
+        disturb_figures(sequence, run)
 
 
 def test_retention_current_known_answer():
@@ -131,3 +308,103 @@ def test_first_fill_energy_is_kept_apart():
     assert "write_energy_pj" not in found
     assert found["write_energy_first_fill_pj"] == pytest.approx(
         VDD * WRITE_CURRENT * 1.0e-9 * 1e12, rel=0.02)
+
+
+# ------------------------------------------------------------------------------
+# Idle states
+# ------------------------------------------------------------------------------
+
+IDLE_NA = {"idle_high_after_write_na": 120.0, "idle_low_after_read_na": 35.0,
+           "idle_high_after_read_na": 410.0}
+
+
+def idle_run(sequence, currents):
+    """Clock and supply current of an idle_states run, with a set current in each window."""
+    points = sorted({0.0, sequence.end_ns()}
+                    | {t for end, _ in sequence.idle_states.values()
+                       for t in (end - 10_000.0 - 1, end - 10_000.0, end - 1, end)})
+    time = np.array(sorted(set(np.linspace(0, sequence.end_ns(), 60001)) | set(points)))
+    clock = np.zeros_like(time)
+    for k in range(len(sequence.cycles)):
+        clock[(time >= sequence.rise_ns(k)) & (time < sequence.fall_ns(k))] = VDD
+    clock[time >= sequence.rise_ns(len(sequence.cycles) - 1)] = VDD
+    current = np.full_like(time, 5e-6)
+    for name, (end, _) in sequence.idle_states.items():
+        current[(time >= end - 10_000.0) & (time <= end)] = currents[name] * 1e-9
+    return {"time": time * 1e-9, "v(clk)": clock, "v(vdd)": np.full_like(time, VDD),
+            "i(vmacro)": -current}
+
+
+def test_idle_states_known_answer():
+    sequence = schedule.idle_states()
+    found = macro.idle_figures(sequence, Signals(idle_run(sequence, IDLE_NA)))[0]
+    for name, value in IDLE_NA.items():
+        assert found[name] == pytest.approx(value, rel=0.02)
+
+
+def test_idle_states_follow_their_own_windows():
+    sequence = schedule.idle_states()
+    swapped = dict(zip(IDLE_NA, reversed(list(IDLE_NA.values()))))
+    found = macro.idle_figures(sequence, Signals(idle_run(sequence, swapped)))[0]
+    for name, value in swapped.items():
+        assert found[name] == pytest.approx(value, rel=0.02)
+
+
+def test_idle_state_with_the_clock_moving_fails():
+    sequence = schedule.idle_states()
+    vectors = idle_run(sequence, IDLE_NA)
+    end, _ = sequence.idle_states["idle_low_after_read_na"]
+    time = vectors["time"] * 1e9
+    vectors["v(clk)"][(time > end - 5000) & (time < end - 4000)] = VDD
+    with pytest.raises(MeasureError):
+        macro.idle_figures(sequence, Signals(vectors))
+
+
+def test_idle_states_garbled_current_fails():
+    sequence = schedule.idle_states()
+    vectors = idle_run(sequence, IDLE_NA)
+    vectors["i(vmacro)"][-5] = np.inf
+    with pytest.raises(MeasureError):
+        macro.idle_figures(sequence, Signals(vectors))
+
+
+def test_idle_states_short_run_or_missing_current_fails():
+    sequence = schedule.idle_states()
+    vectors = idle_run(sequence, IDLE_NA)
+    keep = vectors["time"] * 1e9 < sequence.end_ns() - 20_000
+    short = {name: value[keep] for name, value in vectors.items()}
+    with pytest.raises(MeasureError):
+        macro.idle_figures(sequence, Signals(short))
+    del vectors["i(vmacro)"]
+    with pytest.raises(MeasureError):
+        macro.idle_figures(sequence, Signals(vectors))
+
+
+# ------------------------------------------------------------------------------
+# Word lines through the supply ramp
+# ------------------------------------------------------------------------------
+
+def test_powerup_margin_known_answer():
+    found = figures(Run(schedule.first_write()))[0]
+    assert found["powerup_wl_below_vt_v"] == pytest.approx(VT, abs=1e-9)
+
+
+@pytest.mark.parametrize("words", [(2, 9), (9, 2)])
+def test_powerup_margin_takes_the_highest_line_in_either_order(words):
+    run = Run(schedule.first_write())
+    sequence = run.sequence
+    for word, height in zip(words, (0.4, 1.5)):
+        line = run.vectors[f"v(xdut.wwl{word})"]
+        line += run.pulse(1.0, 3.0, 0.0, height)
+    assert figures(run)[0]["powerup_wl_below_vt_v"] == pytest.approx(VT - 1.5, abs=1e-6)
+    # a pulse after the first rising edge belongs to a cycle, not to the ramp
+    late = Run(schedule.first_write())
+    late.vectors["v(xdut.wwl5)"] += late.pulse(sequence.rise_ns(0) + 12.0, sequence.rise_ns(0) + 13.0)
+    assert figures(late)[0]["powerup_wl_below_vt_v"] == pytest.approx(VT, abs=1e-9)
+
+
+def test_powerup_margin_missing_line_fails():
+    run = Run(schedule.first_write())
+    del run.vectors["v(xdut.wwl7)"]
+    with pytest.raises(MeasureError):
+        figures(run)

@@ -14,7 +14,10 @@ tap on node B drives the column read line, so a read never touches the storage
 loop. Each write pulse is timed by a replica column and ended by a completion
 detector and a programmable guard delay.
 
-This release is the schematic of the whole macro. No block is drawn yet.
+The replica column, the completion detector and the guard delay are drawn in
+Magic from the kit's device generators, and every whole-macro bench simulates
+their extracted netlists (capacitance only). The other blocks are schematics
+with estimated wire loads.
 
 ## 1 Block diagram
 
@@ -25,10 +28,10 @@ The macro contains the blocks below, one SPICE subcircuit each in `circuit/`.
    |   |  |    |      |                        |
  +-v---v--v----v------v--+  wlen      +--------v-------+
  | control               |----------->| guard_delay    |
- | flip-flops, WLEN, BLEN|<-----------| rppd bias,     |<---------+
+ | latches, WLEN, BLEN,  |<-----------| rppd bias,     |<---------+
  | RDEN, clear           |  wl_end    | starved chain  |   done   |
  +--+-------+-------+----+            +----------------+   +------+------+
-    |aq     |dq     | blen, clear                          | completion  |
+    |aq     |dq     | blen, wlenb, clear                   | completion  |
  +--v-----+ |  +----v-----------+  rwwl  +----------------+|  detector   |
  | row    | |  | write drivers  |        | replica_column |+------^------+
  | decoder| +->| 16 + 2 replica |------->| R1, R0 cells,  |-------+
@@ -45,25 +48,33 @@ The macro contains the blocks below, one SPICE subcircuit each in `circuit/`.
 
 | Block | File | Contents |
 |---|---|---|
-| unit cell | `bitcell.sp` | M1, M2, skewed INV1, INV2, tristate read tap |
+| unit cell | `bitcell.sp` | M1 (two fingers, bitline on the shared drain), M2, skewed INV1, INV2, tristate read tap |
 | array | `array.sp` | 16 x 16 cells, typed out by `make_netlists.py` |
-| row decoder | `row_decoder.sp` | two 2-to-4 predecoders, per row a NAND3 into the WWL driver and one into the RWL/RWLB driver |
+| row decoder | `row_decoder.sp` | a 2-to-4 predecoder for A[1:0], one for A[3:2] with WLEN and RDEN joined by an enable NOR per line, per row a NAND2 into the WWL driver and one into the RWL/RWLB driver |
 | write driver | `write_driver.sp` | bitline = data AND BLEN, VSS otherwise |
-| replica column | `replica_column.sp` | copy of a row's NAND3 and driver, 16 dummy loads, replica cells R1 and R0 with data-like Q loads, clear devices |
-| completion detector | `completion.sp` | fires when both replicas have flipped in Q and B, armed only by replicas seen cleared after WLEN rose |
-| guard delay | `guard_delay.sp` | rppd-biased chain starved on its timing edge, DLY selects 5, 10 and 20 fF steps, bias gated by BLEN |
+| replica column | `replica_column.sp` | half-scale copy of the enable NOR, a row's NAND2 and driver, 7 dummy gate loads, replica cells R1 and R0 with data-like Q loads, NMOS clears; drawn in `layout/replica_column.tcl` |
+| completion detector | `completion.sp` | fires when both replicas have flipped in Q and B, armed only by replicas seen cleared after WLEN rose; drawn in `layout/completion.tcl` |
+| guard delay | `guard_delay.sp` | rppd-biased chain starved on its timing edge, DLY selects 1, 2 and 4 MIM units, bias on only while BLEN is; drawn in `layout/guard_delay.tcl` |
 | read path | `read_latch.sp` | bus keeper, latch transparent during the read window, DOUT buffer |
-| control | `control.sp` | 22 C2MOS flip-flops, clock buffer and delays, WLEN with its clock-low backstop, BLEN released only when the replica word line is sensed low, RDEN, replica clear |
+| control | `control.sp` | 22 C2MOS input latches transparent while CLK and BLEN are low, BLEN from CLK until the write has ended and the replica word line is sensed low, WLEN once the replica bitline is sensed high, clock-low backstop, RDEN, replica clear |
 | macro | `sessiletrimram.sp` | top level and estimated wire loads, typed out by `make_netlists.py` |
 
-## 2 Pins
+A write starts at CLK rising: BLEN drives the bitlines, WLEN follows once the
+replica bitline is sensed at half VDD, and the addressed word line and the
+replica word line rise. When both replica cells have flipped, the completion
+detector starts the guard delay, whose end (wl_end) takes WLEN and the word
+lines low. The drivers release the bitlines once the replica word line is
+sensed below M1's threshold. CLK falling ends WLEN at the latest. While CLK is
+low, the replica cells are cleared.
+
+## 2 Pins and timing
 
 The pins swing between VSS and VDD.
 
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | always-on rail and ground |
-| CLK | input | an access starts at the rising edge; inputs may change at the falling edge |
+| CLK | input | an access starts at the rising edge |
 | EN | input | access enable, sampled at the rising edge |
 | WE | input | 1 writes, 0 reads |
 | A[3:0] | input | word address |
@@ -72,23 +83,76 @@ The pins swing between VSS and VDD.
 | DOUT[15:0] | output | read data, valid before CLK falls and held until the next read |
 | Q0[15:0] ... Q14[15:0] | output | stored words 0 to 14, static |
 
+The clock must meet the times below. The benches run CLK at 50 MHz with a
+10 ns high phase and change every input at CLK falling.
+
+| Parameter | Value | Set by |
+|---|---|---|
+| CLK period | 20 ns or more | the specification's 50 MHz |
+| CLK high | 10 ns or more | the word line falls at least 0.5 ns before CLK falls at every locked corner (`wl_to_clk_fall_ns`, least 0.72 ns, at fs_hot); read access is 3.7 ns at most (fs_hot). At the crossing of ss devices, 2.7 V and 125 C the word line falls 0.28 ns after CLK falls with a 10 ns high phase (listed in `signoff/pending`, `doc/crossings.rst`) |
+| CLK low | 5 ns or more | the replica clear and the bitline release; the `first_write` bench writes after a single 5 ns low phase from power-up |
+| EN, WE, A, D setup to CLK rising | 3 ns | the latches and the predecoder settle while CLK is low; stated from the stage count, not measured by a bench |
+| EN, WE, A, D hold after CLK rising | 1 ns | the latches close two gate delays after CLK rises; stated from the stage count, not measured by a bench |
+
 After power-up every cell holds 0 and draws about 6.4 uA at tt until it is
 first written, so every word must be written once before the supply current
 falls to its retention value (`doc/failures/power_up_node_a.rst`).
 
 ## 3 Results
 
-The table gives each figure of the specification with the run that made it.
-Every figure comes from the schematic with estimated wire loads; nothing is
-extracted yet. The macro runs are `signoff sim signoff/sessiletrimram.toml
-BENCH --corner CORNER` of the committed design; the whole sign-off run is
-`make check`.
+The table gives each row of the specification and each row of the
+project's own with its worst figure over the corners it names. All figures
+come from one whole sign-off run of the committed design (`signoff run
+signoff/sessiletrimram.toml`, the run that `make check` makes), simulated
+from the schematic of the control, decoder, drivers, read latches and array,
+with the replica column, the completion detector and the guard delay
+extracted from their drawn layouts (capacitance only). The guard-delay figure
+is that of the same run's `guard` bench, whose delay block is extracted too.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Range over the corners |
+|---|---|---|---|---|
+| `function_tt`, `function`: checkerboard and inverse written and read back, 50 MHz | at least 992 bits | 992 | every corner | 992 |
+| `write_slack`: farthest cell settled to the word line falling | at least 0.3 ns | 2.26 ns | tt | 2.26 to 3.69 ns |
+| `write_energy`: supply energy per write cycle, 3.3 V, 27 C | at most 20 pJ | **25.08 pJ, missed** | tt | |
+| `hold_snm`: hold SNM at 2.7 V, -40 and 125 C | at least 0.7 V | 0.980 V | fs_hot, -40 C | 0.980 to 1.037 V |
+| `snm_mc_mean`: mean of 50 mismatch samples | at least 0.5 V | 1.008 V | ff_hot | 1.008 to 1.048 V |
+| `snm_mc_sigma`: sigma of 50 mismatch samples | at most 0.05 V | 0.0113 V | ss_cold | 0.0068 to 0.0113 V |
+| `disturb`: bits of words 0 to 14 held through 16 writes and 16 reads | at least 240 | 240 | every corner | 240 |
+| `retention_current`: clock stopped low after writes, 3.6 V, 125 C | at most 500 nA | 130 nA | ff_hot | |
+| `model_write_time`, `write_fail_probability` | | not built | | |
+| `single_row_access` (own): word lines raised outside their cycle or missing | at most 0 | 0 | every corner | 0 |
+| `bitline_release` (own): bitline falls after its word line is below M1's threshold | at least 0 ns | 1.97 ns | sf_cold | 1.97 to 2.99 ns |
+| `unique_codes` (own): a different code in every word | at least 496 bits | 496 | tt | |
+| `q_after_read` (own): Q compared after each read pass | at least 480 bits | 480 | every corner | 480 |
+| `first_write_function`, `first_write_replica_preset` (own): write after one 5 ns low phase with stale replicas | 32 bits, 1 | 32, 1 | every corner | |
+| `first_write_slack` (own) | at least 0.3 ns | 2.35 ns | tt | 2.35 to 3.80 ns |
+| `node_a_margin` (own): INV1's trip less the highest stored-0 node A in the disturb run | at least 0.5 V | 1.13 V | fs_hot | 1.13 to 1.49 V |
+| `idle_high_after_write` (own): clock stopped high after a write | at most 500 nA | 132 nA | ff_hot | |
+| `idle_low_after_read` (own): clock stopped low after a read | at most 500 nA | 117 nA | ff_hot | |
+| `idle_high_after_read` (own): clock stopped high after a read | at most 500 nA | 120 nA | ff_hot | |
+| `replica_after_data` (own): done after the farthest cell settled | at least 0 ns | 0.95 ns | tt | 0.95 to 1.59 ns |
+| `stale_replica_backstop` (own): stale replicas leave the write to CLK falling | at least 0 ns | 0.76 ns | tt | 0.76 to 1.20 ns |
+| `word_line_before_clk_fall` (own) | at least 0.5 ns | 0.72 ns | fs_hot | 0.72 to 4.26 ns |
+| `powerup_word_lines` (own): M1's threshold less the highest word line in the ramp | at least 0 V | 0.34 V | ff_hot | 0.34 to 0.52 V |
+| `guard_code0` (own): code-0 guard delay | 0.2 to 2.0 ns | 0.57 to 1.25 ns | ff_hot, fs_hot | |
 
-Rows not met or not built are listed, with their reasons, in `signoff/pending`,
-which `make check` prints. The write-energy row is not met: see
-`doc/energy.rst`.
+The macro bench also prints the read access from CLK rising to DOUT: 2.28 ns
+at tt and 3.68 ns at fs_hot, the slowest corner. The planted faults
+`detector_stuck_low` (completion detector's output held low, caught by
+`replica_after_data`), `blen_without_end` (bitline enable set without the
+end-of-write term, caught by `idle_high_after_write`) and
+`bias_string_via_missing` (a Via1 left out of the drawn guard delay, caught
+by LVS in `signoff/guard_delay.toml`) are run by sign-off. The drawn blocks'
+own configurations (`signoff/completion.toml`, `signoff/guard_delay.toml`,
+`signoff/replica_column.toml`) check DRC, LVS and one row on each block alone
+at the five corners.
+
+The rows missed or not built are listed, with their reasons, in
+`signoff/pending`, which `make check` prints: the write energy
+(`doc/energy.rst`), the model and its rows, the SystemVerilog view, the
+datasheet, a power-up clear of the array, and the word line's fall against
+CLK falling at the crossing of ss devices with 125 C (`doc/crossings.rst`).
+The runs at the range crossings are recorded in `doc/crossings.rst`.
 
 ## 4 Ratings
 
@@ -105,26 +169,42 @@ The project needs these tools, which the build machine provides:
   holds each figure to the specification. Only a run whose last line reads
   SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
   listed in `signoff/pending`.
-- ngspice 45 with the kit's OSDI models, and the IHP SG13G2 kit under
-  `PDK_ROOT`.
-- Python 3.11 with numpy, scipy, pytest and matplotlib, which `make` installs.
+- ngspice 45 with the kit's OSDI models, Magic 8.3 with the kit's technology
+  files, and the IHP SG13G2 kit under `PDK_ROOT`.
+- Python 3.11 with numpy, scipy, pytest, matplotlib and klayout, which `make`
+  installs.
 
 | Command | Does |
 |---|---|
 | `make run` | simulates the macro bench at tt and prints its figures |
-| `make check` | the test command: regenerates and compares the typed-out netlists and decks, runs the Python tests and the whole sign-off |
+| `make check` | the test command: regenerates and compares the typed-out netlists and decks, runs the Python tests, draws the three blocks, measures the kit's LU.b and wide-metal rules on them (`layout/own_rules.py`) and runs the whole sign-off of every configuration in `signoff/` |
 | `make bench BENCH=snm CORNER=fs_hot` | one bench at one corner |
-| `make netlists` | types out `array.sp`, `sessiletrimram.sp` and the whole-macro benches |
+| `make netlists` | types out `array.sp`, `sessiletrimram.sp`, the whole-macro benches and the energy-split deck |
+| `make layout`, `make plots` | draws the three blocks into `build/layout/`, and their pictures into `doc/` |
+| `make energy` | the write energy of each block at tt (`doc/energy.rst`) |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (`doc/crossings.rst`) |
 
-RUN_TIMES
+Run times on this 8-core machine:
+
+| Run | Time | Source |
+|---|---|---|
+| `signoff run signoff/sessiletrimram.toml` | 58 min wall: spec rows 44 min, planted faults 14 min | the sign-off run behind section 3, with the crossing runs beside it at low priority |
+| the five macro benches in that run | 25 to 28 min each, side by side with the other benches | the same run |
+| one macro run at tt, alone (`make run`) | not timed alone on this design yet | |
+| `bash .ci/run` on a clean clone | not timed on this design yet | |
+
+The aim of 30 minutes for the whole CI run is not met: the five whole-macro
+benches and the five disturb benches take most of it.
 
 ## 6 Files
 
 | Folder | Contents |
 |---|---|
 | `circuit/` | one subcircuit a file, and the script that types out the array and the top |
-| `benches/` | ngspice decks, and the script that types out the whole-macro decks |
+| `layout/` | the Magic scripts of the three drawn blocks, their shared procedures, the EXTBlock pass, the plot script and the project's own rule check |
+| `benches/` | ngspice decks, and the scripts that type out the whole-macro decks and the energy-split deck |
 | `measure/` | the Python measurements of the SNM and whole-macro benches, and the bench sequences |
-| `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table, the energy record and one note for each design failure met |
+| `tests/` | pytest tests of the measurements and the rule check, with their inputs and the planted faults in `tests/cases/` |
+| `signoff/` | the sign-off configurations (the macro and one for each drawn block), the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing runs |
+| `doc/` | the design review table, the energy record, the crossing record, layout pictures and one note for each design failure met |
