@@ -21,3 +21,13 @@ Gating WLEN in the high predecoder with a NOR2 (for energy) first cost
 0.5 ns of that margin, because the NOR's series PMOS raises the enabled
 predecode line. The NOR's PMOS were widened to 4 um and the replica bitline
 sense trip lowered from 0.6 to 0.5 of VDD.
+
+When the completion detector and the guard delay were drawn, their extracted
+wiring slowed done and wl_end, and the margin at fs_hot fell below the
+0.5 ns that the project holds. The done pull-up stack was widened to 2 um,
+the guard delay's foot to eight 1 um fingers mirroring a 0.3 um diode (27x),
+and the fall path of the decoder and word-line driver was widened. The
+sign-off run of the committed design gives 0.72 ns at fs_hot and 3.06 to
+4.26 ns at the other corners (``word_line_before_clk_fall``). At the range
+crossing of ss devices with 125 C the word line still falls after CLK
+(``doc/crossings.rst``).

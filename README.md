@@ -102,12 +102,14 @@ falls to its retention value (`doc/failures/power_up_node_a.rst`).
 
 The table gives each row of the specification and each row of the
 project's own with its worst figure over the corners it names. All figures
-come from one whole sign-off run of the committed design (`signoff run
-signoff/sessiletrimram.toml`, the run that `make check` makes), simulated
-from the schematic of the control, decoder, drivers, read latches and array,
-with the replica column, the completion detector and the guard delay
-extracted from their drawn layouts (capacitance only). The guard-delay figure
-is that of the same run's `guard` bench, whose delay block is extracted too.
+come from the whole sign-off run that `make check` makes (`signoff run` of
+each configuration in `signoff/`), simulated from the schematic of the
+control, decoder, drivers, read latches and array, with the replica column,
+the completion detector and the guard delay extracted from their drawn
+layouts (capacitance only). Two such runs were made of the design as
+committed, one in the working tree and one by `.ci/run` on a clean clone,
+and gave the same figures. The guard-delay row runs in
+`signoff/guard_delay.toml`, on the same extracted layout.
 
 | Row | Limit | Worst | Where | Range over the corners |
 |---|---|---|---|---|
@@ -184,17 +186,20 @@ The project needs these tools, which the build machine provides:
 | `make energy` | the write energy of each block at tt (`doc/energy.rst`) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`doc/crossings.rst`) |
 
-Run times on this 8-core machine:
+Run times on this 8-core machine, from the `.ci/run` on a clean clone of the
+design as committed, with an empty HOME:
 
-| Run | Time | Source |
-|---|---|---|
-| `signoff run signoff/sessiletrimram.toml` | 58 min wall: spec rows 44 min, planted faults 14 min | the sign-off run behind section 3, with the crossing runs beside it at low priority |
-| the five macro benches in that run | 25 to 28 min each, side by side with the other benches | the same run |
-| one macro run at tt, alone (`make run`) | not timed alone on this design yet | |
-| `bash .ci/run` on a clean clone | not timed on this design yet | |
+| Run | Time |
+|---|---|
+| `bash .ci/run`, whole | 60 min wall, 338 CPU-minutes |
+| of which `signoff run signoff/sessiletrimram.toml` | spec rows 42.5 min, planted faults 13.2 min |
+| one macro bench at tt | 27.6 min, beside the other benches on the eight cores; 24.4 to 27.7 min at the five corners |
+| the five macro benches, the five disturb benches | 134 and 78 CPU-minutes |
+| the three drawn blocks' configurations | 5 min wall together |
 
-The aim of 30 minutes for the whole CI run is not met: the five whole-macro
-benches and the five disturb benches take most of it.
+The run is over the aims of 30 minutes and 200 CPU-minutes, and on two cores
+it would take about 170 minutes; `signoff/pending` lists it as
+`ci_cpu_time`.
 
 ## 6 Files
 
