@@ -195,8 +195,8 @@ follows.
      - Latches transparent while CLK is low instead of flip-flops, no
        delayed-clock chains, WLEN started by the replica bitline sensed at
        half VDD, and, once the completion detector and guard delay were drawn
-       and their wiring slowed them at fs_hot, a stronger done stack and an
-       8x bias mirror in the guard delay
+       and their wiring slowed them at fs_hot, a stronger done stack and a
+       guard-delay foot of eight fingers on a 27x bias mirror
        (``doc/failures/write_end_clock_race.rst``). The clock's high time is
        stated in the README.
      - ``macro`` ``wl_to_clk_fall_ns`` at every corner, project row
@@ -249,7 +249,8 @@ follows.
      - Both benches now drive the blocks with the real control and decoder
        (replica) or a copy of the end latch (guard), and each has rows.
      - ``replica`` rows ``replica_after_data`` and
-       ``stale_replica_backstop``; ``guard`` row ``guard_code0``; planted
+       ``stale_replica_backstop``; ``guard`` row ``guard_code0`` in
+       ``signoff/guard_delay.toml``, on the extracted layout; planted
        fault ``detector_stuck_low``
 
 4 Findings of the review of the changed plan

@@ -106,8 +106,8 @@ come from the whole sign-off run that `make check` makes (`signoff run` of
 each configuration in `signoff/`), simulated from the schematic of the
 control, decoder, drivers, read latches and array, with the replica column,
 the completion detector and the guard delay extracted from their drawn
-layouts (capacitance only). Two such runs were made of the design as
-committed, one in the working tree and one by `.ci/run` on a clean clone,
+layouts (capacitance only). Three such runs were made of the design as
+committed, one in the working tree and two by `.ci/run` on clean clones,
 and gave the same figures. The guard-delay row runs in
 `signoff/guard_delay.toml`, on the same extracted layout.
 
@@ -186,19 +186,19 @@ The project needs these tools, which the build machine provides:
 | `make energy` | the write energy of each block at tt (`doc/energy.rst`) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`doc/crossings.rst`) |
 
-Run times on this 8-core machine, from the `.ci/run` on a clean clone of the
+Run times on this 8-core machine, from `.ci/run` on a clean clone of the
 design as committed, with an empty HOME:
 
 | Run | Time |
 |---|---|
-| `bash .ci/run`, whole | 60 min wall, 338 CPU-minutes |
-| of which `signoff run signoff/sessiletrimram.toml` | spec rows 42.5 min, planted faults 13.2 min |
-| one macro bench at tt | 27.6 min, beside the other benches on the eight cores; 24.4 to 27.7 min at the five corners |
-| the five macro benches, the five disturb benches | 134 and 78 CPU-minutes |
-| the three drawn blocks' configurations | 5 min wall together |
+| `bash .ci/run`, whole | 61 min wall, 334 CPU-minutes |
+| of which `signoff run signoff/sessiletrimram.toml` | spec rows 42.3 min, planted faults 14.5 min |
+| one macro bench at tt | 29.1 min, beside the other benches on the eight cores; 24.3 to 29.1 min at the five corners |
+| the five macro benches, the five disturb benches | 137 and 81 CPU-minutes |
+| the three drawn blocks' configurations | 4 min wall together |
 
-The run is over the aims of 30 minutes and 200 CPU-minutes, and on two cores
-it would take about 170 minutes; `signoff/pending` lists it as
+The run is over the project's aims of 30 minutes and 200 CPU-minutes, and on
+two cores it would take about 170 minutes; `signoff/pending` lists it as
 `ci_cpu_time`.
 
 ## 6 Files
