@@ -5,12 +5,7 @@
 set top  completion
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
-
-# A cell left on disk would be loaded and drawn over a second time.
-file delete -force $top.mag
-load $top
-units microns
-drc off
+begin
 
 rows 5 0.8 2.0
 set timed {r1q r1b r0q r0b r1qh r1qf r1bl r1bf r0ql r0qf r0bh r0bf highb done dn1 dn2 hg1 hg2}

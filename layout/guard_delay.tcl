@@ -5,12 +5,7 @@
 set top  guard_delay
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
-
-# A cell left on disk would be loaded and drawn over a second time.
-file delete -force $top.mag
-load $top
-units microns
-drc off
+begin
 
 rows 6 1.0 1.0
 set timed {run done x vbn delayed endb}
