@@ -17,7 +17,7 @@ GENERATED := circuit/array.sp circuit/sessiletrimram.sp \
              benches/disturb.sp benches/retention.sp benches/idle_states.sp benches/energy.sp
 
 .PHONY: run check deps tools netlists generated test signoff pending bench layout rules plots \
-        energy crossings
+        energy setup-hold crossings sv datasheet-plots model-records
 
 # ------------------------------------------------------------------------------
 # Main targets
@@ -26,7 +26,7 @@ GENERATED := circuit/array.sp circuit/sessiletrimram.sp \
 run: deps netlists layout
 	signoff sim $(CONFIG) macro --corner $(CORNER)
 
-check: deps generated test pending layout rules signoff
+check: deps generated test pending layout rules sv signoff
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -99,9 +99,28 @@ bench: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
+# SystemVerilog view
+# ------------------------------------------------------------------------------
+# Each sequence of the whole-macro benches runs in a vvp run of its own, so
+# that each starts from an unwritten array. A run passes only if vvp exits
+# with 0 and prints PASS.
+
+sv:
+	$(PYTHON) sv/make_vectors.py build/sv
+	iverilog -g2012 -o build/sv/bench.vvp sv/tb_sessiletrimram.sv sv/sessiletrimram.sv
+	@for vectors in build/sv/*.vec; do \
+		log=$${vectors%.vec}.log; \
+		vvp -n build/sv/bench.vvp +vectors=$$vectors > $$log 2>&1; status=$$?; \
+		grep -v 'finish called' $$log; \
+		[ $$status -eq 0 ] && grep -qx PASS $$log || exit 1; \
+	done
+	yosys -q -p "read_verilog -sv sv/sessiletrimram.sv; synth -top sessiletrimram; check -assert"
+
+# ------------------------------------------------------------------------------
 # Records outside CI
 # ------------------------------------------------------------------------------
 # energy: the write energy of each block at tt, for doc/energy.rst.
+# setup-hold: setup and hold of the input latches to CLK rising.
 # crossings: each block's shortest bench at the crossings of the ranges, for
 # doc/crossings.rst. Each bench runs its four corners in its own folder,
 # build/crossings/BENCH, whose run.log and post.log hold every figure;
@@ -114,6 +133,9 @@ space := $(empty) $(empty)
 energy: deps netlists layout
 	signoff sim $(CONFIG) energy --corner tt
 
+setup-hold: tools
+	signoff sim $(CONFIG) setup_hold --corner tt,ss_cold,ff_hot
+
 crossings: deps netlists layout
 	@$(MAKE) --no-print-directory -j 3 $(CROSSED:%=crossing-%)
 	@cat $(CROSSED:%=build/crossings/%.txt)
@@ -123,3 +145,34 @@ crossing-%:
 	@signoff sim crossings/crossings.toml $* --corner $(subst $(space),$(comma),$(CROSSINGS)) -j 2 \
 		--out build/crossings/$* > build/crossings/$*.txt 2>&1 \
 		|| echo "$* failed at a crossing, see build/crossings/$*.txt"
+
+# model-records: the model against the replica bench's transistor write over
+# supply at three temperatures with typical devices, and the fail probability
+# over supply at ss_cold and sf_cold, with one transistor write under supply
+# ripple, for doc/model.rst. Its figures are in build/model-records/grid.csv
+# and in each run's command.log.
+
+RECORDS      := model/records.toml
+RECORDS_OUT  := build/model-records
+RECORD_POINTS := tt_cold,tt_room,tt_hot,ss_cold,sf_cold
+
+model-records: deps netlists layout
+	signoff sim $(RECORDS) model --corner $(RECORD_POINTS) --at vdd=2.7,3.0,3.3,3.6 -j 4 \
+		--out $(RECORDS_OUT)/model > $(RECORDS_OUT).model.txt 2>&1 || true
+	signoff sim $(RECORDS) ripple --corner tt_room --out $(RECORDS_OUT)/ripple \
+		> $(RECORDS_OUT).ripple.txt 2>&1 || true
+	$(PYTHON) -m model.grid $(RECORDS_OUT)/model/spec/model $(RECORDS) $(RECORDS_OUT)/grid.csv
+	$(PYTHON) doc/plots/write_time.py $(RECORDS_OUT)/grid.csv doc/write_time.png
+	@cat $(RECORDS_OUT).ripple.txt
+
+# datasheet-plots: the figures of doc/datasheet.rst. The butterfly is read from
+# the run folder of `signoff sim $(CONFIG) snm --corner fs_hot --samples 0`, the
+# energy split from that of `make energy`, and the core from the drawn blocks.
+
+datasheet-plots: $(LAYOUTS)
+	$(PYTHON) doc/plots/butterfly.py build/signoff/sessiletrimram.sim.snm/spec/snm/fs_hot_temp_-40_vdd_2.7 \
+		doc/hold_butterfly.png
+	$(PYTHON) doc/plots/energy_split.py build/signoff/sessiletrimram.sim.energy/spec/energy/tt/run.log \
+		doc/write_energy_split.png
+	$(PYTHON) doc/plots/drawn_core.py build/layout/replica_column.gds build/layout/completion.gds \
+		build/layout/guard_delay.gds doc/drawn_core.png

@@ -274,6 +274,7 @@ foreach c 2 3
   meas tran wlen_rise{$c} when v(wlen)=$&vhalf rise=1 from=$&t0 to=$&t1
   let tw = wlen_rise{$c}
   meas tran wwl_fall{$c}  when v(wwl0)=$&vhalf fall=1 from=$&tw to=$&t1
+  meas tran wwl_rise{$c}  when v(wwl0)=$&vhalf rise=1 from=$&tw to=$&t1
   meas tran r1q_90_{$c} when v(r1q)=$&vhigh rise=1 from=$&t0 to=$&t1
   meas tran r1b_90_{$c} when v(r1b)=$&vlow  fall=1 from=$&t0 to=$&t1
   meas tran r0q_90_{$c} when v(r0q)=$&vlow  fall=1 from=$&t0 to=$&t1
@@ -285,6 +286,8 @@ foreach c 2 3
   let r1_max = max(r1_max, r1_ns)
   let r0_max = max(r0_max, r0_ns)
   echo "cycle{$c}_wlen_ns = $&wlen_ns"
+  let wl_rise_ns = (wwl_rise{$c} - t0)*1e9
+  echo "cycle{$c}_wl_rise_ns = $&wl_rise_ns"
   echo "cycle{$c}_r1_90_ns = $&r1_ns"
   echo "cycle{$c}_r0_90_ns = $&r0_ns"
 

@@ -189,6 +189,20 @@ def write_figures(sequence, signals: Signals, rises, falls, vdd: float) -> dict:
             "release": release, "to_clock": to_clock, "vt": vt}
 
 
+def read_energy(sequence, signals: Signals, rises) -> float | None:
+    """Mean supply energy of the reads after the first write made into a full memory, in pJ."""
+    power = signals["v(vdd)"] * -signals["i(vmacro)"]
+    energy, steady = [], False
+    for k, cycle in enumerate(sequence.cycles):
+        if cycle.op == "write" and len(sequence.memory_after(k - 1)) == WORDS:
+            steady = True
+        if cycle.op != "read" or not steady:
+            continue
+        start, stop = rises[k], window_end(sequence, signals, rises, k)
+        energy.append(integral(signals.time, power, start, stop) * 1e-9 * 1e12)
+    return float(np.mean(energy)) if energy else None
+
+
 def read_access(sequence, signals: Signals, rises, vdd: float) -> float:
     """Longest CLK rising to DOUT within 10% of its final rail, over every read."""
     worst = 0.0
@@ -234,6 +248,11 @@ def access_figures(sequence, signals: Signals) -> tuple[dict, list[str]]:
     # every word has been written; the first fill is printed beside it.
     if writes["energy_pj"] is not None:
         figures["write_energy_pj"] = writes["energy_pj"]
+    # Reads count from the first such write on, so that the macro bench takes
+    # its second read pass, after the second fill.
+    reads = read_energy(sequence, signals, rises)
+    if reads is not None:
+        figures["read_energy_pj"] = reads
     if writes["first_fill_pj"] is not None:
         figures["write_energy_first_fill_pj"] = writes["first_fill_pj"]
     if math.isfinite(writes["release"]):

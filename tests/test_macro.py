@@ -311,6 +311,71 @@ def test_first_fill_energy_is_kept_apart():
 
 
 # ------------------------------------------------------------------------------
+# Read energy
+# ------------------------------------------------------------------------------
+
+def with_read_current(run, charges):
+    """Supply charge in each read cycle (mA ns), a third in the high phase, the rest after CLK falls."""
+    sequence = run.sequence
+    for k, charge in charges.items():
+        assert sequence.cycles[k].op == "read"
+        rise, fall = sequence.rise_ns(k), sequence.fall_ns(k)
+        current = charge / 3 * 1e-3
+        run.vectors["i(vmacro)"] -= current * (run.pulse(rise + 2, rise + 3, 0, 1)
+                                               + run.pulse(fall + 4, fall + 6, 0, 1))
+    return run
+
+
+def test_read_energy_known_answer():
+    # reads 3 and 4 follow the steady writes; 1 and 3 mA ns average to 2
+    run = with_read_current(Run(filled(short_sequence())), {3: 1.0, 4: 3.0})
+    found, notes = figures(run)
+    assert notes == []
+    assert found["read_energy_pj"] == pytest.approx(VDD * 2.0, rel=0.02)
+    assert found["write_energy_pj"] == pytest.approx(VDD * WRITE_CURRENT * 1.0e-9 * 1e12,
+                                                     rel=0.02)
+
+
+def test_read_energy_takes_the_whole_cycle_from_clk_rising():
+    sequence = filled(short_sequence())
+    run = Run(sequence)
+    # a pulse just before the read's rising edge belongs to the write before it
+    run.vectors["i(vmacro)"] -= 0.5e-3 * run.pulse(sequence.rise_ns(3) - 1.5,
+                                                   sequence.rise_ns(3) - 0.5, 0, 1)
+    with_read_current(run, {3: 2.0, 4: 2.0})
+    assert figures(run)[0]["read_energy_pj"] == pytest.approx(VDD * 2.0, rel=0.02)
+
+
+def test_reads_before_a_steady_write_are_left_out():
+    run = with_read_current(Run(short_sequence()), {3: 1.0, 4: 3.0})
+    found = figures(run)[0]
+    assert "read_energy_pj" not in found
+    assert "write_energy_pj" not in found
+
+
+def test_read_energy_only_after_the_second_fill():
+    sequence = Sequence("two_fills", [schedule.Cycle("idle"),
+                                      *[schedule.Cycle("write", w, 0) for w in range(16)],
+                                      schedule.Cycle("read", 2),
+                                      schedule.Cycle("write", 5, 0x0F0F),
+                                      schedule.Cycle("read", 5)], ramp=False)
+    run = with_read_current(Run(sequence), {17: 6.0, 19: 1.5})
+    assert figures(run)[0]["read_energy_pj"] == pytest.approx(VDD * 1.5, rel=0.02)
+
+
+def test_read_energy_garbled_or_missing_current_fails():
+    run = with_read_current(Run(filled(short_sequence())), {3: 1.0, 4: 3.0})
+    current = run.vectors["i(vmacro)"]
+    current[np.searchsorted(run.time, run.sequence.rise_ns(4) + 12)] = np.nan
+    with pytest.raises(MeasureError):
+        figures(run)
+    run = Run(filled(short_sequence()))
+    del run.vectors["i(vmacro)"]
+    with pytest.raises(MeasureError):
+        figures(run)
+
+
+# ------------------------------------------------------------------------------
 # Idle states
 # ------------------------------------------------------------------------------
 

@@ -91,8 +91,8 @@ The clock must meet the times below. The benches run CLK at 50 MHz with a
 | CLK period | 20 ns or more | the specification's 50 MHz |
 | CLK high | 10 ns or more | the word line falls at least 0.5 ns before CLK falls at every locked corner (`wl_to_clk_fall_ns`, least 0.72 ns, at fs_hot); read access is 3.7 ns at most (fs_hot). At the crossing of ss devices, 2.7 V and 125 C the word line falls 0.28 ns after CLK falls with a 10 ns high phase (listed in `signoff/pending`, `doc/crossings.rst`) |
 | CLK low | 5 ns or more | the replica clear and the bitline release; the `first_write` bench writes after a single 5 ns low phase from power-up |
-| EN, WE, A, D setup to CLK rising | 3 ns | the latches and the predecoder settle while CLK is low; stated from the stage count, not measured by a bench |
-| EN, WE, A, D hold after CLK rising | 1 ns | the latches close two gate delays after CLK rises; stated from the stage count, not measured by a bench |
+| EN, WE, A, D setup to CLK rising | 1 ns | the setup_hold bench (`make setup-hold`, control, decoder and drivers on the schematic, read cycles) found the latches taking an input that changed up to 0.01 ns after CLK rose, worst at ss_cold of tt, ss_cold and ff_hot; sf_cold and fs_hot were not run |
+| EN, WE, A, D hold after CLK rising | 1 ns | the same bench found 0.25 ns at most (ss_cold) |
 
 After power-up every cell holds 0 and draws about 6.4 uA at tt until it is
 first written, so every word must be written once before the supply current
@@ -100,8 +100,9 @@ falls to its retention value (`doc/failures/power_up_node_a.rst`).
 
 ## 3 Results
 
-The table gives each row of the specification and each row of the
-project's own with its worst figure over the corners it names. All figures
+The datasheet, `doc/datasheet.rst`, gives the figures of the macro in full,
+with its plots. The table gives each row of the specification and each row
+of the project's own with its worst figure over the corners it names. All figures
 come from the whole sign-off run that `make check` makes (`signoff run` of
 each configuration in `signoff/`), simulated from the schematic of the
 control, decoder, drivers, read latches and array, with the replica column,
@@ -121,7 +122,8 @@ and gave the same figures. The guard-delay row runs in
 | `snm_mc_sigma`: sigma of 50 mismatch samples | at most 0.05 V | 0.0113 V | ss_cold | 0.0068 to 0.0113 V |
 | `disturb`: bits of words 0 to 14 held through 16 writes and 16 reads | at least 240 | 240 | every corner | 240 |
 | `retention_current`: clock stopped low after writes, 3.6 V, 125 C | at most 500 nA | 130 nA | ff_hot | |
-| `model_write_time`, `write_fail_probability` | | not built | | |
+| `model_write_time`: model write time against the transistors, from the model | at most 15% | 11.1% | ff_hot | 7.9 to 11.1% |
+| `write_fail_probability` (stretch): write fails per bit, from the model | at most 1e-6 | below 1e-300 | every corner | margin 43 to 87 sigma |
 | `single_row_access` (own): word lines raised outside their cycle or missing | at most 0 | 0 | every corner | 0 |
 | `bitline_release` (own): bitline falls after its word line is below M1's threshold | at least 0 ns | 1.97 ns | sf_cold | 1.97 to 2.99 ns |
 | `unique_codes` (own): a different code in every word | at least 496 bits | 496 | tt | |
@@ -137,6 +139,7 @@ and gave the same figures. The guard-delay row runs in
 | `word_line_before_clk_fall` (own) | at least 0.5 ns | 0.72 ns | fs_hot | 0.72 to 4.26 ns |
 | `powerup_word_lines` (own): M1's threshold less the highest word line in the ramp | at least 0 V | 0.34 V | ff_hot | 0.34 to 0.52 V |
 | `guard_code0` (own): code-0 guard delay | 0.2 to 2.0 ns | 0.57 to 1.25 ns | ff_hot, fs_hot | |
+| `write_window` (own): node A 1 ns into a write less INV1's trip less 4.75 sigma, from the model | at least 0 V | 0.43 V | sf_cold | 0.43 to 1.04 V |
 
 The macro bench also prints the read access from CLK rising to DOUT: 2.28 ns
 at tt and 3.68 ns at fs_hot, the slowest corner. The planted faults
@@ -144,17 +147,51 @@ at tt and 3.68 ns at fs_hot, the slowest corner. The planted faults
 `replica_after_data`), `blen_without_end` (bitline enable set without the
 end-of-write term, caught by `idle_high_after_write`) and
 `bias_string_via_missing` (a Via1 left out of the drawn guard delay, caught
-by LVS in `signoff/guard_delay.toml`) are run by sign-off. The drawn blocks'
+by LVS in `signoff/guard_delay.toml`) and `access_device_long` (M1 of the data
+cells drawn 6.0 um long, caught by `model_write_time`, since the drawn replica
+cells no longer track the data cells) are run by sign-off. The drawn blocks'
 own configurations (`signoff/completion.toml`, `signoff/guard_delay.toml`,
 `signoff/replica_column.toml`) check DRC, LVS and one row on each block alone
 at the five corners.
 
 The rows missed or not built are listed, with their reasons, in
 `signoff/pending`, which `make check` prints: the write energy
-(`doc/energy.rst`), the model and its rows, the SystemVerilog view, the
-datasheet, a power-up clear of the array, and the word line's fall against
-CLK falling at the crossing of ss devices with 125 C (`doc/crossings.rst`).
-The runs at the range crossings are recorded in `doc/crossings.rst`.
+(`doc/energy.rst`), a power-up clear of the array, the word line's fall
+against CLK falling at the crossing of ss devices with 125 C
+(`doc/crossings.rst`), and the time of the CI run. The runs at the range
+crossings are recorded in `doc/crossings.rst`.
+
+### Model
+
+`model/` is a Python model of the write (`doc/model.rst`). Three node
+equations of the cell with fitted alpha-power devices give the time from the
+word line rising to the farthest cell settled, and the replica cells, the
+detector, the guard delay and the return through the control and decoder give
+the word line's fall. Its parameters are fitted at each corner to block
+simulations that the `model` bench runs through the sign-off netlists, and
+it is compared there with the replica bench's transistor write. A fixed-seed
+mismatch run of 100 cells gives the spread of INV1's trip and of node A, and
+from them the write-fail probability and the trip window. `make
+model-records` records the model over supply and temperature and against one
+transistor write with ripple on VDD.
+
+### SystemVerilog view
+
+`sv/sessiletrimram.sv` is a synthesisable behavioural view of the macro with
+the pins of section 2. The Q outputs are grouped per word as Q0[15:0] to
+Q14[15:0], and bit Qw[b] is the transistor pin qw_b. A write or a read takes
+place at CLK rising while EN is high, as selected by WE. DOUT holds the last
+word read, and DLY is accepted and ignored. The array has no reset, so a word
+that was never written reads as X in simulation. `make sv`, part of `make
+check`, replays every sequence of the whole-macro benches
+(`measure/schedule.py`) on the view in Icarus Verilog, comparing DOUT and
+the Q of words 0 to 14 after every cycle (49136 bits, no mismatch), and
+requires never-written words to read as X. It also runs Yosys `synth` with
+`check -assert` on the view. Two planted bugs in `tests/cases/sv/` must fail
+the bench (`tests/test_sv.py`). No logic of the macro goes through the kit's
+OpenROAD flow, because the kit ships no 3.3 V standard cells: its cell
+library is 1.2 V thin oxide, and all logic of this macro is custom sg13_hv
+transistor logic.
 
 ## 4 Ratings
 
@@ -175,16 +212,22 @@ The project needs these tools, which the build machine provides:
   files, and the IHP SG13G2 kit under `PDK_ROOT`.
 - Python 3.11 with numpy, scipy, pytest, matplotlib and klayout, which `make`
   installs.
+- Icarus Verilog and Yosys, which `.ci/run` installs with apt where they are
+  missing.
 
 | Command | Does |
 |---|---|
 | `make run` | simulates the macro bench at tt and prints its figures |
-| `make check` | the test command: regenerates and compares the typed-out netlists and decks, runs the Python tests, draws the three blocks, measures the kit's LU.b and wide-metal rules on them (`layout/own_rules.py`) and runs the whole sign-off of every configuration in `signoff/` |
+| `make check` | the test command: regenerates and compares the typed-out netlists and decks, runs the Python tests, draws the three blocks, measures the kit's LU.b and wide-metal rules on them (`layout/own_rules.py`), runs the SystemVerilog view's bench and synthesis check, and runs the whole sign-off of every configuration in `signoff/` |
 | `make bench BENCH=snm CORNER=fs_hot` | one bench at one corner |
 | `make netlists` | types out `array.sp`, `sessiletrimram.sp`, the whole-macro benches and the energy-split deck |
 | `make layout`, `make plots` | draws the three blocks into `build/layout/`, and their pictures into `doc/` |
 | `make energy` | the write energy of each block at tt (`doc/energy.rst`) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`doc/crossings.rst`) |
+| `make sv` | the SystemVerilog view against every bench sequence, and its synthesis check |
+| `make model-records` | the model over supply and temperature, and with ripple (`doc/model.rst`) |
+| `make setup-hold` | the input latches' setup and hold at tt, ss_cold and ff_hot (`doc/datasheet.rst`) |
+| `make datasheet-plots` | the butterfly, energy-split and drawn-core plots of the datasheet |
 
 Run times on this 8-core machine, from `.ci/run` on a clean clone of the
 design as committed, with an empty HOME:
@@ -209,7 +252,9 @@ two cores it would take about 170 minutes; `signoff/pending` lists it as
 | `layout/` | the Magic scripts of the three drawn blocks, their shared procedures, the EXTBlock pass, the plot script and the project's own rule check |
 | `benches/` | ngspice decks, and the scripts that type out the whole-macro decks and the energy-split deck |
 | `measure/` | the Python measurements of the SNM and whole-macro benches, and the bench sequences |
+| `model/` | the write-time, mismatch and ripple model, its bench, its block decks and its records configuration |
+| `sv/` | the SystemVerilog view, its self-checking bench and the script that types out the bench's vectors |
 | `tests/` | pytest tests of the measurements and the rule check, with their inputs and the planted faults in `tests/cases/` |
 | `signoff/` | the sign-off configurations (the macro and one for each drawn block), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs |
-| `doc/` | the design review table, the energy record, the crossing record, layout pictures and one note for each design failure met |
+| `doc/` | the datasheet and its plot scripts, the model record, the design review table, the energy record, the crossing record, layout pictures and one note for each design failure met |
