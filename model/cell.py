@@ -67,11 +67,15 @@ def node_currents(cell: Cell, vdd: float, wl: float, bl: float, a: float, b: flo
 
 
 def write(cell: Cell, value: int, trip_v: float, edge_ns: float,
-          vdd: Callable[[float], float], start_ns: float = 0.0) -> Write:
+          vdd: Callable[[float], float], start_ns: float = 0.0,
+          reference: float | None = None) -> Write:
     """Integrate one write of value into a cell holding the other value.
 
     The word line crosses half supply at start_ns on the supply's time axis,
     so a rippled supply can be met at any phase. Returns times from that crossing.
+    The 10% bands are taken about the supply at each instant, or about a fixed
+    reference level where one is given, as a bench that reads its thresholds
+    once does.
     """
     if value not in (0, 1):
         raise ValueError("a cell is written with 0 or 1")
@@ -95,7 +99,7 @@ def write(cell: Cell, value: int, trip_v: float, edge_ns: float,
 
     t = np.linspace(t0, HORIZON_NS, 40001)
     a, b, q = solution.sol(t)
-    rails = np.array([vdd(x + start_ns) for x in t])
+    rails = np.array([vdd(x + start_ns) if reference is None else reference for x in t])
     low, high = SETTLE_FRACTION * rails, (1.0 - SETTLE_FRACTION) * rails
     if value == 1:
         tripped = a >= trip_v
@@ -115,10 +119,10 @@ def _first_lasting(t, flags) -> float:
 
 
 def settle(cell: Cell, trip_v: float, edge_ns: float, vdd: Callable[[float], float],
-           start_ns: float = 0.0) -> float:
+           start_ns: float = 0.0, reference: float | None = None) -> float:
     """Farthest cell settled: the slower of a write of 1 and a write of 0, in ns."""
-    return max(write(cell, 1, trip_v, edge_ns, vdd, start_ns).settle_ns,
-               write(cell, 0, trip_v, edge_ns, vdd, start_ns).settle_ns)
+    return max(write(cell, 1, trip_v, edge_ns, vdd, start_ns, reference).settle_ns,
+               write(cell, 0, trip_v, edge_ns, vdd, start_ns, reference).settle_ns)
 
 
 def replica_settle(cell: Cell, loads: dict[str, float], trip_v: float, edge_ns: float,

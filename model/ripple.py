@@ -18,14 +18,16 @@ def supply(vdd: float, amplitude: float, frequency: float, phase: float):
 
 
 def write_time(cell: Cell, chain: Chain, trip_v: float, edge_ns: float, vdd: float,
-               amplitude: float, frequency: float, phase: float) -> tuple[float, float]:
+               amplitude: float, frequency: float, phase: float,
+               reference: float | None = None) -> tuple[float, float]:
     """Settle and word-line pulse of a write that starts at the given ripple phase.
 
     The cell sees the rippled supply in its node equations; the chain's blocks
-    are scaled at the supply they see when the replica has flipped.
+    are scaled at the supply they see when the replica has flipped. A reference
+    level fixes the settling bands, as in a bench that reads them once.
     """
     level = supply(vdd, amplitude, frequency, phase)
-    settled = settle(cell, trip_v, edge_ns, level)
+    settled = settle(cell, trip_v, edge_ns, level, reference=reference)
     return settled, pulse(cell, chain, settled, float(level(settled)))
 
 

@@ -63,10 +63,13 @@ def main() -> int:
     settle_tr, pulse_tr = settled - rise, fall - rise
     start_ns = clk * 1e9 + rise
 
-    # The model's time axis starts at the word line's crossing, so the phase moves with it.
+    # The model's time axis starts at the word line's crossing, so the phase
+    # moves with it. The replica bench takes its 10% bands from the supply at
+    # 0 ns, so the model does too.
     model_phase = phase + 2 * math.pi * FREQUENCY * start_ns * 1e-9
+    bench_rail = corner.vdd + AMPLITUDE * math.sin(phase)
     settle_ns, pulse_ns = write_time(cell, chain, trip_v, edge_ns, corner.vdd, AMPLITUDE,
-                                     FREQUENCY, model_phase)
+                                     FREQUENCY, model_phase, reference=bench_rail)
 
     # Hold: the model's own butterfly gives the supply sensitivity, applied to
     # the transistor butterfly at the mean supply.
@@ -78,6 +81,7 @@ def main() -> int:
     figures = {
         "ripple_amplitude_v": AMPLITUDE,
         "ripple_frequency_mhz": FREQUENCY / 1e6,
+        "bench_rail_v": bench_rail,
         "model_settle_ns": settle_ns,
         "transistor_settle_ns": settle_tr,
         "settle_error_pct": error_pct(settle_ns, settle_tr),
