@@ -255,7 +255,91 @@ a defect or a tail far from normal would.
 (``model/records.toml``). Each point is fitted to its own block simulations
 and compared with the replica bench at that point.
 
-RECORDS_TABLE
+The model's write time against the transistors' over supply, as the settle
+error and the pulse error at each point:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Corner
+     - 2.7 V
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - tt, -40 C
+     - -8.2%, -1.1%
+     - -9.0%, -4.8%
+     - -8.5%, -7.2%
+     - -8.9%, -9.0%
+   * - tt, 27 C
+     - -8.1%, -0.6%
+     - -8.1%, -4.2%
+     - -8.4%, -6.8%
+     - -8.5%, -8.7%
+   * - tt, 125 C
+     - -8.1%, -1.3%
+     - -8.2%, -4.2%
+     - -8.4%, -6.3%
+     - -8.4%, -8.1%
+   * - ss, -40 C
+     - -9.2%, +3.9%
+     - -9.1%, -0.8%
+     - -9.4%, -3.4%
+     - -9.7%, -5.0%
+   * - sf, -40 C
+     - -8.8%, -5.2%
+     - -8.8%, -8.3%
+     - -9.0%, -10.3%
+     - -9.2%, -11.7%
+
+
+The write margin at each point, in sigmas of the combined spread of node A and
+INV1's trip, and the trip window:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Corner
+     - 2.7 V
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - ss, -40 C
+     - 45 sigma, 0.45 V
+     - 55 sigma, 0.58 V
+     - 65 sigma, 0.73 V
+     - 75 sigma, 0.89 V
+   * - sf, -40 C
+     - 43 sigma, 0.43 V
+     - 54 sigma, 0.56 V
+     - 63 sigma, 0.72 V
+     - 72 sigma, 0.87 V
+   * - tt, -40 C
+     - 49 sigma, 0.50 V
+     - 60 sigma, 0.64 V
+     - 70 sigma, 0.80 V
+     - 79 sigma, 0.96 V
+   * - tt, 27 C
+     - 51 sigma, 0.52 V
+     - 61 sigma, 0.65 V
+     - 71 sigma, 0.80 V
+     - 80 sigma, 0.95 V
+   * - tt, 125 C
+     - 56 sigma, 0.56 V
+     - 66 sigma, 0.70 V
+     - 75 sigma, 0.84 V
+     - 84 sigma, 0.97 V
+
+
+Over the 20 points the model's settle is 8.1 to 9.7% short, and its pulse
+lies within -11.7 to +3.9% of the transistors'. At typical devices the pulse
+error moves from about -1% at 2.7 V to about -9% at 3.6 V, so the model's
+pulse shortens with supply faster than the transistors' does. Every write-fail probability is
+printed at its bound of 1e-300, so the record shows the margin in sigmas,
+which falls to 43 sigma at sf_cold and 2.7 V and is nowhere near the 4.75
+sigma of the trip window's allowance.
 
 .. figure:: write_time.png
    :width: 100%
@@ -267,7 +351,45 @@ RECORDS_TABLE
 6 Ripple
 ========
 
-RIPPLE_TEXT
+``make model-records`` also runs the ripple check (``python3 -m
+model.ripple_check``) at tt, 3.3 V and 27 C. It runs the replica bench once
+with a clean supply, to find when the timed write's word line rises, and
+once with 0.15 V of 10 MHz sine on the macro's VDD, phased so that its trough
+comes 1.5 ns after that word line rises. The bench supply of the inputs stays
+clean. The model integrates the same write on the same rippled supply. The
+replica bench takes its 10% bands from the supply at 0 ns, 3.29 V with this
+phase, and the model does too for this comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, 0.15 V at 10 MHz
+     - Model
+     - Transistors
+     - Error
+   * - Word line rising to the farthest cell settled
+     - 1.40 ns
+     - 1.51 ns
+     - -7.1%
+   * - Word line rising to the word line falling
+     - 3.69 ns
+     - 3.82 ns
+     - -3.3%
+   * - Hold SNM at the trough, 3.15 V
+     - 1.194 V
+     - 1.185 V
+     - +0.8%
+
+Against the same write with a clean supply (section 3) the ripple lengthens
+the transistors' settle by 0.17 ns and their pulse by 0.18 ns. The model
+gives 0.18 ns for the settle and 0.31 ns for the pulse, because it scales
+the whole chain at the supply met when the replicas flip, near the trough,
+while the transistors' detector, guard delay and return run as the supply
+recovers. For the hold margin the snm bench was run at 3.3 V and at the
+trough, 3.15 V, as DC supplies, so the transistor butterfly was not run
+under a moving supply. The model's butterfly gives 2.8% less SNM at the
+trough, and the transistors give 3.6%.
 
 7 Planted fault
 ===============

@@ -126,7 +126,8 @@ def settle(cell: Cell, trip_v: float, edge_ns: float, vdd: Callable[[float], flo
 
 
 def replica_settle(cell: Cell, loads: dict[str, float], trip_v: float, edge_ns: float,
-                   vdd: Callable[[float], float], start_ns: float = 0.0) -> float:
+                   vdd: Callable[[float], float], start_ns: float = 0.0,
+                   reference: float | None = None) -> float:
     """Both replicas flipped: R1 writes 1 and R0 writes 0, each with its own B and Q loads.
 
     The replica nodes also carry the detector's gates and the drawn wiring.
@@ -134,8 +135,8 @@ def replica_settle(cell: Cell, loads: dict[str, float], trip_v: float, edge_ns: 
     from dataclasses import replace
     r1 = replace(cell, c_b=loads["r1b"], c_q=loads["r1q"])
     r0 = replace(cell, c_b=loads["r0b"], c_q=loads["r0q"])
-    return max(write(r1, 1, trip_v, edge_ns, vdd, start_ns).settle_ns,
-               write(r0, 0, trip_v, edge_ns, vdd, start_ns).settle_ns)
+    return max(write(r1, 1, trip_v, edge_ns, vdd, start_ns, reference).settle_ns,
+               write(r0, 0, trip_v, edge_ns, vdd, start_ns, reference).settle_ns)
 
 
 def passed_high(cell: Cell, edge_ns: float, vdd: float, after_ns: float) -> float:

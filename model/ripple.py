@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from model.cell import Cell, settle
+from model.cell import Cell, replica_settle, settle
 from model.chain import Chain, pulse
 
 PHASES = 12
@@ -17,8 +17,8 @@ def supply(vdd: float, amplitude: float, frequency: float, phase: float):
     return level
 
 
-def write_time(cell: Cell, chain: Chain, trip_v: float, edge_ns: float, vdd: float,
-               amplitude: float, frequency: float, phase: float,
+def write_time(cell: Cell, replica_loads: dict, chain: Chain, trip_v: float, edge_ns: float,
+               vdd: float, amplitude: float, frequency: float, phase: float,
                reference: float | None = None) -> tuple[float, float]:
     """Settle and word-line pulse of a write that starts at the given ripple phase.
 
@@ -28,14 +28,16 @@ def write_time(cell: Cell, chain: Chain, trip_v: float, edge_ns: float, vdd: flo
     """
     level = supply(vdd, amplitude, frequency, phase)
     settled = settle(cell, trip_v, edge_ns, level, reference=reference)
-    return settled, pulse(cell, chain, settled, float(level(settled)))
+    flipped = replica_settle(cell, replica_loads, trip_v, edge_ns, level, reference=reference)
+    return settled, pulse(cell, chain, flipped, float(level(flipped)))
 
 
-def worst_write(cell: Cell, chain: Chain, trip_v: float, edge_ns: float, vdd: float,
-                amplitude: float, frequency: float) -> tuple[float, float, float]:
+def worst_write(cell: Cell, replica_loads: dict, chain: Chain, trip_v: float, edge_ns: float,
+                vdd: float, amplitude: float, frequency: float) -> tuple[float, float, float]:
     """The slowest settle over evenly spaced phases, with its pulse and phase."""
     phases = np.linspace(0, 2 * np.pi, PHASES, endpoint=False)
-    results = [(*write_time(cell, chain, trip_v, edge_ns, vdd, amplitude, frequency, p), p)
+    results = [(*write_time(cell, replica_loads, chain, trip_v, edge_ns, vdd, amplitude,
+                            frequency, p), p)
                for p in phases]
     return max(results, key=lambda r: r[0])
 

@@ -7,7 +7,8 @@ import re
 
 from measure import snm_post
 from model import decks
-from model.bench import chain_delays, error_pct, fitted_devices, node_capacitances
+from model.bench import (chain_delays, error_pct, fitted_devices, node_capacitances,
+                         replica_capacitances)
 from model.cell import Cell, hold_snm, trip
 from model.ripple import hold_margin, write_time
 from model.spice import Corner, SimulationError, command, device_sizes, need, report, run
@@ -44,6 +45,7 @@ def main() -> int:
     sizes = device_sizes(corner.netlist.read_text(), "bitcell", decks.NMOS + decks.PMOS)
     laws, _ = fitted_devices(corner, sizes)
     caps = node_capacitances(corner)
+    replica_caps = replica_capacitances(corner)
     chain, edge_ns = chain_delays(corner)
     cell = Cell(access=laws["xm1"], cut=laws["xm2"], inv1_n=laws["xmn1"], inv1_p=laws["xmp1"],
                 inv2_n=laws["xmn2"], inv2_p=laws["xmp2"], c_a=caps["a"], c_b=caps["b"], c_q=caps["q"])
@@ -68,8 +70,8 @@ def main() -> int:
     # 0 ns, so the model does too.
     model_phase = phase + 2 * math.pi * FREQUENCY * start_ns * 1e-9
     bench_rail = corner.vdd + AMPLITUDE * math.sin(phase)
-    settle_ns, pulse_ns = write_time(cell, chain, trip_v, edge_ns, corner.vdd, AMPLITUDE,
-                                     FREQUENCY, model_phase, reference=bench_rail)
+    settle_ns, pulse_ns = write_time(cell, replica_caps, chain, trip_v, edge_ns, corner.vdd,
+                                     AMPLITUDE, FREQUENCY, model_phase, reference=bench_rail)
 
     # Hold: the model's own butterfly gives the supply sensitivity, applied to
     # the transistor butterfly at the mean supply.

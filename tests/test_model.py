@@ -259,3 +259,17 @@ def test_records_table_refuses_an_empty_or_foreign_run(tmp_path):
     (tmp_path / "tt_room" / "command.log").write_text("model bench failed: no figures\n")
     with pytest.raises(ValueError):
         collect(tmp_path, {"tt_room": 27.0}, {"tt_room": 3.3})
+
+
+def test_worst_ripple_phase_is_the_slowest(monkeypatch):
+    from model import ripple
+    for slow in (1, 7):
+        settles = {k: 1.0 + (0.5 if k == slow else 0.0) for k in range(ripple.PHASES)}
+
+        def fake(cell, loads, chain, trip, edge, vdd, amplitude, frequency, phase, reference=None):
+            k = round(phase / (2 * np.pi) * ripple.PHASES)
+            return settles[k], 3.0 + k
+        monkeypatch.setattr(ripple, "write_time", fake)
+        settle_ns, pulse_ns, phase = ripple.worst_write(None, {}, None, 1.0, 0.4, 3.3, 0.1, 1e7)
+        assert settle_ns == 1.5 and pulse_ns == 3.0 + slow
+        assert phase == pytest.approx(2 * np.pi * slow / ripple.PHASES)

@@ -47,7 +47,8 @@ def main(argv: list[str]) -> int:
 
     figure, axes = plt.subplots(1, 2, figsize=(8.0, 3.4), sharex=True)
     for axis, (part, title) in zip(axes, PARTS):
-        for corner, points in series.items():
+        for corner in [name for name in TEMPERATURES if name in series]:
+            points = series[corner]
             vdd = [p["vdd"] for p in points]
             label = f"{TEMPERATURES[corner]} C"
             axis.plot(vdd, [p[f"model_{part}_ns"] for p in points], "-", color=COLOURS[corner],
