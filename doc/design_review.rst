@@ -113,7 +113,7 @@ The findings are listed as the review numbered them.
      - The 3.6 V rail exceeds the 3.3 V rating of the thick-oxide devices.
      - minor
      - The exceedance is stated and no compliance is claimed.
-     - README, section on ratings; the datasheet is not built yet
+     - README, section on ratings; datasheet, section on ratings
 
 2 Cases of the second review
 ============================

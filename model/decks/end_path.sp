@@ -16,10 +16,11 @@ vss     vss     0 0
 * Stimulus
 * ------------------------------------------------------------------------------
 * CLK rises at 2 and 22 ns. wl_end stands in for the guard delay's output: it
-* rises 4 ns after each rising edge and returns 2 ns later, before CLK falls.
+* rises 7 ns after each rising edge and returns 2 ns later, 1 ns before CLK
+* falls. It comes this late so that a slow word line has risen fully first.
 
 vin_clk  clk_in  0 pwl(0 0 2n 0 2.2n {vdd} 12n {vdd} 12.2n 0 22n 0 22.2n {vdd} 32n {vdd} 32.2n 0)
-vin_end  end_in  0 pwl(0 0 6n 0 6.2n {vdd} 8n {vdd} 8.2n 0 26n 0 26.2n {vdd} 28n {vdd} 28.2n 0)
+vin_end  end_in  0 pwl(0 0 9n 0 9.2n {vdd} 11n {vdd} 11.2n 0 29n 0 29.2n {vdd} 31n {vdd} 31.2n 0)
 vin_en   en_in   0 {vdd}
 vin_low  low_in  0 0
 

@@ -107,10 +107,10 @@ come from the whole sign-off run that `make check` makes (`signoff run` of
 each configuration in `signoff/`), simulated from the schematic of the
 control, decoder, drivers, read latches and array, with the replica column,
 the completion detector and the guard delay extracted from their drawn
-layouts (capacitance only). Three such runs were made of the design as
-committed, one in the working tree and two by `.ci/run` on clean clones,
-and gave the same figures. The guard-delay row runs in
-`signoff/guard_delay.toml`, on the same extracted layout.
+layouts (capacitance only). The model rows come from the model bench of the
+same run, whose figures come from the model fitted to block simulations at
+each corner. The guard-delay row runs in `signoff/guard_delay.toml`, on the
+same extracted layout.
 
 | Row | Limit | Worst | Where | Range over the corners |
 |---|---|---|---|---|
