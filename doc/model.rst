@@ -253,7 +253,12 @@ a defect or a tail far from normal would.
 ``make model-records`` runs the model bench at typical devices at -40, 27 and
 125 C, and at ss_cold and sf_cold, each at 2.7, 3.0, 3.3 and 3.6 V
 (``model/records.toml``). Each point is fitted to its own block simulations
-and compared with the replica bench at that point.
+and compared with the replica bench at that point. These records, and the
+ripple check of section 6, were made while the end-path deck still raised
+its stand-in wl_end 4 ns after CLK rather than 7 ns
+(``doc/failures/model_fault_end_path.rst``). Rerun at tt, ss_cold and
+fs_hot, the later wl_end moved the pulse errors by about 0.1 points, and the
+settle errors not at all.
 
 The model's write time against the transistors' over supply, as the settle
 error and the pulse error at each point:

@@ -15,6 +15,7 @@ from model.spice import Corner, SimulationError, command, device_sizes, need, re
 SAMPLES = 100
 PROBABILITY_FLOOR = 1e-300     # the smallest probability a double can print
 MISMATCH_SEED = 11
+FOLLOWER_SEED = 12
 WINDOW_AFTER_NS = 1.0
 CYCLES = (2, 3)
 
@@ -103,8 +104,11 @@ def transistor_write(corner: Corner) -> tuple[float, float] | None:
 def mismatch_samples(corner: Corner, edge_ns: float, late_ns: float):
     """INV1's trip, the hold SNM and node A after two times, one value per mismatch sample."""
     times = {"early": WINDOW_AFTER_NS, "late": late_ns}
-    found, folder = run(corner, "mismatch", decks.mismatch(corner.vdd, SAMPLES, edge_ns, times),
-                        mismatch=True, seed=MISMATCH_SEED, minutes=25)
+    _, folder = run(corner, "hold_mismatch", decks.hold_mismatch(corner.vdd, SAMPLES),
+                    mismatch=True, seed=MISMATCH_SEED, minutes=25)
+    found, _ = run(corner, "follower_mismatch",
+                   decks.follower_mismatch(corner.vdd, SAMPLES, edge_ns, times),
+                   mismatch=True, seed=FOLLOWER_SEED, minutes=25)
     force_a = read_table(folder / "force_a.dat")
     force_b = read_table(folder / "force_b.dat")
     trips, snms = [], []

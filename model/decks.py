@@ -93,42 +93,48 @@ def replica_nodes(vdd: float, frequency: float = 1e9) -> str:
     return "\n".join(lines)
 
 
-def mismatch(vdd: float, samples: int, edge_ns: float, times: dict[str, float]) -> str:
-    """Hold butterflies of cells with the bitline low, and node A passed by M1 after a time.
+def hold_mismatch(vdd: float, samples: int) -> str:
+    """Hold butterflies of cells with the bitline low, each copy its own mismatch draw.
 
-    Every copy is its own mismatch draw. The butterfly copies share the forcing
-    sources through resistors switched between 1 mohm and 1e18 ohm, as in the
-    snm bench. The follower copies start holding 0 with the bitline high, and
-    their word line crosses half supply at 1 ns. Node A is read at each of the
-    named times after that crossing.
+    The copies share the forcing sources through resistors switched between
+    1 mohm and 1e18 ohm, as in the snm bench.
     """
-    full = edge_ns / 0.8
-    start, stop = 1.0 - full / 2, 1.0 + full / 2
-    lines = [f"vdd vdd 0 {vdd}", "vbl bl 0 0", "vfa fa 0 0", "vfb fb 0 0",
-             f"vwl wl 0 pwl(0 0 {start:.4f}n 0 {stop:.4f}n {vdd})",
-             ".option gmin=1e-15"]
+    lines = [f"vdd vdd 0 {vdd}", "vbl bl 0 0", "vfa fa 0 0", "vfb fb 0 0", ".option gmin=1e-15"]
     for k in range(samples):
         lines += [f"xs{k} bl 0 0 vdd 0 qs{k} as{k} bs{k} vdd 0 bitcell",
                   f"rfa{k} fa as{k} 1e18", f"rfb{k} fb bs{k} 1e18"]
-    for k in range(samples):
-        lines += [f"xp{k} vdd wl 0 vdd 0 qp{k} ap{k} bp{k} vdd 0 bitcell",
-                  f".ic v(ap{k})=0 v(bp{k})={vdd} v(qp{k})=0"]
 
     def alter(name, value):
         return [f"alter {name}{k} = {value}" for k in range(samples)]
 
     read_b = " ".join(f"v(bs{k})" for k in range(samples))
     read_a = " ".join(f"v(as{k})" for k in range(samples))
-    last = 1.0 + max(times.values())
-    reads = [f"meas tran {name}{k} find v(ap{k}) at={1.0 + after:.4f}n"
-             for name, after in times.items() for k in range(samples)]
     control = [".control", CONTROL, "op",
                *alter("rfa", "1e-3"), f"dc vfa 0 {vdd} 5m", f"wrdata force_a.dat v(fa) {read_b}",
                *alter("rfa", "1e18"), *alter("rfb", "1e-3"), f"dc vfb 0 {vdd} 5m",
                f"wrdata force_b.dat v(fb) {read_a}",
-               *alter("rfb", "1e18"),
-               f"tran 5p {last + 0.2:.3f}n", *reads,
                ".endc", ".end"]
+    return "\n".join(lines + control)
+
+
+def follower_mismatch(vdd: float, samples: int, edge_ns: float, times: dict[str, float]) -> str:
+    """Node A passed by M1 at the named times after the word line crosses half supply.
+
+    Every copy is its own mismatch draw, starts holding 0 with the bitline high,
+    and sees its word line cross half supply at 1 ns. The hold copies are kept
+    out of this transient, because their released nodes, held by femtoamperes
+    at -40 C, stopped it with too small a time step.
+    """
+    full = edge_ns / 0.8
+    start, stop = 1.0 - full / 2, 1.0 + full / 2
+    lines = [f"vdd vdd 0 {vdd}", f"vwl wl 0 pwl(0 0 {start:.4f}n 0 {stop:.4f}n {vdd})"]
+    for k in range(samples):
+        lines += [f"xp{k} vdd wl 0 vdd 0 qp{k} ap{k} bp{k} vdd 0 bitcell",
+                  f".ic v(ap{k})=0 v(bp{k})={vdd} v(qp{k})=0"]
+    last = 1.0 + max(times.values())
+    reads = [f"meas tran {name}{k} find v(ap{k}) at={1.0 + after:.4f}n"
+             for name, after in times.items() for k in range(samples)]
+    control = [".control", CONTROL, f"tran 5p {last + 0.2:.3f}n", *reads, ".endc", ".end"]
     return "\n".join(lines + control)
 
 
