@@ -499,7 +499,7 @@ decoder. From the model bench of the sign-off run (``signoff sim``, model
 fitted to block simulations at each corner, compared with the replica bench),
 the model's time from the word line rising to the farthest cell settled is
 7.9 to 9.2% short of the transistors', and its word-line pulse is within
--11.1 to +3.9% of theirs, against the 15% that ``model_write_time`` allows.
+-11.0 to +4.0% of theirs, against the 15% that ``model_write_time`` allows.
 The plot shows the model against the transistors over supply at typical
 devices, from ``make model-records``.
 
@@ -510,7 +510,7 @@ devices, from ``make model-records``.
    and transistor points (replica bench).
 
 From the model's fixed-seed mismatch run of 100 cells, INV1's trip spreads by
-11 to 12.5 mV and node A by 5.6 to 5.9 mV, and the margin between them when
+11 to 12.5 mV and node A by 5.5 to 6.4 mV, and the margin between them when
 the write must have tripped INV1 is 43 sigma at sf_cold, the worst corner.
 The model's write-fail probability per bit is therefore below 1e-300, far
 under the stretch figure of 1e-6, on a normal law extrapolated well beyond

@@ -108,10 +108,10 @@ is typed in.
    * - ``guard`` (``benches/guard.sp``)
      - done to wl_end at code 0, two writes
      - guard delay
-   * - ``mismatch``
+   * - ``hold_mismatch``, ``follower_mismatch``
      - 100 cells, each its own mismatch draw (seed 11): the hold butterfly
-       with the bitline low, and node A of 100 more cells 1 ns after the
-       word line rises and at the time the write allows
+       with the bitline low, and 100 more cells (seed 12): node A 1 ns after
+       the word line rises and at the time the write allows
      - spreads of the trip, node A and the SNM
    * - ``replica`` (``benches/replica.sp``)
      - the transistor write that the model is compared with: two writes of
@@ -127,8 +127,10 @@ about six minutes alone on this machine.
 
 The table below is from ``signoff sim signoff/sessiletrimram.toml model`` at
 the five locked corners on the design as committed, with the replica column,
-the detector and the guard delay extracted. The model row
-``model_write_time`` takes the larger of the two errors and allows 15%.
+the detector and the guard delay extracted. The sign-off run of ``make
+check`` gave the same figures where it was compared (tt, ss_cold, ff_hot and
+fs_hot). The model row ``model_write_time`` takes the larger of the two
+errors and allows 15%.
 
 .. list-table::
    :header-rows: 1
@@ -147,35 +149,35 @@ the detector and the guard delay extracted. The model row
      - -8.4%
      - 3.39 ns
      - 3.63 ns
-     - -6.8%
+     - -6.7%
    * - ss_cold
      - 1.71 ns
      - 1.89 ns
      - -9.2%
      - 4.77 ns
      - 4.59 ns
-     - +3.9%
+     - +4.0%
    * - ff_hot
      - 1.15 ns
      - 1.26 ns
      - -8.6%
-     - 3.29 ns
+     - 3.30 ns
      - 3.71 ns
-     - -11.1%
+     - -11.0%
    * - sf_cold
      - 1.39 ns
      - 1.52 ns
      - -8.8%
      - 3.72 ns
      - 3.92 ns
-     - -5.2%
+     - -5.1%
    * - fs_hot
      - 2.02 ns
      - 2.19 ns
      - -7.9%
-     - 5.98 ns
+     - 5.99 ns
      - 5.88 ns
-     - +1.7%
+     - +1.8%
 
 The model's settle is 8 to 9% short at every corner. The model holds the
 bitline at VDD, while the transistor write driver's 2 um PMOS sags as M1
@@ -187,7 +189,8 @@ alone, make up part of it.
 4 Mismatch and fail probability
 ===============================
 
-The mismatch run of the model bench gives, at the corner's own supply:
+The mismatch runs of the model bench (``hold_mismatch``, seed 11, and
+``follower_mismatch``, seed 12) give, at the corner's own supply:
 
 .. list-table::
    :header-rows: 1
@@ -204,22 +207,22 @@ The mismatch run of the model bench gives, at the corner's own supply:
      - 1.390 V
      - 11.8 mV
      - 2.248 V
-     - 0.80 V
-     - 71 sigma
+     - 0.79 V
+     - 70 sigma
      - 1.195 V
    * - ss_cold
      - 1.166 V
      - 11.1 mV
      - 1.672 V
      - 0.45 V
-     - 45 sigma
+     - 44 sigma
      - 0.993 V
    * - ff_hot
      - 1.493 V
      - 12.5 mV
      - 2.599 V
      - 1.04 V
-     - 87 sigma
+     - 86 sigma
      - 1.219 V
    * - sf_cold
      - 1.201 V
@@ -233,10 +236,10 @@ The mismatch run of the model bench gives, at the corner's own supply:
      - 11.3 mV
      - 1.810 V
      - 0.63 V
-     - 62 sigma
+     - 61 sigma
      - 0.955 V
 
-Node A's spread is 5.6 to 5.9 mV at every corner. The margin is node A at the
+Node A's spread is 5.5 to 6.4 mV at every corner. The margin is node A at the
 time the write allows less the trip, in sigmas of their combined spread. At
 43 sigma (sf_cold, the worst) the normal law gives a probability far below
 the smallest a double can hold, so the bench prints ``write_fail_per_bit`` at
@@ -256,9 +259,12 @@ a defect or a tail far from normal would.
 and compared with the replica bench at that point. These records, and the
 ripple check of section 6, were made while the end-path deck still raised
 its stand-in wl_end 4 ns after CLK rather than 7 ns
-(``doc/failures/model_fault_end_path.rst``). Rerun at tt, ss_cold and
+(``doc/failures/model_fault_end_path.rst``), and while one mismatch deck
+held both the hold and the follower copies under seed 11
+(``doc/failures/model_mismatch_transient.rst``). Rerun at tt, ss_cold and
 fs_hot, the later wl_end moved the pulse errors by about 0.1 points, and the
-settle errors not at all.
+settle errors not at all. The new follower draws moved the margins by at most
+1 sigma.
 
 The model's write time against the transistors' over supply, as the settle
 error and the pulse error at each point:
@@ -404,7 +410,10 @@ place of 0.6 um. The drawn replica cells keep their M1, so the replica column
 no longer tracks the data. At sf_cold the data cells settle 4.27 ns after the
 word line rises, after it has already fallen at 3.81 ns, while the model,
 which takes the replica cells as copies of the data cell, predicts a pulse of
-6.53 ns. The model's settle stays within 4% of the transistors', and its
-write time misses the pulse by 71%, which fails ``model_write_time``. These
-figures are from ``signoff sim`` of the model bench at sf_cold on a patched
-copy. The write window falls from 0.43 to 0.04 V, still above its row's 0.
+6.62 ns. The model's settle stays within 5% of the transistors', and its
+write time misses the pulse by 74% at sf_cold and 78% at ss_cold, which fails
+``model_write_time``. The write window falls from 0.43 to 0.04 V at sf_cold
+and to -0.09 V at ss_cold. These figures are from ``signoff sim`` of the
+model bench at sf_cold and ss_cold on a patched copy. An earlier run of the
+fault in sign-off gave misses of 52, 44 and 71% at tt, ff_hot and sf_cold
+(``doc/failures/model_fault_end_path.rst``).

@@ -122,8 +122,8 @@ same extracted layout.
 | `snm_mc_sigma`: sigma of 50 mismatch samples | at most 0.05 V | 0.0113 V | ss_cold | 0.0068 to 0.0113 V |
 | `disturb`: bits of words 0 to 14 held through 16 writes and 16 reads | at least 240 | 240 | every corner | 240 |
 | `retention_current`: clock stopped low after writes, 3.6 V, 125 C | at most 500 nA | 130 nA | ff_hot | |
-| `model_write_time`: model write time against the transistors, from the model | at most 15% | 11.1% | ff_hot | 7.9 to 11.1% |
-| `write_fail_probability` (stretch): write fails per bit, from the model | at most 1e-6 | below 1e-300 | every corner | margin 43 to 87 sigma |
+| `model_write_time`: model write time against the transistors, from the model | at most 15% | 11.0% | ff_hot | 7.9 to 11.0% |
+| `write_fail_probability` (stretch): write fails per bit, from the model | at most 1e-6 | below 1e-300 | every corner | margin 43 to 86 sigma |
 | `single_row_access` (own): word lines raised outside their cycle or missing | at most 0 | 0 | every corner | 0 |
 | `bitline_release` (own): bitline falls after its word line is below M1's threshold | at least 0 ns | 1.97 ns | sf_cold | 1.97 to 2.99 ns |
 | `unique_codes` (own): a different code in every word | at least 496 bits | 496 | tt | |
