@@ -229,20 +229,19 @@ The project needs these tools, which the build machine provides:
 | `make setup-hold` | the input latches' setup and hold at tt, ss_cold and ff_hot (`doc/datasheet.rst`) |
 | `make datasheet-plots` | the butterfly, energy-split and drawn-core plots of the datasheet |
 
-Run times on this 8-core machine, from `.ci/run` on a clean clone of the
-design as committed, with an empty HOME:
+Run times on this 8-core machine, from `.ci/run` on a clean clone of commit
+0de0ede with an empty HOME (the commits after it change only documents):
 
 | Run | Time |
 |---|---|
-| `bash .ci/run`, whole | 61 min wall, 334 CPU-minutes |
-| of which `signoff run signoff/sessiletrimram.toml` | spec rows 42.3 min, planted faults 14.5 min |
-| one macro bench at tt | 29.1 min, beside the other benches on the eight cores; 24.3 to 29.1 min at the five corners |
-| the five macro benches, the five disturb benches | 137 and 81 CPU-minutes |
-| the three drawn blocks' configurations | 4 min wall together |
+| `bash .ci/run`, whole | 50 min wall, 273 CPU-minutes |
+| of which `signoff run signoff/sessiletrimram.toml` | spec rows 33.5 min, planted faults 13.6 min |
+| the three drawn blocks' configurations | about 2 min wall together |
 
-The run is over the project's aims of 30 minutes and 200 CPU-minutes, and on
-two cores it would take about 170 minutes; `signoff/pending` lists it as
-`ci_cpu_time`.
+The model bench takes about six CPU-minutes a corner, and its planted fault
+runs it again at the five corners. The run is over the project's aims of 30
+minutes and 200 CPU-minutes, and on two cores it would take well over 120
+minutes; `signoff/pending` lists it as `ci_cpu_time`.
 
 ## 6 Files
 
