@@ -137,16 +137,22 @@ def write_time_error(settle_pct: float, pulse_pct: float) -> float:
     return max(abs(settle_pct), abs(pulse_pct))
 
 
-def main() -> int:
-    corner = Corner.from_environment()
+def fitted_model(corner: Corner):
+    """The cell, the replica loads and the chain, fitted to the block simulations at the corner,
+    with the word-line edge and each device's fit error."""
     sizes = device_sizes(corner.netlist.read_text(), "bitcell", decks.NMOS + decks.PMOS)
-
     laws, fit_errors = fitted_devices(corner, sizes)
     caps = node_capacitances(corner)
     replica_caps = replica_capacitances(corner)
     chain, edge_ns = chain_delays(corner)
     cell = Cell(access=laws["xm1"], cut=laws["xm2"], inv1_n=laws["xmn1"], inv1_p=laws["xmp1"],
                 inv2_n=laws["xmn2"], inv2_p=laws["xmp2"], c_a=caps["a"], c_b=caps["b"], c_q=caps["q"])
+    return cell, replica_caps, chain, edge_ns, fit_errors
+
+
+def main() -> int:
+    corner = Corner.from_environment()
+    cell, replica_caps, chain, edge_ns, fit_errors = fitted_model(corner)
 
     def supply(_):
         return corner.vdd
@@ -202,9 +208,9 @@ def main() -> int:
         "snm_tail_6sigma_v": tail(snms),
         "trip_normal_p": trips.normal_p,
         "snm_normal_p": snms.normal_p,
-        "cap_a_ff": float(np.mean(caps["a"])) * 1e15,
-        "cap_b_ff": float(np.mean(caps["b"])) * 1e15,
-        "cap_q_ff": float(np.mean(caps["q"])) * 1e15,
+        "cap_a_ff": float(np.mean(cell.c_a)) * 1e15,
+        "cap_b_ff": float(np.mean(cell.c_b)) * 1e15,
+        "cap_q_ff": float(np.mean(cell.c_q)) * 1e15,
         "cap_r1q_ff": float(np.mean(replica_caps["r1q"])) * 1e15,
         "cap_r1b_ff": float(np.mean(replica_caps["r1b"])) * 1e15,
         "cap_r0q_ff": float(np.mean(replica_caps["r0q"])) * 1e15,

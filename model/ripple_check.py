@@ -7,11 +7,10 @@ import re
 
 from measure import snm_post
 from model import decks
-from model.bench import (chain_delays, error_pct, fitted_devices, node_capacitances,
-                         replica_capacitances)
-from model.cell import Cell, hold_snm, trip
+from model.bench import error_pct, fitted_model
+from model.cell import hold_snm, trip
 from model.ripple import hold_margin, write_time
-from model.spice import Corner, SimulationError, command, device_sizes, need, report, run
+from model.spice import Corner, SimulationError, command, need, report, run
 
 AMPLITUDE = 0.15        # V, peak
 FREQUENCY = 10e6        # Hz
@@ -42,13 +41,7 @@ def held_snm(corner: Corner, name: str, level: float) -> float:
 
 def main() -> int:
     corner = Corner.from_environment()
-    sizes = device_sizes(corner.netlist.read_text(), "bitcell", decks.NMOS + decks.PMOS)
-    laws, _ = fitted_devices(corner, sizes)
-    caps = node_capacitances(corner)
-    replica_caps = replica_capacitances(corner)
-    chain, edge_ns = chain_delays(corner)
-    cell = Cell(access=laws["xm1"], cut=laws["xm2"], inv1_n=laws["xmn1"], inv1_p=laws["xmp1"],
-                inv2_n=laws["xmn2"], inv2_p=laws["xmp2"], c_a=caps["a"], c_b=caps["b"], c_q=caps["q"])
+    cell, replica_caps, chain, edge_ns, _ = fitted_model(corner)
     trip_v = trip(cell, corner.vdd)
 
     # Where the timed word line rises without ripple sets the phase of the run with it.
