@@ -10,11 +10,11 @@ MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS    := completion guard_delay replica_column
 LAYOUTS   := $(BLOCKS:%=build/layout/%.gds)
 CONFIGS   := $(CONFIG) $(BLOCKS:%=signoff/%.toml)
-CROSSINGS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
+CROSSINGS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives fs_cold ff_cold_high
 CROSSED   := snm cell_write short replica guard completion_alone
 GENERATED := circuit/array.sp circuit/sessiletrimram.sp \
-             benches/macro.sp benches/short.sp benches/first_write.sp benches/unique.sp \
-             benches/disturb.sp benches/retention.sp benches/idle_states.sp benches/energy.sp
+             benches/macro.sp benches/short.sp benches/retention.sp benches/held_high.sp \
+             benches/energy.sp
 
 .PHONY: run check deps tools netlists generated test signoff pending bench layout rules plots \
         energy setup-hold crossings sv datasheet-plots model-records
@@ -122,7 +122,7 @@ sv:
 # energy: the write energy of each block at tt, for doc/energy.rst.
 # setup-hold: setup and hold of the input latches to CLK rising.
 # crossings: each block's shortest bench at the crossings of the ranges, for
-# doc/crossings.rst. Each bench runs its four corners in its own folder,
+# doc/crossings.rst. Each bench runs its six corners in its own folder,
 # build/crossings/BENCH, whose run.log and post.log hold every figure;
 # build/crossings/BENCH.txt holds what signoff printed.
 
@@ -134,7 +134,7 @@ energy: deps netlists layout
 	signoff sim $(CONFIG) energy --corner tt
 
 setup-hold: tools
-	signoff sim $(CONFIG) setup_hold --corner tt,ss_cold,ff_hot
+	signoff sim $(CONFIG) setup_hold --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
 
 crossings: deps netlists layout
 	@$(MAKE) --no-print-directory -j 3 $(CROSSED:%=crossing-%)

@@ -119,6 +119,40 @@ xrow15  0 wwl 0 vdd 0 qr15 ar15 br15 vdd 0 bitcell
 .ic v(ar14)=0   v(br14)={vdd} v(qr14)=0
 .ic v(ar15)=0   v(br15)={vdd} v(qr15)=0
 
+* The hold-leakage operating point starts from the same states. Without them it
+* needs gmin stepping at fs_cold, and the stepping loses the stored values of
+* the leakage cells.
+.nodeset v(ac1)=0   v(bc1)={vdd} v(qc1)=0
+.nodeset v(ac2)={vdd} v(bc2)=0   v(qc2)={vdd}
+.nodeset v(ac3)=0   v(bc3)={vdd} v(qc3)=0
+.nodeset v(ac4)={vdd} v(bc4)=0   v(qc4)={vdd}
+.nodeset v(ac5)=0   v(bc5)={vdd} v(qc5)=0
+.nodeset v(ac6)={vdd} v(bc6)=0   v(qc6)={vdd}
+.nodeset v(ac7)=0   v(bc7)={vdd} v(qc7)=0
+.nodeset v(ac8)={vdd} v(bc8)=0   v(qc8)={vdd}
+.nodeset v(ac9)=0   v(bc9)={vdd} v(qc9)=0
+.nodeset v(ac10)={vdd} v(bc10)=0   v(qc10)={vdd}
+.nodeset v(ac11)=0   v(bc11)={vdd} v(qc11)=0
+.nodeset v(ac12)={vdd} v(bc12)=0   v(qc12)={vdd}
+.nodeset v(ac13)=0   v(bc13)={vdd} v(qc13)=0
+.nodeset v(ac14)={vdd} v(bc14)=0   v(qc14)={vdd}
+.nodeset v(ac15)=0   v(bc15)={vdd} v(qc15)=0
+.nodeset v(ar1)=0   v(br1)={vdd} v(qr1)=0
+.nodeset v(ar2)=0   v(br2)={vdd} v(qr2)=0
+.nodeset v(ar3)=0   v(br3)={vdd} v(qr3)=0
+.nodeset v(ar4)=0   v(br4)={vdd} v(qr4)=0
+.nodeset v(ar5)=0   v(br5)={vdd} v(qr5)=0
+.nodeset v(ar6)=0   v(br6)={vdd} v(qr6)=0
+.nodeset v(ar7)=0   v(br7)={vdd} v(qr7)=0
+.nodeset v(ar8)=0   v(br8)={vdd} v(qr8)=0
+.nodeset v(ar9)=0   v(br9)={vdd} v(qr9)=0
+.nodeset v(ar10)=0   v(br10)={vdd} v(qr10)=0
+.nodeset v(ar11)=0   v(br11)={vdd} v(qr11)=0
+.nodeset v(ar12)=0   v(br12)={vdd} v(qr12)=0
+.nodeset v(ar13)=0   v(br13)={vdd} v(qr13)=0
+.nodeset v(ar14)=0   v(br14)={vdd} v(qr14)=0
+.nodeset v(ar15)=0   v(br15)={vdd} v(qr15)=0
+
 * Bus keeper on rl, sized as in the read latch
 xkfn   rlk rl  0   0   sg13_hv_nmos w=0.3u l=0.6u
 xkfp   rlk rl  vdd vdd sg13_hv_pmos w=0.3u l=0.5u
@@ -126,6 +160,7 @@ xkbn   rl  rlk 0   0   sg13_hv_nmos w=0.3u l=2.0u
 xkbp   rl  rlk vdd vdd sg13_hv_pmos w=0.3u l=2.0u
 
 .ic v(a)=0 v(b)={vdd} v(q)=0 v(rl)=0 v(rlk)={vdd}
+.nodeset v(a)=0 v(b)={vdd} v(q)=0 v(rl)=0 v(rlk)={vdd}
 
 * ------------------------------------------------------------------------------
 * INV1 transfer curve
@@ -138,10 +173,10 @@ xtrip  atrip vdd 0 vdd 0 qtrip atrip btrip vdd 0 bitcell
 * Hold leakage, bitline at VSS
 * ------------------------------------------------------------------------------
 * One cell per stored value and read-line level, each on its own supply, so the
-* tap's leakage into a keeper-held read line is counted too. Node b is held at
-* its rail so that the operating point cannot lose the state, and the holding
-* source's current is counted when it sits at VDD. The operating point is used
-* because node a settles through picoamperes: a transient of tens of
+* tap's leakage into a keeper-held read line is counted too. No node of these
+* cells is held by a source: the nodesets only choose the stored value, and
+* hold_state_ok confirms that the operating point kept it. The operating point
+* is used because node a settles through picoamperes: a transient of tens of
 * nanoseconds would read its charging current.
 vl0l   vl0l  0 {vdd}
 vl0h   vl0h  0 {vdd}
@@ -149,30 +184,44 @@ vl1l   vl1l  0 {vdd}
 vl1h   vl1h  0 {vdd}
 vr0h   rl0h  0 {vdd}
 vr1h   rl1h  0 {vdd}
-vb0l   bl0l  0 {vdd}
-vb0h   bl0h  0 {vdd}
-vb1l   bl1l  0 0
-vb1h   bl1h  0 0
 xl0l   0 0 0 vdd 0    ql0l al0l bl0l vl0l 0 bitcell
 xl0h   0 0 0 vdd rl0h ql0h al0h bl0h vl0h 0 bitcell
 xl1l   0 0 0 vdd 0    ql1l al1l bl1l vl1l 0 bitcell
 xl1h   0 0 0 vdd rl1h ql1h al1h bl1h vl1h 0 bitcell
 
+.nodeset v(al0l)=0     v(bl0l)={vdd} v(ql0l)=0
+.nodeset v(al0h)=0     v(bl0h)={vdd} v(ql0h)=0
+.nodeset v(al1l)={vdd} v(bl1l)=0     v(ql1l)={vdd}
+.nodeset v(al1h)={vdd} v(bl1h)=0     v(ql1h)={vdd}
+
 .control
 set num_threads=1
 save v(vdd) v(wwl) v(rwl) v(bl) v(q) v(a) v(b) v(rl) v(atrip) v(btrip)
-+ i(vl0l) i(vl0h) i(vl1l) i(vl1h) i(vr0h) i(vr1h) i(vb0l) i(vb0h)
++ v(al0l) v(bl0l) v(ql0l) v(al0h) v(bl0h) v(ql0h) v(al1l) v(bl1l) v(ql1l) v(al1h) v(bl1h) v(ql1h)
++ i(vl0l) i(vl0h) i(vl1l) i(vl1h) i(vr0h) i(vr1h)
 
 * hold current
+* gmin is lowered for this point only: at -40 C a cell draws femtoamperes, less
+* than the default 1e-12 S would carry at any node it reached.
+option gmin=1e-18
 op
 let vsupply = v(vdd)
 set vmax = $&vsupply
-let leak0_na = max(-i(vl0l) - i(vb0l), -i(vl0h) - i(vb0h) - i(vr0h))*1e9
+let rail0 = vsupply*0.1
+let rail1 = vsupply*0.9
+let hold0_ok = (v(al0l) lt rail0) and (v(bl0l) gt rail1) and (v(ql0l) lt rail0)
++            and (v(al0h) lt rail0) and (v(bl0h) gt rail1) and (v(ql0h) lt rail0)
+let hold1_ok = (v(al1l) gt rail1) and (v(bl1l) lt rail0) and (v(ql1l) gt rail1)
++            and (v(al1h) gt rail1) and (v(bl1h) lt rail0) and (v(ql1h) gt rail1)
+let hold_state_ok = hold0_ok and hold1_ok
+let leak0_na = max(-i(vl0l), -i(vl0h) - i(vr0h))*1e9
 let leak1_na = max(-i(vl1l), -i(vl1h) - i(vr1h))*1e9
 let cell_leak_na = max(leak0_na, leak1_na)
+echo "hold_state_ok = $&hold_state_ok"
 echo "cell_leak0_na = $&leak0_na"
 echo "cell_leak1_na = $&leak1_na"
 echo "cell_leak_na = $&cell_leak_na"
+option gmin=1e-12
 
 * inv1 trip point
 dc vtrip 0 $vmax 1m

@@ -107,8 +107,10 @@ echo "completion_trip_r0q_cleared_v = $&trip_r0qh"
 * Writes 1 and 2
 * ------------------------------------------------------------------------------
 * The delay runs from the last replica node past 90% of its swing to done
-* rising through half supply. Both writes are printed under one name.
+* rising through half supply. Both writes are printed under one name, and a
+* write in which done stays low prints no delay.
 
+let done_writes = 0
 foreach w 1 2
   let t_start = ($w - 1)*10e-9 + 2e-9
   let t_stop  = t_start + 6e-9
@@ -116,11 +118,19 @@ foreach w 1 2
   meas tran r1b_90_{$w} when v(r1b)=$&vlow  fall=1 from=$&t_start to=$&t_stop
   meas tran r0q_90_{$w} when v(r0q)=$&vlow  fall=1 from=$&t_start to=$&t_stop
   meas tran r0b_90_{$w} when v(r0b)=$&vhigh rise=1 from=$&t_start to=$&t_stop
-  meas tran done_{$w}   when v(done)=$&vhalf rise=1 from=$&t_start to=$&t_stop
-  let last = max(max(r1q_90_{$w}, r1b_90_{$w}), max(r0q_90_{$w}, r0b_90_{$w}))
-  let delay_ns = (done_{$w} - last)*1e9
-  echo "completion_done_delay_ns = $&delay_ns"
+  meas tran done_peak_{$w} max v(done) from=$&t_start to=$&t_stop
+  let peak = done_peak_{$w}
+  if peak > vhalf
+    meas tran done_{$w} when v(done)=$&vhalf rise=1 from=$&t_start to=$&t_stop
+    let last = max(max(r1q_90_{$w}, r1b_90_{$w}), max(r0q_90_{$w}, r0b_90_{$w}))
+    let delay_ns = (done_{$w} - last)*1e9
+    echo "completion_done_delay_ns = $&delay_ns"
+    let done_writes = done_writes + 1
+  else
+    echo "done did not rise in write $w: no completion_done_delay_ns"
+  end
 end
+echo "completion_done_writes = $&done_writes"
 
 * ------------------------------------------------------------------------------
 * Writes 3 and 4, one replica not cleared

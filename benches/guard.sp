@@ -128,7 +128,10 @@ xg7 done7 wlen7 run7 vdd7 vdd7 vdd7 wl_end7 vdd7 0 guard_delay
 * More Newton iterations: the rppd string and the held latches make the first
 * operating point slow to converge at sf_cold.
 .option itl1=500
-.tran 5p 80n
+
+* A 50 ps step cap moved every code's delay by less than 7 ps at tt against
+* 5 ps, in a tenth of the time.
+.tran 5p 80n 0 50p
 
 .control
 set num_threads=1

@@ -4,9 +4,8 @@
 # ==============================================================================
 """Write the whole-macro decks named in measure/schedule.py into benches/.
 
-The decks are regular (one PWL source per pin, one load per output, one .ic per
-preloaded node), so they are typed out from measure/schedule.py, which the
-measurements read too. Run `python3 benches/make_benches.py` after changing it.
+The decks are regular (one PWL source per pin, one load per output), so they
+are typed out from measure/schedule.py, which the measurements read too. Run `python3 benches/make_benches.py` after changing it.
 """
 
 import re
@@ -23,18 +22,16 @@ Q_LOAD_FF = 20
 DOUT_LOAD_FF = 20
 PRESET_UA = 30
 VT_PROBE_NA = 100       # constant-current threshold, per square of M1
-PACE_NS = 0.5
-IDLE_MAX_STEP = "100n"
+PACE_NS = 2.0
+IDLE_MAX_STEP = "1u"
+LOOSE_TRUNCATION = ("macro", "retention", "held_high")
 ACCESS_MAX_STEP = "2n"
 
 TITLES = {
-    "macro": "macro bench: checkerboard and its inverse through every word at 50 MHz",
+    "macro": "macro bench: checkerboard, inverse and the disturb run at 50 MHz",
     "short": "short bench: four cycles of the macro bench, for timing and quick checks",
-    "first_write": "first_write bench: a write after one short clock-low phase from power-up",
-    "unique": "unique bench: a different non-periodic code in every word at 50 MHz",
-    "disturb": "disturb bench: toggling writes to word 15 and reads of words 14 and 13",
-    "retention": "retention bench: idle supply current with the clock stopped",
-    "idle_states": "idle_states bench: supply current with the clock stopped high or low",
+    "retention": "retention bench: a code in every word and four stopped clocks",
+    "held_high": "held_high bench: a write with the clock then held high",
 }
 
 
@@ -123,12 +120,11 @@ def q_net(word: int, bit: int) -> str:
 
 
 def saved_vectors(sequence) -> list[str]:
-    if sequence.name == "retention":
-        return ["i(vmacro)"]
-    if sequence.idle_states:
-        return ["v(vdd)", "v(clk)", "i(vmacro)"]
+    if sequence.name == "held_high":
+        return (["v(vdd)", "v(clk)", "v(xdut.wl_end)", "v(xdut.rbl1)"]
+                + [f"v(xdut.bl{b})" for b in range(BITS)])
     names = ["v(vdd)", "v(clk)", "v(xdut.wl_end)", "v(vt_probe)", "i(vmacro)",
-             "v(xdut.r1q)", "v(xdut.r0q)"]
+             "v(xdut.r1q)", "v(xdut.r0q)", "v(xdut.rbl1)"]
     names += [f"v(xdut.wwl{w})" for w in range(WORDS)]
     names += [f"v(xdut.rwl{w})" for w in range(WORDS)]
     names += [f"v(xdut.bl{b})" for b in range(BITS)]
@@ -138,23 +134,10 @@ def saved_vectors(sequence) -> list[str]:
         names += [f"v(xdut.xarray.b{w}_{b})" for b in range(BITS)]
     for w in range(Q_WORDS):
         names += [f"v({q_net(w, b)})" for b in range(BITS)]
-    if sequence.name == "disturb":
+    if sequence.disturb_from is not None:
         names += [f"v(xdut.xarray.a{w}_{b})" for w, b in sequence.held_zeros()]
         names += ["v(trip_a)", "v(trip_b)"]
     return list(dict.fromkeys(names))
-
-
-def preload_lines(sequence) -> list[str]:
-    lines = []
-    for word, data in sorted(sequence.preload.items()):
-        for bit in range(BITS):
-            value = (data >> bit) & 1
-            lines.append(f".ic v({q_net(word, bit)})={level(value)} "
-                         f"v(xdut.xarray.a{word}_{bit})={level(value)} "
-                         f"v(xdut.xarray.b{word}_{bit})={level(1 - value)}")
-    for bit in range(BITS):
-        lines.append(f".ic v(xdut.rl{bit})=0 v(dout{bit})=0")
-    return lines
 
 
 def deck(sequence) -> str:
@@ -209,18 +192,17 @@ def deck(sequence) -> str:
 
     if sequence.ramp:
         off = RAMP_NS + 0.5
-        current = pwl([(0, f"{PRESET_UA}u"), (RAMP_NS, f"{PRESET_UA}u"), (off, "0")])
+        current = pwl([(0, "0"), (RAMP_NS, f"{PRESET_UA}u"), (off, "0")])
         lines += ["", "* " + "-" * 78, "* Replica cells preset to their written state", "* " + "-" * 78,
                   "* Bench currents hold R1 written to 1 and R0 written to 0 through the",
                   "* supply ramp and fall to zero after it, so they load nothing later.",
+                  "* They rise with the supply from zero, so that every source is zero at",
+                  "* the operating point and every node starts at VSS.",
                   f"ipreset_r1q 0 xdut.r1q {current}",
                   f"ipreset_r1b xdut.r1b 0 {current}",
                   f"ipreset_r0q xdut.r0q 0 {current}",
                   f"ipreset_r0b 0 xdut.r0b {current}"]
-    if sequence.preload:
-        lines += ["", "* " + "-" * 78, "* Preloaded words", "* " + "-" * 78]
-        lines += preload_lines(sequence)
-    if sequence.name == "disturb":
+    if sequence.disturb_from is not None:
         lines += ["", "* " + "-" * 78, "* INV1 trip point", "* " + "-" * 78,
                   "* A spare cell in hold on the bench supply, node a ramped over the whole run.",
                   f"vtrip_a trip_a 0 pwl(0 0 {nanoseconds(sequence.end_ns())} {{vdd}})",
@@ -231,9 +213,11 @@ def deck(sequence) -> str:
                   ".option gmin=1e-15"]
 
     if sequence.stop_ns is not None:
-        lines += ["", "* Breakpoints every 0.5 ns while the clock runs hold the time step near that",
-                  "* of the access benches. With the 100 ns maximum step alone, the step grew",
-                  "* through the supply ramp until the solver failed.",
+        lines += ["", "* Breakpoints every 2 ns while the clock runs cap the time step as in the",
+                  "* access benches, and the 1 us cap then serves the stopped clocks alone.",
+                  "* Without them the step grew through the supply ramp until the solver",
+                  "* failed. At 0.5 ns they doubled the points of each cycle, and the",
+                  "* retention bench's figures at ff_hot moved by 0.02 ns or less.",
                   pace_source(sequence)]
         tran = f".tran 0.1n {nanoseconds(sequence.end_ns())} 0 {IDLE_MAX_STEP}"
     else:
@@ -241,6 +225,12 @@ def deck(sequence) -> str:
         # every edge. The short bench ran 19% faster than with 0.1 ns and its
         # figures moved by 0.03 ns or less.
         tran = f".tran 0.1n {nanoseconds(sequence.end_ns())} 0 {ACCESS_MAX_STEP}"
+    if name in LOOSE_TRUNCATION:
+        lines += ["", "* A truncation-error tolerance of 10 (7 by default) takes 15% fewer time",
+                  "* points. Against the default, the macro bench at fs_hot moved its write",
+                  "* slack by -0.08 ns, the word line's margin to CLK falling by +0.016 ns and",
+                  "* read access by +0.015 ns. The short bench keeps the default.",
+                  ".option trtol=10"]
     lines += ["", tran, ".control", "set num_threads=1"]
     saved = saved_vectors(sequence)
     for start in range(0, len(saved), 8):

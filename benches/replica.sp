@@ -22,26 +22,15 @@ vmguard vdd vddguard 0
 * Data column
 * ------------------------------------------------------------------------------
 * Driver, bitline with its wire and the M1 drains of the 15 other cells of
-* the column, the cell, and a data Q load (kit MIM and wire estimate).
+* the column, the cell, and a data Q load (kit MIM and wire estimate). The
+* drains are one device of 30 fingers: the kit gives an even finger count
+* the same drain area and perimeter per finger, and the gates are off, so
+* it loads the bitline as the 15 cells do with a fifteenth of the devices.
 
 .subckt bench_column d blen wwl q a b vdd vss
 xdrv  d blen bl vdd vss write_driver
 cbl   bl vss 20f
-xbd0  bl vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2
-xbd1  bl vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2
-xbd2  bl vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2
-xbd3  bl vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2
-xbd4  bl vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2
-xbd5  bl vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2
-xbd6  bl vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2
-xbd7  bl vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2
-xbd8  bl vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2
-xbd9  bl vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2
-xbd10 bl vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2
-xbd11 bl vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2
-xbd12 bl vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2
-xbd13 bl vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2
-xbd14 bl vss vss vss sg13_hv_nmos w=2u l=0.6u ng=2
+xbd   bl vss vss vss sg13_hv_nmos w=30u l=0.6u ng=30  $ the 15 other cells' M1 drains
 xcell bl wwl vss vdd vss q a b vdd vss bitcell
 xtrim q vss cap_cmim w=3.6u l=3.6u
 cq    q vss 15f
@@ -158,42 +147,81 @@ xcol13 dq13 blen wwl0 q13 na13 b13 vdd vss bench_column
 xcol14 dq14 blen wwl0 q14 na14 b14 vdd vss bench_column
 xcol15 dq15 blen wwl0 q15 na15 b15 vdd vss bench_column
 
-
 * ------------------------------------------------------------------------------
 * Detector trip points
 * ------------------------------------------------------------------------------
-* A separate detector copy sees a 40 ns ramp once the writes are over. A DC
-* sweep would start without the replica preset and find the cells
-* metastable.
+* A separate detector copy sees a 40 ns ramp on its own inputs while the
+* writes run. It shares only the ideal supplies, so it does not disturb them,
+* and the idle window at the end has no edges to resolve. A DC sweep would
+* start without the replica preset and find the cells metastable.
 
-vsweep sweep 0 pwl(0 0 60n 0 100n {vdd})
+vsweep sweep 0 pwl(0 0 40n {vdd})
 xtrip vdd sweep sweep sweep sweep tripdone vdd vss completion
 
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
 
-* More Newton iterations, and an operating point found by a transient of 200 ns
-* in 1 ns steps where gmin and source stepping fail. With the default abstol
-* and vntol this deck takes about 15 Newton iterations per time point and runs
-* about ten times longer.
+* More Newton iterations. With the default abstol and vntol this deck takes
+* about 15 Newton iterations per time point and runs about ten times longer.
+*
+* The operating point is found by a transient of 200 ns in 1 ns steps with
+* every source at its 0 ns value. Gmin stepping converged at four corners and
+* failed at sf_cold, where the fallback to this transient came after 40 s of
+* failed stepping. The transient alone takes about 8 s at every corner, and
+* the data cells, which hold 0 or 1 depending on the route, are written in
+* the first cycle. The start check below shows the rest of the state.
+*
+* The step is held by the truncation error at its default tolerance rather
+* than by a 20 ps maximum, so the quiet parts of the run take 100 ps steps.
+* Against the 20 ps maximum a tolerance of 1 moved the timed figures by at
+* most 0.022 ns at the five corners, and the default moved them by 0.015 ns
+* more at tt (settle +12 ps, pulse +15 ps, done after settle -5 ps) in 40%
+* less time.
 .option itl1=500 abstol=1e-10 vntol=1e-4
-.tran 20p 100n
+.tran 20p 100n 0 100p
 
 .control
 set num_threads=1
-optran 1 1 1 1n 200n 0
-save vdd clk wlen wwl0 done wl_end clear r1q r1b r0q r0b sweep
+optran 0 0 0 1n 200n 0
+save vdd clk wlen wwl0 done wl_end clear r1q r1b r0q r0b sweep xcol1.bl
 save xtrip.r1qh xtrip.r1bl
 save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 save b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15
 save vmrep#branch vmcomp#branch vmguard#branch
+save blen rwwl xcontrol.endlb xcomp.armed xguard.x aq0 aq1 aq2 aq3
+save dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
 run
 
 let vsup  = v(vdd)[0]
 let vhalf = 0.5*vsup
 let vlow  = 0.1*vsup
 let vhigh = 0.9*vsup
+
+* word line and bit 1's bitline, which the checkerboard writes 1, for the
+* model bench's mismatch deck
+set wr_singlescale
+set wr_vecnames
+wrdata write_one.dat v(wwl0) v(xcol1.bl)
+
+* ------------------------------------------------------------------------------
+* State at the first rising edge
+* ------------------------------------------------------------------------------
+* CLK rises at 0 ns, so the operating point is the state the first write
+* starts from. With CLK low the input latches follow their inputs, the end
+* latch is precharged, the detector's armed latch is reset by WLEN, the guard
+* delay rests and the bench holds the replicas written, so these nodes hold
+* the levels below however the point was found. A node off its level by more
+* than 10% of the supply is counted.
+
+let start_off = 0
+foreach node wlen blen wl_end wwl0 rwwl done xcomp.armed r1b r0q aq0 aq1 aq2 aq3 dq1 dq3 dq5 dq7 dq9 dq11 dq13 dq15
+  let start_off = start_off + (v({$node})[0] gt vlow)
+end
+foreach node xcontrol.endlb clear xguard.x r1q r0b dq0 dq2 dq4 dq6 dq8 dq10 dq12 dq14
+  let start_off = start_off + (v({$node})[0] lt vhigh)
+end
+echo "start_state_nodes_off = $&start_off"
 
 * ------------------------------------------------------------------------------
 * Wrong-state cycle
@@ -412,8 +440,8 @@ echo "guard_energy_pj = $&guard_energy_pj"
 echo "blocks_idle_na = $&idle_na"
 
 * static trip points of the detectors
-meas tran trip_high find v(sweep) when v(xtrip.r1qh)=$&vhalf fall=1 from=60n to=100n
-meas tran trip_low  find v(sweep) when v(xtrip.r1bl)=$&vhalf fall=1 from=60n to=100n
+meas tran trip_high find v(sweep) when v(xtrip.r1qh)=$&vhalf fall=1 from=0 to=40n
+meas tran trip_low  find v(sweep) when v(xtrip.r1bl)=$&vhalf fall=1 from=0 to=40n
 let trip_high_frac = trip_high/vsup
 let trip_low_frac  = trip_low/vsup
 echo "trip_high_frac = $&trip_high_frac"

@@ -1,6 +1,6 @@
-retention bench: idle supply current with the clock stopped
+retention bench: a code in every word and four stopped clocks
 * ==============================================================================
-* retention.sp      idle supply current with the clock stopped
+* retention.sp      a code in every word and four stopped clocks
 * ==============================================================================
 * Typed out by make_benches.py from measure/schedule.py; edit those, not this file.
 
@@ -17,51 +17,51 @@ vbench vbench 0 pwl(0 0 8n {vdd})
 * ------------------------------------------------------------------------------
 * Inputs through bench inverter pairs
 * ------------------------------------------------------------------------------
-vin_clk clk_in 0 pwl(0n 0 8n {vdd} 10n {vdd} 10.2n 0 20n 0 20.2n {vdd} 30n {vdd} 30.2n 0 40n 0 40.2n {vdd} 50n {vdd} 50.2n 0 60n 0 60.2n {vdd} 70n {vdd} 70.2n 0 80n 0 80.2n {vdd} 90n {vdd} 90.2n 0 100n 0 100.2n {vdd} 110n {vdd} 110.2n 0 120n 0 120.2n {vdd} 130n {vdd} 130.2n 0 140n 0 140.2n {vdd} 150n {vdd} 150.2n 0 160n 0 160.2n {vdd} 170n {vdd} 170.2n 0 180n 0 180.2n {vdd} 190n {vdd} 190.2n 0 200n 0 200.2n {vdd} 210n {vdd} 210.2n 0 220n 0 220.2n {vdd} 230n {vdd} 230.2n 0 240n 0 240.2n {vdd} 250n {vdd} 250.2n 0 260n 0 260.2n {vdd} 270n {vdd} 270.2n 0 280n 0 280.2n {vdd} 290n {vdd} 290.2n 0 300n 0 300.2n {vdd} 310n {vdd} 310.2n 0 320n 0 320.2n {vdd} 330n {vdd} 330.2n 0 340n 0 340.2n {vdd} 350n {vdd} 350.2n 0 360n 0 360.2n {vdd} 370n {vdd} 370.2n 0)
+vin_clk clk_in 0 pwl(0n 0 8n {vdd} 10n {vdd} 10.2n 0 20n 0 20.2n {vdd} 30n {vdd} 30.2n 0 40n 0 40.2n {vdd} 50n {vdd} 50.2n 0 60n 0 60.2n {vdd} 70n {vdd} 70.2n 0 80n 0 80.2n {vdd} 90n {vdd} 90.2n 0 100n 0 100.2n {vdd} 110n {vdd} 110.2n 0 120n 0 120.2n {vdd} 130n {vdd} 130.2n 0 140n 0 140.2n {vdd} 150n {vdd} 150.2n 0 160n 0 160.2n {vdd} 170n {vdd} 170.2n 0 180n 0 180.2n {vdd} 190n {vdd} 190.2n 0 200n 0 200.2n {vdd} 210n {vdd} 210.2n 0 220n 0 220.2n {vdd} 230n {vdd} 230.2n 0 240n 0 240.2n {vdd} 250n {vdd} 250.2n 0 260n 0 260.2n {vdd} 270n {vdd} 270.2n 0 280n 0 280.2n {vdd} 290n {vdd} 290.2n 0 300n 0 300.2n {vdd} 310n {vdd} 310.2n 0 320n 0 320.2n {vdd} 100330n {vdd} 100330.2n 0 200340n 0 200340.2n {vdd} 200350n {vdd} 200350.2n 0 200360n 0 200360.2n {vdd} 200370n {vdd} 200370.2n 0 200380n 0 200380.2n {vdd} 200390n {vdd} 200390.2n 0 200400n 0 200400.2n {vdd} 200410n {vdd} 200410.2n 0 200420n 0 200420.2n {vdd} 200430n {vdd} 200430.2n 0 200440n 0 200440.2n {vdd} 200450n {vdd} 200450.2n 0 200460n 0 200460.2n {vdd} 200470n {vdd} 200470.2n 0 200480n 0 200480.2n {vdd} 200490n {vdd} 200490.2n 0 200500n 0 200500.2n {vdd} 200510n {vdd} 200510.2n 0 200520n 0 200520.2n {vdd} 200530n {vdd} 200530.2n 0 200540n 0 200540.2n {vdd} 200550n {vdd} 200550.2n 0 200560n 0 200560.2n {vdd} 200570n {vdd} 200570.2n 0 200580n 0 200580.2n {vdd} 200590n {vdd} 200590.2n 0 200600n 0 200600.2n {vdd} 200610n {vdd} 200610.2n 0 200620n 0 200620.2n {vdd} 200630n {vdd} 200630.2n 0 200640n 0 200640.2n {vdd} 300650n {vdd} 300650.2n 0)
 xin_clk clk_in clk vbench 0 input_buffer
-vin_en en_in 0 pwl(0n 0 30n 0 30.2n {vdd} 350n {vdd} 350.2n 0)
+vin_en en_in 0 pwl(0n 0 10n 0 10.2n {vdd} 330n {vdd} 330.2n 0 200330n 0 200330.2n {vdd} 200650n {vdd} 200650.2n 0)
 xin_en en_in en vbench 0 input_buffer
-vin_we we_in 0 pwl(0n 0 30n 0 30.2n {vdd} 350n {vdd} 350.2n 0)
+vin_we we_in 0 pwl(0n 0 10n 0 10.2n {vdd} 330n {vdd} 330.2n 0)
 xin_we we_in we vbench 0 input_buffer
-vin_a0 a0_in 0 pwl(0n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 90n 0 90.2n {vdd} 110n {vdd} 110.2n 0 130n 0 130.2n {vdd} 150n {vdd} 150.2n 0 170n 0 170.2n {vdd} 190n {vdd} 190.2n 0 210n 0 210.2n {vdd} 230n {vdd} 230.2n 0 250n 0 250.2n {vdd} 270n {vdd} 270.2n 0 290n 0 290.2n {vdd} 310n {vdd} 310.2n 0 330n 0 330.2n {vdd} 350n {vdd} 350.2n 0)
+vin_a0 a0_in 0 pwl(0n 0 30n 0 30.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 90n {vdd} 90.2n 0 110n 0 110.2n {vdd} 130n {vdd} 130.2n 0 150n 0 150.2n {vdd} 170n {vdd} 170.2n 0 190n 0 190.2n {vdd} 210n {vdd} 210.2n 0 230n 0 230.2n {vdd} 250n {vdd} 250.2n 0 270n 0 270.2n {vdd} 290n {vdd} 290.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0 200350n 0 200350.2n {vdd} 200370n {vdd} 200370.2n 0 200390n 0 200390.2n {vdd} 200410n {vdd} 200410.2n 0 200430n 0 200430.2n {vdd} 200450n {vdd} 200450.2n 0 200470n 0 200470.2n {vdd} 200490n {vdd} 200490.2n 0 200510n 0 200510.2n {vdd} 200530n {vdd} 200530.2n 0 200550n 0 200550.2n {vdd} 200570n {vdd} 200570.2n 0 200590n 0 200590.2n {vdd} 200610n {vdd} 200610.2n 0 200630n 0 200630.2n {vdd} 200650n {vdd} 200650.2n 0)
 xin_a0 a0_in a0 vbench 0 input_buffer
-vin_a1 a1_in 0 pwl(0n 0 70n 0 70.2n {vdd} 110n {vdd} 110.2n 0 150n 0 150.2n {vdd} 190n {vdd} 190.2n 0 230n 0 230.2n {vdd} 270n {vdd} 270.2n 0 310n 0 310.2n {vdd} 350n {vdd} 350.2n 0)
+vin_a1 a1_in 0 pwl(0n 0 50n 0 50.2n {vdd} 90n {vdd} 90.2n 0 130n 0 130.2n {vdd} 170n {vdd} 170.2n 0 210n 0 210.2n {vdd} 250n {vdd} 250.2n 0 290n 0 290.2n {vdd} 330n {vdd} 330.2n 0 200370n 0 200370.2n {vdd} 200410n {vdd} 200410.2n 0 200450n 0 200450.2n {vdd} 200490n {vdd} 200490.2n 0 200530n 0 200530.2n {vdd} 200570n {vdd} 200570.2n 0 200610n 0 200610.2n {vdd} 200650n {vdd} 200650.2n 0)
 xin_a1 a1_in a1 vbench 0 input_buffer
-vin_a2 a2_in 0 pwl(0n 0 110n 0 110.2n {vdd} 190n {vdd} 190.2n 0 270n 0 270.2n {vdd} 350n {vdd} 350.2n 0)
+vin_a2 a2_in 0 pwl(0n 0 90n 0 90.2n {vdd} 170n {vdd} 170.2n 0 250n 0 250.2n {vdd} 330n {vdd} 330.2n 0 200410n 0 200410.2n {vdd} 200490n {vdd} 200490.2n 0 200570n 0 200570.2n {vdd} 200650n {vdd} 200650.2n 0)
 xin_a2 a2_in a2 vbench 0 input_buffer
-vin_a3 a3_in 0 pwl(0n 0 190n 0 190.2n {vdd} 350n {vdd} 350.2n 0)
+vin_a3 a3_in 0 pwl(0n 0 170n 0 170.2n {vdd} 330n {vdd} 330.2n 0 200490n 0 200490.2n {vdd} 200650n {vdd} 200650.2n 0)
 xin_a3 a3_in a3 vbench 0 input_buffer
-vin_d0 d0_in 0 pwl(0n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 90n 0 90.2n {vdd} 110n {vdd} 110.2n 0 130n 0 130.2n {vdd} 150n {vdd} 150.2n 0 170n 0 170.2n {vdd} 190n {vdd} 190.2n 0 210n 0 210.2n {vdd} 230n {vdd} 230.2n 0 250n 0 250.2n {vdd} 270n {vdd} 270.2n 0 290n 0 290.2n {vdd} 310n {vdd} 310.2n 0 330n 0 330.2n {vdd} 350n {vdd} 350.2n 0)
+vin_d0 d0_in 0 pwl(0n 0 30n 0 30.2n {vdd} 90n {vdd} 90.2n 0 150n 0 150.2n {vdd} 190n {vdd} 190.2n 0 250n 0 250.2n {vdd} 270n {vdd} 270.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0)
 xin_d0 d0_in d0 vbench 0 input_buffer
-vin_d1 d1_in 0 pwl(0n 0 30n 0 30.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 90n {vdd} 90.2n 0 110n 0 110.2n {vdd} 130n {vdd} 130.2n 0 150n 0 150.2n {vdd} 170n {vdd} 170.2n 0 190n 0 190.2n {vdd} 210n {vdd} 210.2n 0 230n 0 230.2n {vdd} 250n {vdd} 250.2n 0 270n 0 270.2n {vdd} 290n {vdd} 290.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0)
+vin_d1 d1_in 0 pwl(0n 0 10n 0 10.2n {vdd} 30n {vdd} 30.2n 0 50n 0 50.2n {vdd} 250n {vdd} 250.2n 0 270n 0 270.2n {vdd} 290n {vdd} 290.2n 0)
 xin_d1 d1_in d1 vbench 0 input_buffer
-vin_d2 d2_in 0 pwl(0n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 90n 0 90.2n {vdd} 110n {vdd} 110.2n 0 130n 0 130.2n {vdd} 150n {vdd} 150.2n 0 170n 0 170.2n {vdd} 190n {vdd} 190.2n 0 210n 0 210.2n {vdd} 230n {vdd} 230.2n 0 250n 0 250.2n {vdd} 270n {vdd} 270.2n 0 290n 0 290.2n {vdd} 310n {vdd} 310.2n 0 330n 0 330.2n {vdd} 350n {vdd} 350.2n 0)
+vin_d2 d2_in 0 pwl(0n 0 30n 0 30.2n {vdd} 90n {vdd} 90.2n 0 190n 0 190.2n {vdd} 230n {vdd} 230.2n 0 250n 0 250.2n {vdd} 270n {vdd} 270.2n 0 290n 0 290.2n {vdd} 310n {vdd} 310.2n 0)
 xin_d2 d2_in d2 vbench 0 input_buffer
-vin_d3 d3_in 0 pwl(0n 0 30n 0 30.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 90n {vdd} 90.2n 0 110n 0 110.2n {vdd} 130n {vdd} 130.2n 0 150n 0 150.2n {vdd} 170n {vdd} 170.2n 0 190n 0 190.2n {vdd} 210n {vdd} 210.2n 0 230n 0 230.2n {vdd} 250n {vdd} 250.2n 0 270n 0 270.2n {vdd} 290n {vdd} 290.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0)
+vin_d3 d3_in 0 pwl(0n 0 30n 0 30.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 130n {vdd} 130.2n 0 170n 0 170.2n {vdd} 190n {vdd} 190.2n 0 250n 0 250.2n {vdd} 310n {vdd} 310.2n 0)
 xin_d3 d3_in d3 vbench 0 input_buffer
-vin_d4 d4_in 0 pwl(0n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 90n 0 90.2n {vdd} 110n {vdd} 110.2n 0 130n 0 130.2n {vdd} 150n {vdd} 150.2n 0 170n 0 170.2n {vdd} 190n {vdd} 190.2n 0 210n 0 210.2n {vdd} 230n {vdd} 230.2n 0 250n 0 250.2n {vdd} 270n {vdd} 270.2n 0 290n 0 290.2n {vdd} 310n {vdd} 310.2n 0 330n 0 330.2n {vdd} 350n {vdd} 350.2n 0)
+vin_d4 d4_in 0 pwl(0n 0 50n 0 50.2n {vdd} 130n {vdd} 130.2n 0 210n 0 210.2n {vdd} 270n {vdd} 270.2n 0)
 xin_d4 d4_in d4 vbench 0 input_buffer
-vin_d5 d5_in 0 pwl(0n 0 30n 0 30.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 90n {vdd} 90.2n 0 110n 0 110.2n {vdd} 130n {vdd} 130.2n 0 150n 0 150.2n {vdd} 170n {vdd} 170.2n 0 190n 0 190.2n {vdd} 210n {vdd} 210.2n 0 230n 0 230.2n {vdd} 250n {vdd} 250.2n 0 270n 0 270.2n {vdd} 290n {vdd} 290.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0)
+vin_d5 d5_in 0 pwl(0n 0 10n 0 10.2n {vdd} 30n {vdd} 30.2n 0 50n 0 50.2n {vdd} 150n {vdd} 150.2n 0 190n 0 190.2n {vdd} 330n {vdd} 330.2n 0)
 xin_d5 d5_in d5 vbench 0 input_buffer
-vin_d6 d6_in 0 pwl(0n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 90n 0 90.2n {vdd} 110n {vdd} 110.2n 0 130n 0 130.2n {vdd} 150n {vdd} 150.2n 0 170n 0 170.2n {vdd} 190n {vdd} 190.2n 0 210n 0 210.2n {vdd} 230n {vdd} 230.2n 0 250n 0 250.2n {vdd} 270n {vdd} 270.2n 0 290n 0 290.2n {vdd} 310n {vdd} 310.2n 0 330n 0 330.2n {vdd} 350n {vdd} 350.2n 0)
+vin_d6 d6_in 0 pwl(0n 0 10n 0 10.2n {vdd} 30n {vdd} 30.2n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 170n 0 170.2n {vdd} 190n {vdd} 190.2n 0 210n 0 210.2n {vdd} 230n {vdd} 230.2n 0 250n 0 250.2n {vdd} 270n {vdd} 270.2n 0 290n 0 290.2n {vdd} 310n {vdd} 310.2n 0)
 xin_d6 d6_in d6 vbench 0 input_buffer
-vin_d7 d7_in 0 pwl(0n 0 30n 0 30.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 90n {vdd} 90.2n 0 110n 0 110.2n {vdd} 130n {vdd} 130.2n 0 150n 0 150.2n {vdd} 170n {vdd} 170.2n 0 190n 0 190.2n {vdd} 210n {vdd} 210.2n 0 230n 0 230.2n {vdd} 250n {vdd} 250.2n 0 270n 0 270.2n {vdd} 290n {vdd} 290.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0)
+vin_d7 d7_in 0 pwl(0n 0 70n 0 70.2n {vdd} 90n {vdd} 90.2n 0 130n 0 130.2n {vdd} 150n {vdd} 150.2n 0 170n 0 170.2n {vdd} 270n {vdd} 270.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0)
 xin_d7 d7_in d7 vbench 0 input_buffer
-vin_d8 d8_in 0 pwl(0n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 90n 0 90.2n {vdd} 110n {vdd} 110.2n 0 130n 0 130.2n {vdd} 150n {vdd} 150.2n 0 170n 0 170.2n {vdd} 190n {vdd} 190.2n 0 210n 0 210.2n {vdd} 230n {vdd} 230.2n 0 250n 0 250.2n {vdd} 270n {vdd} 270.2n 0 290n 0 290.2n {vdd} 310n {vdd} 310.2n 0 330n 0 330.2n {vdd} 350n {vdd} 350.2n 0)
+vin_d8 d8_in 0 pwl(0n 0 10n 0 10.2n {vdd} 110n {vdd} 110.2n 0 130n 0 130.2n {vdd} 170n {vdd} 170.2n 0 190n 0 190.2n {vdd} 210n {vdd} 210.2n 0 270n 0 270.2n {vdd} 330n {vdd} 330.2n 0)
 xin_d8 d8_in d8 vbench 0 input_buffer
-vin_d9 d9_in 0 pwl(0n 0 30n 0 30.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 90n {vdd} 90.2n 0 110n 0 110.2n {vdd} 130n {vdd} 130.2n 0 150n 0 150.2n {vdd} 170n {vdd} 170.2n 0 190n 0 190.2n {vdd} 210n {vdd} 210.2n 0 230n 0 230.2n {vdd} 250n {vdd} 250.2n 0 270n 0 270.2n {vdd} 290n {vdd} 290.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0)
+vin_d9 d9_in 0 pwl(0n 0 10n 0 10.2n {vdd} 90n {vdd} 90.2n 0 110n 0 110.2n {vdd} 150n {vdd} 150.2n 0 230n 0 230.2n {vdd} 270n {vdd} 270.2n 0 290n 0 290.2n {vdd} 310n {vdd} 310.2n 0)
 xin_d9 d9_in d9 vbench 0 input_buffer
-vin_d10 d10_in 0 pwl(0n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 90n 0 90.2n {vdd} 110n {vdd} 110.2n 0 130n 0 130.2n {vdd} 150n {vdd} 150.2n 0 170n 0 170.2n {vdd} 190n {vdd} 190.2n 0 210n 0 210.2n {vdd} 230n {vdd} 230.2n 0 250n 0 250.2n {vdd} 270n {vdd} 270.2n 0 290n 0 290.2n {vdd} 310n {vdd} 310.2n 0 330n 0 330.2n {vdd} 350n {vdd} 350.2n 0)
+vin_d10 d10_in 0 pwl(0n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 90n 0 90.2n {vdd} 110n {vdd} 110.2n 0 130n 0 130.2n {vdd} 170n {vdd} 170.2n 0 210n 0 210.2n {vdd} 330n {vdd} 330.2n 0)
 xin_d10 d10_in d10 vbench 0 input_buffer
-vin_d11 d11_in 0 pwl(0n 0 30n 0 30.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 90n {vdd} 90.2n 0 110n 0 110.2n {vdd} 130n {vdd} 130.2n 0 150n 0 150.2n {vdd} 170n {vdd} 170.2n 0 190n 0 190.2n {vdd} 210n {vdd} 210.2n 0 230n 0 230.2n {vdd} 250n {vdd} 250.2n 0 270n 0 270.2n {vdd} 290n {vdd} 290.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0)
+vin_d11 d11_in 0 pwl(0n 0 10n 0 10.2n {vdd} 30n {vdd} 30.2n 0 70n 0 70.2n {vdd} 130n {vdd} 130.2n 0 150n 0 150.2n {vdd} 170n {vdd} 170.2n 0 210n 0 210.2n {vdd} 230n {vdd} 230.2n 0 250n 0 250.2n {vdd} 270n {vdd} 270.2n 0 290n 0 290.2n {vdd} 310n {vdd} 310.2n 0)
 xin_d11 d11_in d11 vbench 0 input_buffer
-vin_d12 d12_in 0 pwl(0n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 90n 0 90.2n {vdd} 110n {vdd} 110.2n 0 130n 0 130.2n {vdd} 150n {vdd} 150.2n 0 170n 0 170.2n {vdd} 190n {vdd} 190.2n 0 210n 0 210.2n {vdd} 230n {vdd} 230.2n 0 250n 0 250.2n {vdd} 270n {vdd} 270.2n 0 290n 0 290.2n {vdd} 310n {vdd} 310.2n 0 330n 0 330.2n {vdd} 350n {vdd} 350.2n 0)
+vin_d12 d12_in 0 pwl(0n 0 30n 0 30.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 90n {vdd} 90.2n 0 110n 0 110.2n {vdd} 130n {vdd} 130.2n 0 150n 0 150.2n {vdd} 210n {vdd} 210.2n 0 230n 0 230.2n {vdd} 270n {vdd} 270.2n 0 290n 0 290.2n {vdd} 330n {vdd} 330.2n 0)
 xin_d12 d12_in d12 vbench 0 input_buffer
-vin_d13 d13_in 0 pwl(0n 0 30n 0 30.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 90n {vdd} 90.2n 0 110n 0 110.2n {vdd} 130n {vdd} 130.2n 0 150n 0 150.2n {vdd} 170n {vdd} 170.2n 0 190n 0 190.2n {vdd} 210n {vdd} 210.2n 0 230n 0 230.2n {vdd} 250n {vdd} 250.2n 0 270n 0 270.2n {vdd} 290n {vdd} 290.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0)
+vin_d13 d13_in 0 pwl(0n 0 10n 0 10.2n {vdd} 50n {vdd} 50.2n 0 90n 0 90.2n {vdd} 110n {vdd} 110.2n 0 130n 0 130.2n {vdd} 190n {vdd} 190.2n 0 210n 0 210.2n {vdd} 250n {vdd} 250.2n 0 270n 0 270.2n {vdd} 330n {vdd} 330.2n 0)
 xin_d13 d13_in d13 vbench 0 input_buffer
-vin_d14 d14_in 0 pwl(0n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 90n 0 90.2n {vdd} 110n {vdd} 110.2n 0 130n 0 130.2n {vdd} 150n {vdd} 150.2n 0 170n 0 170.2n {vdd} 190n {vdd} 190.2n 0 210n 0 210.2n {vdd} 230n {vdd} 230.2n 0 250n 0 250.2n {vdd} 270n {vdd} 270.2n 0 290n 0 290.2n {vdd} 310n {vdd} 310.2n 0 330n 0 330.2n {vdd} 350n {vdd} 350.2n 0)
+vin_d14 d14_in 0 pwl(0n 0 10n 0 10.2n {vdd} 30n {vdd} 30.2n 0 90n 0 90.2n {vdd} 150n {vdd} 150.2n 0 190n 0 190.2n {vdd} 210n {vdd} 210.2n 0 230n 0 230.2n {vdd} 250n {vdd} 250.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0)
 xin_d14 d14_in d14 vbench 0 input_buffer
-vin_d15 d15_in 0 pwl(0n 0 30n 0 30.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 90n {vdd} 90.2n 0 110n 0 110.2n {vdd} 130n {vdd} 130.2n 0 150n 0 150.2n {vdd} 170n {vdd} 170.2n 0 190n 0 190.2n {vdd} 210n {vdd} 210.2n 0 230n 0 230.2n {vdd} 250n {vdd} 250.2n 0 270n 0 270.2n {vdd} 290n {vdd} 290.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0)
+vin_d15 d15_in 0 pwl(0n 0 10n 0 10.2n {vdd} 30n {vdd} 30.2n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 90n 0 90.2n {vdd} 150n {vdd} 150.2n 0 170n 0 170.2n {vdd} 190n {vdd} 190.2n 0 230n 0 230.2n {vdd} 290n {vdd} 290.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0)
 xin_d15 d15_in d15 vbench 0 input_buffer
 vin_dly0 dly0_in 0 0
 xin_dly0 dly0_in dly0 vbench 0 input_buffer
@@ -372,20 +372,102 @@ xvt vt_probe vt_probe 0 0 sg13_hv_nmos w=2.0u l=0.6u
 * ------------------------------------------------------------------------------
 * Bench currents hold R1 written to 1 and R0 written to 0 through the
 * supply ramp and fall to zero after it, so they load nothing later.
-ipreset_r1q 0 xdut.r1q pwl(0n 30u 8n 30u 8.5n 0)
-ipreset_r1b xdut.r1b 0 pwl(0n 30u 8n 30u 8.5n 0)
-ipreset_r0q xdut.r0q 0 pwl(0n 30u 8n 30u 8.5n 0)
-ipreset_r0b 0 xdut.r0b pwl(0n 30u 8n 30u 8.5n 0)
+* They rise with the supply from zero, so that every source is zero at
+* the operating point and every node starts at VSS.
+ipreset_r1q 0 xdut.r1q pwl(0n 0 8n 30u 8.5n 0)
+ipreset_r1b xdut.r1b 0 pwl(0n 0 8n 30u 8.5n 0)
+ipreset_r0q xdut.r0q 0 pwl(0n 0 8n 30u 8.5n 0)
+ipreset_r0b 0 xdut.r0b pwl(0n 0 8n 30u 8.5n 0)
 
-* Breakpoints every 0.5 ns while the clock runs hold the time step near that
-* of the access benches. With the 100 ns maximum step alone, the step grew
-* through the supply ramp until the solver failed.
-vpace pace 0 pwl(0n 0 0.5n 0 1n 0 1.5n 0 2n 0 2.5n 0 3n 0 3.5n 0 4n 0 4.5n 0 5n 0 5.5n 0 6n 0 6.5n 0 7n 0 7.5n 0 8n 0 8.5n 0 9n 0 9.5n 0 10n 0 10.5n 0 11n 0 11.5n 0 12n 0 12.5n 0 13n 0 13.5n 0 14n 0 14.5n 0 15n 0 15.5n 0 16n 0 16.5n 0 17n 0 17.5n 0 18n 0 18.5n 0 19n 0 19.5n 0 20n 0 20.5n 0 21n 0 21.5n 0 22n 0 22.5n 0 23n 0 23.5n 0 24n 0 24.5n 0 25n 0 25.5n 0 26n 0 26.5n 0 27n 0 27.5n 0 28n 0 28.5n 0 29n 0 29.5n 0 30n 0 30.5n 0 31n 0 31.5n 0 32n 0 32.5n 0 33n 0 33.5n 0 34n 0 34.5n 0 35n 0 35.5n 0 36n 0 36.5n 0 37n 0 37.5n 0 38n 0 38.5n 0 39n 0 39.5n 0 40n 0 40.5n 0 41n 0 41.5n 0 42n 0 42.5n 0 43n 0 43.5n 0 44n 0 44.5n 0 45n 0 45.5n 0 46n 0 46.5n 0 47n 0 47.5n 0 48n 0 48.5n 0 49n 0 49.5n 0 50n 0 50.5n 0 51n 0 51.5n 0 52n 0 52.5n 0 53n 0 53.5n 0 54n 0 54.5n 0 55n 0 55.5n 0 56n 0 56.5n 0 57n 0 57.5n 0 58n 0 58.5n 0 59n 0 59.5n 0 60n 0 60.5n 0 61n 0 61.5n 0 62n 0 62.5n 0 63n 0 63.5n 0 64n 0 64.5n 0 65n 0 65.5n 0 66n 0 66.5n 0 67n 0 67.5n 0 68n 0 68.5n 0 69n 0 69.5n 0 70n 0 70.5n 0 71n 0 71.5n 0 72n 0 72.5n 0 73n 0 73.5n 0 74n 0 74.5n 0 75n 0 75.5n 0 76n 0 76.5n 0 77n 0 77.5n 0 78n 0 78.5n 0 79n 0 79.5n 0 80n 0 80.5n 0 81n 0 81.5n 0 82n 0 82.5n 0 83n 0 83.5n 0 84n 0 84.5n 0 85n 0 85.5n 0 86n 0 86.5n 0 87n 0 87.5n 0 88n 0 88.5n 0 89n 0 89.5n 0 90n 0 90.5n 0 91n 0 91.5n 0 92n 0 92.5n 0 93n 0 93.5n 0 94n 0 94.5n 0 95n 0 95.5n 0 96n 0 96.5n 0 97n 0 97.5n 0 98n 0 98.5n 0 99n 0 99.5n 0 100n 0 100.5n 0 101n 0 101.5n 0 102n 0 102.5n 0 103n 0 103.5n 0 104n 0 104.5n 0 105n 0 105.5n 0 106n 0 106.5n 0 107n 0 107.5n 0 108n 0 108.5n 0 109n 0 109.5n 0 110n 0 110.5n 0 111n 0 111.5n 0 112n 0 112.5n 0 113n 0 113.5n 0 114n 0 114.5n 0 115n 0 115.5n 0 116n 0 116.5n 0 117n 0 117.5n 0 118n 0 118.5n 0 119n 0 119.5n 0 120n 0 120.5n 0 121n 0 121.5n 0 122n 0 122.5n 0 123n 0 123.5n 0 124n 0 124.5n 0 125n 0 125.5n 0 126n 0 126.5n 0 127n 0 127.5n 0 128n 0 128.5n 0 129n 0 129.5n 0 130n 0 130.5n 0 131n 0 131.5n 0 132n 0 132.5n 0 133n 0 133.5n 0 134n 0 134.5n 0 135n 0 135.5n 0 136n 0 136.5n 0 137n 0 137.5n 0 138n 0 138.5n 0 139n 0 139.5n 0 140n 0 140.5n 0 141n 0 141.5n 0 142n 0 142.5n 0 143n 0 143.5n 0 144n 0 144.5n 0 145n 0 145.5n 0 146n 0 146.5n 0 147n 0 147.5n 0 148n 0 148.5n 0 149n 0 149.5n 0 150n 0 150.5n 0 151n 0 151.5n 0 152n 0 152.5n 0 153n 0 153.5n 0 154n 0 154.5n 0 155n 0 155.5n 0 156n 0 156.5n 0 157n 0 157.5n 0 158n 0 158.5n 0 159n 0 159.5n 0 160n 0 160.5n 0 161n 0 161.5n 0 162n 0 162.5n 0 163n 0 163.5n 0 164n 0 164.5n 0 165n 0 165.5n 0 166n 0 166.5n 0 167n 0 167.5n 0 168n 0 168.5n 0 169n 0 169.5n 0 170n 0 170.5n 0 171n 0 171.5n 0 172n 0 172.5n 0 173n 0 173.5n 0 174n 0 174.5n 0 175n 0 175.5n 0 176n 0 176.5n 0 177n 0 177.5n 0 178n 0 178.5n 0 179n 0 179.5n 0 180n 0 180.5n 0 181n 0 181.5n 0 182n 0 182.5n 0 183n 0 183.5n 0 184n 0 184.5n 0 185n 0 185.5n 0 186n 0 186.5n 0 187n 0 187.5n 0 188n 0 188.5n 0 189n 0 189.5n 0 190n 0 190.5n 0 191n 0 191.5n 0 192n 0 192.5n 0 193n 0 193.5n 0 194n 0 194.5n 0 195n 0 195.5n 0 196n 0 196.5n 0 197n 0 197.5n 0 198n 0 198.5n 0 199n 0 199.5n 0 200n 0 200.5n 0 201n 0 201.5n 0 202n 0 202.5n 0 203n 0 203.5n 0 204n 0 204.5n 0 205n 0 205.5n 0 206n 0 206.5n 0 207n 0 207.5n 0 208n 0 208.5n 0 209n 0 209.5n 0 210n 0 210.5n 0 211n 0 211.5n 0 212n 0 212.5n 0 213n 0 213.5n 0 214n 0 214.5n 0 215n 0 215.5n 0 216n 0 216.5n 0 217n 0 217.5n 0 218n 0 218.5n 0 219n 0 219.5n 0 220n 0 220.5n 0 221n 0 221.5n 0 222n 0 222.5n 0 223n 0 223.5n 0 224n 0 224.5n 0 225n 0 225.5n 0 226n 0 226.5n 0 227n 0 227.5n 0 228n 0 228.5n 0 229n 0 229.5n 0 230n 0 230.5n 0 231n 0 231.5n 0 232n 0 232.5n 0 233n 0 233.5n 0 234n 0 234.5n 0 235n 0 235.5n 0 236n 0 236.5n 0 237n 0 237.5n 0 238n 0 238.5n 0 239n 0 239.5n 0 240n 0 240.5n 0 241n 0 241.5n 0 242n 0 242.5n 0 243n 0 243.5n 0 244n 0 244.5n 0 245n 0 245.5n 0 246n 0 246.5n 0 247n 0 247.5n 0 248n 0 248.5n 0 249n 0 249.5n 0 250n 0 250.5n 0 251n 0 251.5n 0 252n 0 252.5n 0 253n 0 253.5n 0 254n 0 254.5n 0 255n 0 255.5n 0 256n 0 256.5n 0 257n 0 257.5n 0 258n 0 258.5n 0 259n 0 259.5n 0 260n 0 260.5n 0 261n 0 261.5n 0 262n 0 262.5n 0 263n 0 263.5n 0 264n 0 264.5n 0 265n 0 265.5n 0 266n 0 266.5n 0 267n 0 267.5n 0 268n 0 268.5n 0 269n 0 269.5n 0 270n 0 270.5n 0 271n 0 271.5n 0 272n 0 272.5n 0 273n 0 273.5n 0 274n 0 274.5n 0 275n 0 275.5n 0 276n 0 276.5n 0 277n 0 277.5n 0 278n 0 278.5n 0 279n 0 279.5n 0 280n 0 280.5n 0 281n 0 281.5n 0 282n 0 282.5n 0 283n 0 283.5n 0 284n 0 284.5n 0 285n 0 285.5n 0 286n 0 286.5n 0 287n 0 287.5n 0 288n 0 288.5n 0 289n 0 289.5n 0 290n 0 290.5n 0 291n 0 291.5n 0 292n 0 292.5n 0 293n 0 293.5n 0 294n 0 294.5n 0 295n 0 295.5n 0 296n 0 296.5n 0 297n 0 297.5n 0 298n 0 298.5n 0 299n 0 299.5n 0 300n 0 300.5n 0 301n 0 301.5n 0 302n 0 302.5n 0 303n 0 303.5n 0 304n 0 304.5n 0 305n 0 305.5n 0 306n 0 306.5n 0 307n 0 307.5n 0 308n 0 308.5n 0 309n 0 309.5n 0 310n 0 310.5n 0 311n 0 311.5n 0 312n 0 312.5n 0 313n 0 313.5n 0 314n 0 314.5n 0 315n 0 315.5n 0 316n 0 316.5n 0 317n 0 317.5n 0 318n 0 318.5n 0 319n 0 319.5n 0 320n 0 320.5n 0 321n 0 321.5n 0 322n 0 322.5n 0 323n 0 323.5n 0 324n 0 324.5n 0 325n 0 325.5n 0 326n 0 326.5n 0 327n 0 327.5n 0 328n 0 328.5n 0 329n 0 329.5n 0 330n 0 330.5n 0 331n 0 331.5n 0 332n 0 332.5n 0 333n 0 333.5n 0 334n 0 334.5n 0 335n 0 335.5n 0 336n 0 336.5n 0 337n 0 337.5n 0 338n 0 338.5n 0 339n 0 339.5n 0 340n 0 340.5n 0 341n 0 341.5n 0 342n 0 342.5n 0 343n 0 343.5n 0 344n 0 344.5n 0 345n 0 345.5n 0 346n 0 346.5n 0 347n 0 347.5n 0 348n 0 348.5n 0 349n 0 349.5n 0 350n 0 350.5n 0 351n 0 351.5n 0 352n 0 352.5n 0 353n 0 353.5n 0 354n 0 354.5n 0 355n 0 355.5n 0 356n 0 356.5n 0 357n 0 357.5n 0 358n 0 358.5n 0 359n 0 359.5n 0 360n 0 360.5n 0 361n 0 361.5n 0 362n 0 362.5n 0 363n 0 363.5n 0 364n 0 364.5n 0 365n 0 365.5n 0 366n 0 366.5n 0 367n 0 367.5n 0 368n 0 368.5n 0 369n 0 369.5n 0 370n 0 370.5n 0 371n 0 371.5n 0 372n 0 372.5n 0 373n 0 373.5n 0 374n 0 374.5n 0 375n 0 375.5n 0 376n 0 376.5n 0 377n 0 377.5n 0 378n 0 378.5n 0 379n 0 379.5n 0 380n 0)
+* Breakpoints every 2 ns while the clock runs cap the time step as in the
+* access benches, and the 1 us cap then serves the stopped clocks alone.
+* Without them the step grew through the supply ramp until the solver
+* failed. At 0.5 ns they doubled the points of each cycle, and the
+* retention bench's figures at ff_hot moved by 0.02 ns or less.
+vpace pace 0 pwl(0n 0 2n 0 4n 0 6n 0 8n 0 10n 0 12n 0 14n 0 16n 0 18n 0 20n 0 22n 0 24n 0 26n 0 28n 0 30n 0 32n 0 34n 0 36n 0 38n 0 40n 0 42n 0 44n 0 46n 0 48n 0 50n 0 52n 0 54n 0 56n 0 58n 0 60n 0 62n 0 64n 0 66n 0 68n 0 70n 0 72n 0 74n 0 76n 0 78n 0 80n 0 82n 0 84n 0 86n 0 88n 0 90n 0 92n 0 94n 0 96n 0 98n 0 100n 0 102n 0 104n 0 106n 0 108n 0 110n 0 112n 0 114n 0 116n 0 118n 0 120n 0 122n 0 124n 0 126n 0 128n 0 130n 0 132n 0 134n 0 136n 0 138n 0 140n 0 142n 0 144n 0 146n 0 148n 0 150n 0 152n 0 154n 0 156n 0 158n 0 160n 0 162n 0 164n 0 166n 0 168n 0 170n 0 172n 0 174n 0 176n 0 178n 0 180n 0 182n 0 184n 0 186n 0 188n 0 190n 0 192n 0 194n 0 196n 0 198n 0 200n 0 202n 0 204n 0 206n 0 208n 0 210n 0 212n 0 214n 0 216n 0 218n 0 220n 0 222n 0 224n 0 226n 0 228n 0 230n 0 232n 0 234n 0 236n 0 238n 0 240n 0 242n 0 244n 0 246n 0 248n 0 250n 0 252n 0 254n 0 256n 0 258n 0 260n 0 262n 0 264n 0 266n 0 268n 0 270n 0 272n 0 274n 0 276n 0 278n 0 280n 0 282n 0 284n 0 286n 0 288n 0 290n 0 292n 0 294n 0 296n 0 298n 0 300n 0 302n 0 304n 0 306n 0 308n 0 310n 0 312n 0 314n 0 316n 0 318n 0 320n 0 322n 0 324n 0 326n 0 328n 0 330n 0 332n 0 334n 0 336n 0 338n 0 340n 0 200330n 0 200332n 0 200334n 0 200336n 0 200338n 0 200340n 0 200342n 0 200344n 0 200346n 0 200348n 0 200350n 0 200352n 0 200354n 0 200356n 0 200358n 0 200360n 0 200362n 0 200364n 0 200366n 0 200368n 0 200370n 0 200372n 0 200374n 0 200376n 0 200378n 0 200380n 0 200382n 0 200384n 0 200386n 0 200388n 0 200390n 0 200392n 0 200394n 0 200396n 0 200398n 0 200400n 0 200402n 0 200404n 0 200406n 0 200408n 0 200410n 0 200412n 0 200414n 0 200416n 0 200418n 0 200420n 0 200422n 0 200424n 0 200426n 0 200428n 0 200430n 0 200432n 0 200434n 0 200436n 0 200438n 0 200440n 0 200442n 0 200444n 0 200446n 0 200448n 0 200450n 0 200452n 0 200454n 0 200456n 0 200458n 0 200460n 0 200462n 0 200464n 0 200466n 0 200468n 0 200470n 0 200472n 0 200474n 0 200476n 0 200478n 0 200480n 0 200482n 0 200484n 0 200486n 0 200488n 0 200490n 0 200492n 0 200494n 0 200496n 0 200498n 0 200500n 0 200502n 0 200504n 0 200506n 0 200508n 0 200510n 0 200512n 0 200514n 0 200516n 0 200518n 0 200520n 0 200522n 0 200524n 0 200526n 0 200528n 0 200530n 0 200532n 0 200534n 0 200536n 0 200538n 0 200540n 0 200542n 0 200544n 0 200546n 0 200548n 0 200550n 0 200552n 0 200554n 0 200556n 0 200558n 0 200560n 0 200562n 0 200564n 0 200566n 0 200568n 0 200570n 0 200572n 0 200574n 0 200576n 0 200578n 0 200580n 0 200582n 0 200584n 0 200586n 0 200588n 0 200590n 0 200592n 0 200594n 0 200596n 0 200598n 0 200600n 0 200602n 0 200604n 0 200606n 0 200608n 0 200610n 0 200612n 0 200614n 0 200616n 0 200618n 0 200620n 0 200622n 0 200624n 0 200626n 0 200628n 0 200630n 0 200632n 0 200634n 0 200636n 0 200638n 0 200640n 0 200642n 0 200644n 0 200646n 0 200648n 0 200650n 0 200652n 0 200654n 0 200656n 0 200658n 0 200660n 0)
 
-.tran 0.1n 100000n 0 100n
+* A truncation-error tolerance of 10 (7 by default) takes 15% fewer time
+* points. Against the default, the macro bench at fs_hot moved its write
+* slack by -0.08 ns, the word line's margin to CLK falling by +0.016 ns and
+* read access by +0.015 ns. The short bench keeps the default.
+.option trtol=10
+
+.tran 0.1n 400650n 0 1u
 .control
 set num_threads=1
-save i(vmacro)
+save v(vdd) v(clk) v(xdut.wl_end) v(vt_probe) i(vmacro) v(xdut.r1q) v(xdut.r0q) v(xdut.rbl1)
+save v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7)
+save v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
+save v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7)
+save v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15)
+save v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7)
+save v(xdut.bl8) v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15)
+save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+save v(q0_0) v(q0_1) v(q0_2) v(q0_3) v(q0_4) v(q0_5) v(q0_6) v(q0_7)
+save v(q0_8) v(q0_9) v(q0_10) v(q0_11) v(q0_12) v(q0_13) v(q0_14) v(q0_15)
+save v(xdut.xarray.b0_0) v(xdut.xarray.b0_1) v(xdut.xarray.b0_2) v(xdut.xarray.b0_3) v(xdut.xarray.b0_4) v(xdut.xarray.b0_5) v(xdut.xarray.b0_6) v(xdut.xarray.b0_7)
+save v(xdut.xarray.b0_8) v(xdut.xarray.b0_9) v(xdut.xarray.b0_10) v(xdut.xarray.b0_11) v(xdut.xarray.b0_12) v(xdut.xarray.b0_13) v(xdut.xarray.b0_14) v(xdut.xarray.b0_15)
+save v(q1_0) v(q1_1) v(q1_2) v(q1_3) v(q1_4) v(q1_5) v(q1_6) v(q1_7)
+save v(q1_8) v(q1_9) v(q1_10) v(q1_11) v(q1_12) v(q1_13) v(q1_14) v(q1_15)
+save v(xdut.xarray.b1_0) v(xdut.xarray.b1_1) v(xdut.xarray.b1_2) v(xdut.xarray.b1_3) v(xdut.xarray.b1_4) v(xdut.xarray.b1_5) v(xdut.xarray.b1_6) v(xdut.xarray.b1_7)
+save v(xdut.xarray.b1_8) v(xdut.xarray.b1_9) v(xdut.xarray.b1_10) v(xdut.xarray.b1_11) v(xdut.xarray.b1_12) v(xdut.xarray.b1_13) v(xdut.xarray.b1_14) v(xdut.xarray.b1_15)
+save v(q2_0) v(q2_1) v(q2_2) v(q2_3) v(q2_4) v(q2_5) v(q2_6) v(q2_7)
+save v(q2_8) v(q2_9) v(q2_10) v(q2_11) v(q2_12) v(q2_13) v(q2_14) v(q2_15)
+save v(xdut.xarray.b2_0) v(xdut.xarray.b2_1) v(xdut.xarray.b2_2) v(xdut.xarray.b2_3) v(xdut.xarray.b2_4) v(xdut.xarray.b2_5) v(xdut.xarray.b2_6) v(xdut.xarray.b2_7)
+save v(xdut.xarray.b2_8) v(xdut.xarray.b2_9) v(xdut.xarray.b2_10) v(xdut.xarray.b2_11) v(xdut.xarray.b2_12) v(xdut.xarray.b2_13) v(xdut.xarray.b2_14) v(xdut.xarray.b2_15)
+save v(q3_0) v(q3_1) v(q3_2) v(q3_3) v(q3_4) v(q3_5) v(q3_6) v(q3_7)
+save v(q3_8) v(q3_9) v(q3_10) v(q3_11) v(q3_12) v(q3_13) v(q3_14) v(q3_15)
+save v(xdut.xarray.b3_0) v(xdut.xarray.b3_1) v(xdut.xarray.b3_2) v(xdut.xarray.b3_3) v(xdut.xarray.b3_4) v(xdut.xarray.b3_5) v(xdut.xarray.b3_6) v(xdut.xarray.b3_7)
+save v(xdut.xarray.b3_8) v(xdut.xarray.b3_9) v(xdut.xarray.b3_10) v(xdut.xarray.b3_11) v(xdut.xarray.b3_12) v(xdut.xarray.b3_13) v(xdut.xarray.b3_14) v(xdut.xarray.b3_15)
+save v(q4_0) v(q4_1) v(q4_2) v(q4_3) v(q4_4) v(q4_5) v(q4_6) v(q4_7)
+save v(q4_8) v(q4_9) v(q4_10) v(q4_11) v(q4_12) v(q4_13) v(q4_14) v(q4_15)
+save v(xdut.xarray.b4_0) v(xdut.xarray.b4_1) v(xdut.xarray.b4_2) v(xdut.xarray.b4_3) v(xdut.xarray.b4_4) v(xdut.xarray.b4_5) v(xdut.xarray.b4_6) v(xdut.xarray.b4_7)
+save v(xdut.xarray.b4_8) v(xdut.xarray.b4_9) v(xdut.xarray.b4_10) v(xdut.xarray.b4_11) v(xdut.xarray.b4_12) v(xdut.xarray.b4_13) v(xdut.xarray.b4_14) v(xdut.xarray.b4_15)
+save v(q5_0) v(q5_1) v(q5_2) v(q5_3) v(q5_4) v(q5_5) v(q5_6) v(q5_7)
+save v(q5_8) v(q5_9) v(q5_10) v(q5_11) v(q5_12) v(q5_13) v(q5_14) v(q5_15)
+save v(xdut.xarray.b5_0) v(xdut.xarray.b5_1) v(xdut.xarray.b5_2) v(xdut.xarray.b5_3) v(xdut.xarray.b5_4) v(xdut.xarray.b5_5) v(xdut.xarray.b5_6) v(xdut.xarray.b5_7)
+save v(xdut.xarray.b5_8) v(xdut.xarray.b5_9) v(xdut.xarray.b5_10) v(xdut.xarray.b5_11) v(xdut.xarray.b5_12) v(xdut.xarray.b5_13) v(xdut.xarray.b5_14) v(xdut.xarray.b5_15)
+save v(q6_0) v(q6_1) v(q6_2) v(q6_3) v(q6_4) v(q6_5) v(q6_6) v(q6_7)
+save v(q6_8) v(q6_9) v(q6_10) v(q6_11) v(q6_12) v(q6_13) v(q6_14) v(q6_15)
+save v(xdut.xarray.b6_0) v(xdut.xarray.b6_1) v(xdut.xarray.b6_2) v(xdut.xarray.b6_3) v(xdut.xarray.b6_4) v(xdut.xarray.b6_5) v(xdut.xarray.b6_6) v(xdut.xarray.b6_7)
+save v(xdut.xarray.b6_8) v(xdut.xarray.b6_9) v(xdut.xarray.b6_10) v(xdut.xarray.b6_11) v(xdut.xarray.b6_12) v(xdut.xarray.b6_13) v(xdut.xarray.b6_14) v(xdut.xarray.b6_15)
+save v(q7_0) v(q7_1) v(q7_2) v(q7_3) v(q7_4) v(q7_5) v(q7_6) v(q7_7)
+save v(q7_8) v(q7_9) v(q7_10) v(q7_11) v(q7_12) v(q7_13) v(q7_14) v(q7_15)
+save v(xdut.xarray.b7_0) v(xdut.xarray.b7_1) v(xdut.xarray.b7_2) v(xdut.xarray.b7_3) v(xdut.xarray.b7_4) v(xdut.xarray.b7_5) v(xdut.xarray.b7_6) v(xdut.xarray.b7_7)
+save v(xdut.xarray.b7_8) v(xdut.xarray.b7_9) v(xdut.xarray.b7_10) v(xdut.xarray.b7_11) v(xdut.xarray.b7_12) v(xdut.xarray.b7_13) v(xdut.xarray.b7_14) v(xdut.xarray.b7_15)
+save v(q8_0) v(q8_1) v(q8_2) v(q8_3) v(q8_4) v(q8_5) v(q8_6) v(q8_7)
+save v(q8_8) v(q8_9) v(q8_10) v(q8_11) v(q8_12) v(q8_13) v(q8_14) v(q8_15)
+save v(xdut.xarray.b8_0) v(xdut.xarray.b8_1) v(xdut.xarray.b8_2) v(xdut.xarray.b8_3) v(xdut.xarray.b8_4) v(xdut.xarray.b8_5) v(xdut.xarray.b8_6) v(xdut.xarray.b8_7)
+save v(xdut.xarray.b8_8) v(xdut.xarray.b8_9) v(xdut.xarray.b8_10) v(xdut.xarray.b8_11) v(xdut.xarray.b8_12) v(xdut.xarray.b8_13) v(xdut.xarray.b8_14) v(xdut.xarray.b8_15)
+save v(q9_0) v(q9_1) v(q9_2) v(q9_3) v(q9_4) v(q9_5) v(q9_6) v(q9_7)
+save v(q9_8) v(q9_9) v(q9_10) v(q9_11) v(q9_12) v(q9_13) v(q9_14) v(q9_15)
+save v(xdut.xarray.b9_0) v(xdut.xarray.b9_1) v(xdut.xarray.b9_2) v(xdut.xarray.b9_3) v(xdut.xarray.b9_4) v(xdut.xarray.b9_5) v(xdut.xarray.b9_6) v(xdut.xarray.b9_7)
+save v(xdut.xarray.b9_8) v(xdut.xarray.b9_9) v(xdut.xarray.b9_10) v(xdut.xarray.b9_11) v(xdut.xarray.b9_12) v(xdut.xarray.b9_13) v(xdut.xarray.b9_14) v(xdut.xarray.b9_15)
+save v(q10_0) v(q10_1) v(q10_2) v(q10_3) v(q10_4) v(q10_5) v(q10_6) v(q10_7)
+save v(q10_8) v(q10_9) v(q10_10) v(q10_11) v(q10_12) v(q10_13) v(q10_14) v(q10_15)
+save v(xdut.xarray.b10_0) v(xdut.xarray.b10_1) v(xdut.xarray.b10_2) v(xdut.xarray.b10_3) v(xdut.xarray.b10_4) v(xdut.xarray.b10_5) v(xdut.xarray.b10_6) v(xdut.xarray.b10_7)
+save v(xdut.xarray.b10_8) v(xdut.xarray.b10_9) v(xdut.xarray.b10_10) v(xdut.xarray.b10_11) v(xdut.xarray.b10_12) v(xdut.xarray.b10_13) v(xdut.xarray.b10_14) v(xdut.xarray.b10_15)
+save v(q11_0) v(q11_1) v(q11_2) v(q11_3) v(q11_4) v(q11_5) v(q11_6) v(q11_7)
+save v(q11_8) v(q11_9) v(q11_10) v(q11_11) v(q11_12) v(q11_13) v(q11_14) v(q11_15)
+save v(xdut.xarray.b11_0) v(xdut.xarray.b11_1) v(xdut.xarray.b11_2) v(xdut.xarray.b11_3) v(xdut.xarray.b11_4) v(xdut.xarray.b11_5) v(xdut.xarray.b11_6) v(xdut.xarray.b11_7)
+save v(xdut.xarray.b11_8) v(xdut.xarray.b11_9) v(xdut.xarray.b11_10) v(xdut.xarray.b11_11) v(xdut.xarray.b11_12) v(xdut.xarray.b11_13) v(xdut.xarray.b11_14) v(xdut.xarray.b11_15)
+save v(q12_0) v(q12_1) v(q12_2) v(q12_3) v(q12_4) v(q12_5) v(q12_6) v(q12_7)
+save v(q12_8) v(q12_9) v(q12_10) v(q12_11) v(q12_12) v(q12_13) v(q12_14) v(q12_15)
+save v(xdut.xarray.b12_0) v(xdut.xarray.b12_1) v(xdut.xarray.b12_2) v(xdut.xarray.b12_3) v(xdut.xarray.b12_4) v(xdut.xarray.b12_5) v(xdut.xarray.b12_6) v(xdut.xarray.b12_7)
+save v(xdut.xarray.b12_8) v(xdut.xarray.b12_9) v(xdut.xarray.b12_10) v(xdut.xarray.b12_11) v(xdut.xarray.b12_12) v(xdut.xarray.b12_13) v(xdut.xarray.b12_14) v(xdut.xarray.b12_15)
+save v(q13_0) v(q13_1) v(q13_2) v(q13_3) v(q13_4) v(q13_5) v(q13_6) v(q13_7)
+save v(q13_8) v(q13_9) v(q13_10) v(q13_11) v(q13_12) v(q13_13) v(q13_14) v(q13_15)
+save v(xdut.xarray.b13_0) v(xdut.xarray.b13_1) v(xdut.xarray.b13_2) v(xdut.xarray.b13_3) v(xdut.xarray.b13_4) v(xdut.xarray.b13_5) v(xdut.xarray.b13_6) v(xdut.xarray.b13_7)
+save v(xdut.xarray.b13_8) v(xdut.xarray.b13_9) v(xdut.xarray.b13_10) v(xdut.xarray.b13_11) v(xdut.xarray.b13_12) v(xdut.xarray.b13_13) v(xdut.xarray.b13_14) v(xdut.xarray.b13_15)
+save v(q14_0) v(q14_1) v(q14_2) v(q14_3) v(q14_4) v(q14_5) v(q14_6) v(q14_7)
+save v(q14_8) v(q14_9) v(q14_10) v(q14_11) v(q14_12) v(q14_13) v(q14_14) v(q14_15)
+save v(xdut.xarray.b14_0) v(xdut.xarray.b14_1) v(xdut.xarray.b14_2) v(xdut.xarray.b14_3) v(xdut.xarray.b14_4) v(xdut.xarray.b14_5) v(xdut.xarray.b14_6) v(xdut.xarray.b14_7)
+save v(xdut.xarray.b14_8) v(xdut.xarray.b14_9) v(xdut.xarray.b14_10) v(xdut.xarray.b14_11) v(xdut.xarray.b14_12) v(xdut.xarray.b14_13) v(xdut.xarray.b14_14) v(xdut.xarray.b14_15)
+save v(xdut.xarray.q15_0) v(xdut.xarray.q15_1) v(xdut.xarray.q15_2) v(xdut.xarray.q15_3) v(xdut.xarray.q15_4) v(xdut.xarray.q15_5) v(xdut.xarray.q15_6) v(xdut.xarray.q15_7)
+save v(xdut.xarray.q15_8) v(xdut.xarray.q15_9) v(xdut.xarray.q15_10) v(xdut.xarray.q15_11) v(xdut.xarray.q15_12) v(xdut.xarray.q15_13) v(xdut.xarray.q15_14) v(xdut.xarray.q15_15)
+save v(xdut.xarray.b15_0) v(xdut.xarray.b15_1) v(xdut.xarray.b15_2) v(xdut.xarray.b15_3) v(xdut.xarray.b15_4) v(xdut.xarray.b15_5) v(xdut.xarray.b15_6) v(xdut.xarray.b15_7)
+save v(xdut.xarray.b15_8) v(xdut.xarray.b15_9) v(xdut.xarray.b15_10) v(xdut.xarray.b15_11) v(xdut.xarray.b15_12) v(xdut.xarray.b15_13) v(xdut.xarray.b15_14) v(xdut.xarray.b15_15)
 run
 set filetype=binary
 write retention.raw

@@ -50,6 +50,10 @@ xcbp2 cbp        blen       vdd      vdd sg13_hv_pmos w=2u   l=0.5u  $ NOR2 two-
 xckn  ck         ckb        vss      vss sg13_hv_nmos w=0.6u l=0.6u  $ 22 latches and the end latch
 xckp  ck         ckb        vdd      vdd sg13_hv_pmos w=1.5u l=0.5u  $ 22 latches and the end latch
 
+* estimated clock wires across the 22 latches
+cwire_ck  ck  vss 20f
+cwire_ckb ckb vss 20f
+
 * ------------------------------------------------------------------------------
 * Access type ahead of the latches
 * ------------------------------------------------------------------------------
@@ -123,7 +127,7 @@ xecp  vdd        endl       vdd      vdd sg13_hv_pmos w=1u   l=1u    $ gate capa
 xrsn  rbl_sense  rbl1       vss      vss sg13_hv_nmos w=0.6u l=0.6u  $ trip near half VDD
 xrsp  rbl_sense  rbl1       vdd      vdd sg13_hv_pmos w=2u   l=0.5u  $ trip near half VDD
 xrrn  rbl_ready  rbl_sense  vss      vss sg13_hv_nmos w=0.3u l=0.6u  $ one NAND3 input
-xrrp  rbl_ready  rbl_sense  vdd      vdd sg13_hv_pmos w=2u   l=0.5u  $ low trip, catches the slow fall early
+xrrp  rbl_ready  rbl_sense  vdd      vdd sg13_hv_pmos w=2u   l=0.5u  $ high trip, catches the slow fall early
 
 * ------------------------------------------------------------------------------
 * Write and read enables

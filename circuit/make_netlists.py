@@ -19,6 +19,8 @@ WORD_LINE_FF = 30
 BITLINE_FF = 20
 READ_LINE_FF = 20
 Q_WIRE_FF = 15
+BLEN_WIRE_FF = 20       # across the 18 write drivers
+RDEN_WIRE_FF = 20       # across the 16 read latches
 
 HERE = Path(__file__).resolve().parent
 
@@ -121,6 +123,8 @@ def top_netlist() -> str:
         lines.append(f"cwire_rl{bit:<4} rl{bit:<4} vss {READ_LINE_FF}f")
     for pin in q_pins():
         lines.append(f"cwire_{pin:<6} {pin:<6} vss {Q_WIRE_FF}f")
+    lines.append(f"cwire_blen   blen   vss {BLEN_WIRE_FF}f")
+    lines.append(f"cwire_rden   rden   vss {RDEN_WIRE_FF}f")
 
     lines += ["", ".ends sessiletrimram", ""]
     return "\n".join(lines)

@@ -9,7 +9,7 @@
 .subckt enable_nor_copy out enb vdd vss
 xp1   out  enb  np   vdd sg13_hv_pmos w=2u   l=0.5u  $ half of enable_nor
 xp2   np   vss  vdd  vdd sg13_hv_pmos w=2u   l=0.5u  $ half, select tied low
-xn1   out  enb  vss  vss sg13_hv_nmos w=1u   l=0.6u  $ half of enable_nor
+xn1   out  enb  vss  vss sg13_hv_nmos w=1u   l=0.6u  $ a third of enable_nor's, ends rwwl after a data word line
 xn2   out  vss  vss  vss sg13_hv_nmos w=0.3u l=0.6u  $ copy, off, load only
 .ends enable_nor_copy
 
@@ -19,27 +19,30 @@ xn2   out  vss  vss  vss sg13_hv_nmos w=0.3u l=0.6u  $ copy, off, load only
 * Replica word-line driver
 * ------------------------------------------------------------------------------
 * The enable gate, the enabled predecode line with its load, the row NAND2
-* and the driver are copied from row_decoder.sp at half width, so that
-* rwwl rises and falls with a data word line. The select inputs are tied to
-* their selected levels, and their devices stay in place for their load.
-* Each wire estimate copied from the data side is drawn as the column's own
-* wire and topped up with 5 fF MIM units to the estimate. The extracted
-* wiring of this layout gave whi 10.5 fF and rwwl 22 fF, above the 5 fF and
-* 15 fF they copy, so neither has a unit.
+* and the driver are copied from row_decoder.sp at half width on the path
+* that raises rwwl. The devices that end the write (the enable gate's NMOS,
+* the NAND2's whi PMOS and the driver's NMOS) are a third of the row's or
+* less, so that rwwl falls after a data word line, which the bitline
+* release waits for. The select inputs are tied to their selected levels,
+* and their devices stay in place for their load. Each wire estimate copied
+* from the data side is drawn as the column's own wire and topped up with
+* 5 fF MIM units to the estimate. The extracted wiring of this layout gave
+* whi 10.5 fF and rwwl 22 fF, above the 10 fF and 15 fF they copy (half of
+* the 20 fF predecode and 30 fF word-line estimates), so neither has a unit.
 
 xwe   whi  wlenb vdd vss enable_nor_copy
-xwl1  vss  whi vss vss sg13_hv_nmos w=0.75u l=0.6u  $ half row NAND2 input load, three unselected rows
-xwl2  vss  whi vss vss sg13_hv_nmos w=0.75u l=0.6u  $ half row NAND2 input load
-xwl3  vss  whi vss vss sg13_hv_nmos w=0.75u l=0.6u  $ half row NAND2 input load
-xwl1p vdd  whi vdd vdd sg13_hv_pmos w=1.25u l=0.5u  $ half row NAND2 input load
-xwl2p vdd  whi vdd vdd sg13_hv_pmos w=1.25u l=0.5u  $ half row NAND2 input load
-xwl3p vdd  whi vdd vdd sg13_hv_pmos w=1.25u l=0.5u  $ half row NAND2 input load
+xwl1  vss  whi vss vss sg13_hv_nmos w=0.75u l=0.6u  $ half a row NAND2's NMOS input, three unselected rows
+xwl2  vss  whi vss vss sg13_hv_nmos w=0.75u l=0.6u  $ half a row NAND2's NMOS input
+xwl3  vss  whi vss vss sg13_hv_nmos w=0.75u l=0.6u  $ half a row NAND2's NMOS input
+xwl1p vdd  whi vdd vdd sg13_hv_pmos w=1.25u l=0.5u  $ 0.36 of a row NAND2's PMOS input, as xwp1
+xwl2p vdd  whi vdd vdd sg13_hv_pmos w=1.25u l=0.5u  $ 0.36 of a row NAND2's PMOS input, as xwp1
+xwl3p vdd  whi vdd vdd sg13_hv_pmos w=1.25u l=0.5u  $ 0.36 of a row NAND2's PMOS input, as xwp1
 
 xwn1 wg   whi  w1  vss sg13_hv_nmos w=0.75u l=0.6u $ half row, whi next to the output
 xwn2 w1   vdd  vss vss sg13_hv_nmos w=0.75u l=0.6u $ half row, low predecode tied high
-xwp1 wg   whi  vdd vdd sg13_hv_pmos w=1.25u l=0.5u $ half row
+xwp1 wg   whi  vdd vdd sg13_hv_pmos w=1.25u l=0.5u $ 0.36 of a row's, ends rwwl after a data word line
 xwp2 wg   vdd  vdd vdd sg13_hv_pmos w=0.3u l=0.5u  $ row copy, off, load only
-xwdn rwwl wg   vss vss sg13_hv_nmos w=1.5u l=0.6u  $ half row driver
+xwdn rwwl wg   vss vss sg13_hv_nmos w=1.5u l=0.6u  $ 0.3 of a row's, rwwl falls after a data word line
 xwdp rwwl wg   vdd vdd sg13_hv_pmos w=4u   l=0.5u  $ half row driver
 
 * ------------------------------------------------------------------------------

@@ -109,7 +109,7 @@ xr3 g3 renb rp3 vdd vss enable_nor
 * the output, so the stack node is precharged through the select device.
 
 .subckt enable_nor selb enb out vdd vss
-xp1   out  enb  np   vdd sg13_hv_pmos w=4u   l=0.5u  $ two-stack, four row NAND2s plus 10 fF wire
+xp1   out  enb  np   vdd sg13_hv_pmos w=4u   l=0.5u  $ two-stack, four row NAND2s plus 20 fF wire
 xp2   np   selb vdd  vdd sg13_hv_pmos w=4u   l=0.5u  $ two-stack
 xn1   out  enb  vss  vss sg13_hv_nmos w=3u   l=0.6u  $ ends the row select, timed
 xn2   out  selb vss  vss sg13_hv_nmos w=0.3u l=0.6u  $ not timed
@@ -155,14 +155,19 @@ xrbp  rwlb rs  vdd vdd sg13_hv_pmos w=2u   l=0.5u  $ RWLB rise ends the PMOS tap
 xplo  a0 a1 lo0 lo1 lo2 lo3 vdd vss predecode
 xphi  a2 a3 wlenb rdenb whi0 whi1 whi2 whi3 rhi0 rhi1 rhi2 rhi3 vdd vss enable_predecode
 
-cwhi0 whi0 vss 10f  $ enabled predecode wire across four rows
-cwhi1 whi1 vss 10f  $ enabled predecode wire across four rows
-cwhi2 whi2 vss 10f  $ enabled predecode wire across four rows
-cwhi3 whi3 vss 10f  $ enabled predecode wire across four rows
-crhi0 rhi0 vss 10f  $ enabled predecode wire across four rows
-crhi1 rhi1 vss 10f  $ enabled predecode wire across four rows
-crhi2 rhi2 vss 10f  $ enabled predecode wire across four rows
-crhi3 rhi3 vss 10f  $ enabled predecode wire across four rows
+* estimated predecode wires, each along the 16 rows
+clo0  lo0  vss 20f
+clo1  lo1  vss 20f
+clo2  lo2  vss 20f
+clo3  lo3  vss 20f
+cwhi0 whi0 vss 20f
+cwhi1 whi1 vss 20f
+cwhi2 whi2 vss 20f
+cwhi3 whi3 vss 20f
+crhi0 rhi0 vss 20f
+crhi1 rhi1 vss 20f
+crhi2 rhi2 vss 20f
+crhi3 rhi3 vss 20f
 
 xr0   lo0 whi0 rhi0 wwl0  rwl0  rwlb0  vdd vss row
 xr1   lo1 whi0 rhi0 wwl1  rwl1  rwlb1  vdd vss row

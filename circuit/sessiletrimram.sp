@@ -483,5 +483,7 @@ cwire_q14_12 q14_12 vss 15f
 cwire_q14_13 q14_13 vss 15f
 cwire_q14_14 q14_14 vss 15f
 cwire_q14_15 q14_15 vss 15f
+cwire_blen   blen   vss 20f
+cwire_rden   rden   vss 20f
 
 .ends sessiletrimram

@@ -4,9 +4,9 @@ Block benches at the range crossings
 
 The locked corners take the process, supply and temperature together (ss and
 sf cold at 2.7 V, ff and fs hot, ff hot at 3.6 V). The ranges allow other
-crossings, and each block's shortest bench was run once at four of them with
-``make crossings`` (``crossings/crossings.toml``, ``signoff sim`` of each
-bench at the four corners, outside CI):
+crossings, and ``crossings/crossings.toml`` names six of them. Each block's
+shortest bench is run there with ``make crossings`` (``signoff sim`` of each
+bench at the six corners, outside CI):
 
 .. list-table::
    :header-rows: 1
@@ -42,12 +42,30 @@ bench at the four corners, outside CI):
      - 125 C
      - wcs
      - fast devices, slow passives
+   * - ``fs_cold``
+     - fs
+     - 2.7 V
+     - -40 C
+     - bcs
+     - fs devices cold, INV1's lowest trip
+   * - ``ff_cold_high``
+     - ff
+     - 3.6 V
+     - -40 C
+     - bcs
+     - highest supply cold, fastest devices
+
+At -40 C the word line falls well before CLK, so the margins that remain
+are the write slack and the guard delay's least length. Both are shortest
+with fast passives, which is why both cold crossings take bcs rppd and MIM.
 
 The replica column, the completion detector and the guard delay are simulated
 from their extracted layouts (capacitance only), as in sign-off. The figures
-below were read from the run logs of the one run of ``make crossings`` made
-for this record on the committed design; every figure that the benches print
-is in ``build/crossings/BENCH/spec`` after such a run.
+of section 1 were read from the run logs of the one run of ``make crossings``
+made on the committed design at the first four crossings. Section 2 gives
+the two cold crossings, run later on the design with estimated wire loads on
+the predecode lines, BLEN, RDEN and the latch clocks. Every figure that the
+benches print is in ``build/crossings/BENCH/spec`` after such a run.
 
 1 Results
 =========
@@ -157,24 +175,165 @@ The snm, cell_write and completion_alone benches hold no rppd or MIM device,
 so ``ff_hot_low`` and ``ff_slow_passives`` give them the same figures. The
 guard delay's eight codes rise in order at all four crossings.
 
-2 The miss
+The short bench's figures at ``ss_fast_passives`` in this table predate the
+estimated wire loads. Section 3 gives them again from a run with the loads.
+The other three crossings were not run again with the loads.
+
+2 Cold crossings
+================
+
+Each bench ran once at ``fs_cold`` and ``ff_cold_high`` with ``signoff sim
+crossings/crossings.toml BENCH --corner fs_cold,ff_cold_high``. The snm and cell_write benches simulate the
+cell's schematic. The completion_alone and guard benches simulate the
+extracted detector and guard delay. The replica and short benches simulate
+the schematics of the control, decoder, drivers and cells (and read latches
+in short) with all three drawn blocks extracted. The cell_write runs use the
+bench's hold-leakage point of ``doc/failures/cell_write_cold_leakage.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Bench, figure
+     - ``fs_cold``
+     - ``ff_cold_high``
+   * - ``snm`` ``snm_v`` (hold SNM, M1 and bitline at VSS)
+     - 0.980 V
+     - 1.205 V
+   * - ``snm`` ``snm_bl_high_v`` (bitline held at VDD)
+     - 0.232 V
+     - 0.482 V
+   * - ``cell_write`` ``write1_ns`` / ``write0_ns``
+     - 1.54 / 1.07 ns
+     - 0.90 / 0.74 ns
+   * - ``cell_write`` ``release_margin_v``
+     - 0.38 V
+     - 0.81 V
+   * - ``cell_write`` ``read_ns``
+     - 0.91 ns
+     - 0.46 ns
+   * - ``cell_write`` ``cell_leak_na`` (hold current of one cell)
+     - 1.1e-05 nA
+     - 4.2e-03 nA
+   * - ``completion_alone`` ``completion_done_delay_ns``
+     - 0.46 ns
+     - 0.22 to 0.25 ns
+   * - ``completion_alone`` ``completion_wrong_state_done_v``
+     - 6 mV
+     - 4 mV
+   * - ``replica`` ``done_minus_settle_ns`` (row ``replica_after_data``, at
+       least 0)
+     - 0.88 ns
+     - 0.56 ns
+   * - ``replica`` ``wrong_state_wl_fall_after_clk_ns`` (row
+       ``stale_replica_backstop``, at least 0)
+     - 0.85 ns
+     - 0.56 ns
+   * - ``guard`` ``guard_code0_ns`` (row ``guard_code0``, 0.2 to 2.0 ns)
+     - 0.65 ns
+     - 0.34 ns
+   * - ``guard`` code 7
+     - 1.76 ns
+     - 0.89 ns
+   * - ``short`` ``bits_ok`` of 32, ``q_after_read_ok`` of 16,
+       ``row_faults``, ``backstop_writes``
+     - 32, 16, 0, 0
+     - 32, 16, 0, 0
+   * - ``short`` ``write_slack_ns`` (at least 0.3)
+     - 2.28 ns
+     - 1.54 ns
+   * - ``short`` ``wl_to_clk_fall_ns`` (row ``word_line_before_clk_fall``,
+       at least 0.5)
+     - 4.00 ns
+     - 6.08 ns
+   * - ``short`` ``bl_release_margin_ns`` (row ``bitline_release``, at
+       least 0)
+     - 2.14 ns
+     - 1.45 ns
+   * - ``short`` ``read_access_ns``
+     - 2.50 ns
+     - 1.57 ns
+   * - ``short`` ``powerup_wl_below_vt_v`` (row ``powerup_word_lines``, at
+       least 0)
+     - 0.46 V
+     - 0.44 V
+
+Every block works and every row holds at both cold crossings. The guard
+delay's eight codes rise in order at both. ``ff_cold_high`` is the tightest
+case found so far for three rows, though each keeps its margin. Against the
+least of the locked corners in the sign-off record, the code-0 guard delay is
+0.34 ns (0.57 ns at ff_hot), the write slack 1.54 ns (2.26 ns at tt) and done
+after the data settled 0.56 ns (0.95 ns at tt). The hold SNM at ``fs_cold``
+equals the hold_snm row's worst case (fs_hot devices at -40 C), since the
+snm bench holds no passive device.
+
+The replica bench at both cold crossings and the short bench at ``fs_cold``
+reached their first operating point only through ngspice's transient
+fallback, which ignores .ic. Both benches check their starting states, and
+found them as preset (``wrong_state_bits_ok`` 16 and the wrong-state replica
+written, ``replica_preset_ok`` 1), so the figures stand. The presets did not
+set those states, however, and a later change may not find them again. The
+snm bench's own fallback at ``fs_cold`` is described in
+``doc/failures/snm_transient_operating_point.rst``.
+
+3 The miss
 ==========
 
-At ss devices, 2.7 V and 125 C the word line falls 0.28 ns after CLK falls,
-against the project's own 0.5 ns before it that holds at every locked corner
-(least 0.72 ns, at fs_hot). In the short bench's writes there, CLK to the word
-line takes 3.66 ns, the word line to wl_end 5.20 ns and wl_end to the word
-line falling 1.44 ns, all of them longer than at any locked corner, since
+At ss devices, 2.7 V and 125 C the word line falls after CLK falls, against
+the project's own 0.5 ns before it that holds at every locked corner. The
+short bench was run there again with the estimated wire loads (``signoff sim
+crossings/crossings.toml short --corner ss_fast_passives``, same netlists as
+section 2).
+The loads made the miss 0.18 ns worse.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - ``short`` at ``ss_fast_passives``
+     - Section 1 run
+     - With wire loads
+   * - ``bits_ok`` of 32, ``q_after_read_ok`` of 16, ``row_faults``,
+       ``backstop_writes``
+     - 32, 16, 0, 0
+     - 32, 16, 0, 0
+   * - ``write_slack_ns`` (at least 0.3)
+     - 4.13 ns
+     - 4.07 ns
+   * - ``wl_to_clk_fall_ns`` (at least 0.5)
+     - **-0.28 ns, missed**
+     - **-0.46 ns, missed**
+   * - ``bl_release_margin_ns`` (at least 0)
+     - 3.30 ns
+     - 3.48 ns
+   * - ``read_access_ns``
+     - 4.05 ns
+     - 4.17 ns
+   * - ``powerup_wl_below_vt_v`` (at least 0)
+     - 0.43 V
+     - 0.44 V
+   * - CLK rising to the word line, in the latest write
+     - 3.66 ns
+     - 3.89 ns
+   * - the word line to wl_end
+     - 5.20 ns
+     - 5.11 ns
+   * - wl_end to the word line falling
+     - 1.44 ns
+     - 1.48 ns
+
+The three timings at the foot of the table were read from the run's
+waveforms at half VDD. All three are longer than at any locked corner, since
 both device types are slow and hot at the lowest supply. wl_end still rises
 before CLK falls, so no write is left to the clock backstop, every bit is
-written and read back, and the bitlines are released 3.3 ns after the word
-line is below M1's threshold. But the fall of the word line and CLK falling
-race there, which the 0.5 ns was kept to prevent.
+written and read back, and the bitlines are released after the word line is
+below M1's threshold. But the fall of the word line and CLK falling race
+there, which the 0.5 ns was kept to prevent.
 
-The self-timed path has time to give: the farthest cell has settled 4.1 ns
+The self-timed path has time to give: the farthest cell has settled 4.07 ns
 before the word line falls, of which the specification asks for 0.3 ns. The
 case is listed in ``signoff/pending`` as ``word_line_before_clk_fall_ss_hot``
-and is not yet mended. Since the word line falls 10.3 ns after CLK rises
-there, a clock high phase of at least 10.8 ns would keep 0.5 ns at that
-crossing with the design as it is; that is read from the timings above and
+and is not yet mended. Since the word line now falls 10.48 ns after CLK rises
+there, a clock high phase of at least 11.0 ns would keep 0.5 ns at that
+crossing with the design as it is. That is read from the timings above and
 was not simulated.

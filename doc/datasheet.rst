@@ -104,7 +104,8 @@ All pins swing between VSS and VDD.
      - write data
    * - DLY[2:0]
      - input
-     - static guard-delay code
+     - static guard-delay code, changed only while CLK is low and followed by
+       one cycle with EN low
    * - DOUT[15:0]
      - output
      - read data, valid before CLK falls and held until the next read
@@ -194,6 +195,13 @@ In the sign-off run of the committed design (``make check``) the macro bench
 writes a checkerboard and its inverse into all 16 words at 50 MHz and reads
 them back, with 992 of 992 bits correct at every corner. The unique bench
 writes a different code into every word at tt, with 496 of 496 bits correct.
+
+DLY[2:0] is a static code. It must change only while CLK is low, followed by
+one clock cycle with EN low before the next write. A code switch while a
+write is in progress connects a deselected code capacitor, held at VSS, to
+the guard delay's starved node, which can end that write early. While WLEN
+is low an unstarved device holds the starved node at VDD and recharges a
+newly connected capacitor. No bench changes DLY during operation.
 
 DLY[2:0] is tied to code 0, the only code that the whole-macro benches run.
 The other codes were simulated on the guard delay alone, in the guard bench

@@ -323,3 +323,134 @@ and what was done:
      - minor
      - Setup and hold against CLK rising are stated in the README.
      - README, pins; no bench changes an input inside the hold window
+
+5 Findings of the review of the drawn core and the model
+========================================================
+
+The landing with the drawn replica column, detector and guard delay, the
+model, the SystemVerilog view and the datasheet was read by fresh reviewers,
+who found no serious fault in the circuit. Their findings on the circuit,
+the benches and the records, and one found in the layout check, are closed
+as follows. The figures come from ``signoff sim`` runs of the design as
+committed (schematic, with the replica column, detector and guard delay
+extracted from their layouts), unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 28 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - BLEN, the latch clocks, RDEN and the predecode lines span the array
+       but carried no wire estimate, although BLEN rising is on the write's
+       critical path.
+     - moderate
+     - Estimates of 20 fF on BLEN, RDEN, ck, ckb and each of the 12
+       predecode lines (the enabled lines had 10 fF). At fs_hot the word
+       line's margin to CLK falling went from 0.72 to 0.59 ns, and at the
+       ss, 2.7 V, 125 C crossing its miss from -0.28 to -0.46 ns. Write
+       energy at tt rose by 1.0 pJ to 26.1 pJ.
+     - ``macro`` ``wl_to_clk_fall_ns`` at every corner (project row
+       ``word_line_before_clk_fall``); ``short`` at ``ss_fast_passives``
+       in ``make crossings``, listed in ``signoff/pending``
+   * - G2
+     - The energy record called 13 pJ fixed, where its five items add up to
+       11.1 pJ, 1.3 pJ of it an estimated Q wire.
+     - moderate
+     - ``doc/energy.rst`` and the pending reason give 11.1 pJ and the
+       periphery's overrun against the 8.9 pJ that the row leaves.
+     - ``make energy`` at tt, whose split adds up to 24.99 pJ
+   * - G3
+     - The write-fail probability printed at its floor of 1e-300, a normal law
+       pushed far beyond 100 samples, from a follower deck that held the
+       bitline ideal, left Q unloaded and took a nominal pulse.
+     - moderate
+     - The model prints the margin in sigma with a 95% lower bound from the
+       samples (Student's t on the mean, chi-square on sigma), and the
+       probability for a further cell from Student's t. It states that the
+       normal law is assumed beyond about 2.5 sigma. The follower deck is
+       driven by the replica bench's own word line and bitline, each copy
+       carries the Q load, and the replicas' spread in their time to trip
+       enters the margin.
+     - ``model`` at every corner (``write_margin_sigmas_lower_bound``);
+       ``tests/test_model.py`` fails if the printed probability is the floor
+   * - G4
+     - A read that follows a write relies on the replica bitline being below
+       its sense trip at the next CLK rising, which no bench measured.
+     - moderate
+     - Project row on M1's threshold less the replica bitline at every CLK
+       rising that follows a write. Below M1's threshold the sense
+       inverter's NMOS is off.
+     - ``macro`` ``rbl_below_vt_at_clk_v`` at every corner (project row
+       ``replica_bitline_reset``)
+   * - G5
+     - A DLY change while WLEN is high can share a deselected code capacitor
+       onto the starved node and end the write early.
+     - minor
+     - DLY is stated static: it changes only while CLK is low, followed by
+       one cycle with EN low.
+     - README pins table and datasheet; no bench changes DLY during
+       operation
+   * - G6
+     - No run covered fs devices at -40 C, or 3.6 V at -40 C.
+     - minor
+     - Both are crossings now (``fs_cold``, ``ff_cold_high``). Every block
+       works and every row holds there; ``ff_cold_high`` gives the least
+       code-0 guard delay found, 0.34 ns.
+     - ``make crossings``, ``doc/crossings.rst``
+   * - G7
+     - The comments of ``xrrp`` in the control (its trip is high) and of the
+       replica's copies (their ratios are not halves) did not say what the
+       devices do.
+     - minor
+     - Comments corrected; the replica's devices that end the write are a
+       third of the row's or less, so rwwl falls after a data word line.
+     - reading of ``circuit/control.sp`` and ``circuit/replica_column.sp``
+   * - G8
+     - Four benches reached their operating point only through ngspice's
+       transient fallback (macro, first_write, snm, replica).
+     - minor
+     - The whole-macro decks start their replica presets from zero with the
+       supply, so every source is zero at the operating point, which then
+       converges at once. The first_write bench is now the macro bench's
+       first write. The snm bench falls back only at the first point of
+       the bitline-high sweep at fs devices and -40 C, which no row reads
+       (``doc/failures/snm_transient_operating_point.rst``). The replica
+       bench takes the transient point on purpose and checks the 34 nodes
+       that its stimulus sets (``doc/failures/replica_bench_operating_point.rst``).
+     - ``macro``, ``retention`` and ``held_high`` logs; project row
+       ``replica_start_state`` at every corner
+   * - G9
+     - cell_write was read as printing a cold leakage above its hot one.
+     - minor
+     - Not reproduced: the cold figures carry an exponent and lie three to
+       four decades below the hot ones. The bench no longer holds any node
+       of its leakage cells by a source, and checks their stored states
+       (``doc/failures/cell_write_cold_leakage.rst``).
+     - ``cell_write`` at the locked corners and the cold crossings
+   * - G10
+     - Setup and hold were measured on read cycles only, at three corners.
+     - minor
+     - SETUP_HOLD_FIX
+     - ``make setup-hold``, outside CI
+   * - L5
+     - The project's own LU.b check credited a whole tap polygon as a tie if
+       it carried one contact anywhere.
+     - minor
+     - L5_FIX
+     - ``tests/test_own_rules.py``; ``make rules`` in CI
+   * - G11
+     - The whole CI run took 310 CPU-minutes on 8 cores, which a 2-core
+       machine cannot finish inside 120 minutes.
+     - serious
+     - CI_FIX
+     - README, run times
+
+The layout review's other findings (the guard delay's code capacitors and
+mirror, the replica cells' tracks and word-line positions, and fill) go with
+the redraw that comes with the shorter write path, and stand in
+``signoff/pending`` until then.

@@ -111,24 +111,29 @@ Inside the bitline drivers, their NAND2 gates take 1.1 pJ of the 4.8 pJ.
 3 What remains
 ==============
 
-About 13 pJ of a write cycle is set by loads that the design cannot change:
-the eight Q loads that rise (35 fF each with the wire estimate, 3.1 pJ), the
-eight bitlines and the replica bitline that rise (20 fF of wire each and 16
-M1 drains, 3.2 pJ), the data and replica word lines (16 M1 gates and 30 fF of
-wire, and half of that, 2.1 pJ), the cells' own nodes B and A and the INV1
+About 11.1 pJ of a write cycle is set by loads that the design cannot change
+much: the eight Q loads that rise (35 fF each with the wire estimate, 3.1 pJ),
+the eight bitlines and the replica bitline that rise (20 fF of wire each and
+16 M1 drains, 3.2 pJ), the data and replica word lines (16 M1 gates and 30 fF
+of wire, and half of that, 2.1 pJ), the cells' own nodes B and A and the INV1
 current while M1 holds node A at its weak high (1.9 pJ), and the clock of 22
-latches (0.8 pJ). M1 is 2.0 um wide because its leakage into the grounded
-bitline must exceed twice the n-well junction current of M2 on node A at
-125 C (``doc/failures/bitcell_node_a_float.rst``), and its gate and drain
-are about 45% of the word-line and bitline loads.
+latches (0.8 pJ). These five items add up to 11.1 pJ. The 15 fF Q wire inside
+the first item (1.3 pJ of its 3.1 pJ) is the project's own estimate, which
+only a drawn array can replace. M1 is 2.0 um wide because its leakage into
+the grounded bitline must exceed twice the n-well junction current of M2 on
+node A at 125 C (``doc/failures/bitcell_node_a_float.rst``), and its gate and
+drain are about 45% of the word-line and bitline loads.
 
-The rest, about 8 to 9 pJ, is periphery: the enables and BLEN, the end latch,
-the driver gates, the replica's cells and clears (each replica cell flips
-twice a cycle), the detector's ratioed gates and the guard delay's bias. The
-levers not yet taken are a replica that flips once a cycle (alternating its
-direction instead of clearing), which changes the replica's scheme and needs
-its own review, and narrower bitline-enable and driver gates, worth about
-0.1 to 0.2 pJ each.
+The rest is periphery: the enables and BLEN, the end latch, the driver gates,
+the replica's cells and clears (each replica cell flips twice a cycle), the
+detector's ratioed gates and the guard delay's bias. At the 25.1 pJ of
+section 4 it takes 14.0 pJ, against the 8.9 pJ that the 20 pJ row leaves
+beside the fixed 11.1 pJ. The row is therefore missed by an overrun of the
+periphery, not by a floor that the loads set, and is not shown out of reach.
+The levers not yet taken are a replica that flips once a cycle (alternating
+its direction instead of clearing), which changes the replica's scheme and
+needs its own review, a shorter serial write path with smaller gates on it,
+and narrower bitline-enable and driver gates.
 
 4 With the core drawn
 =====================
@@ -145,45 +150,65 @@ column, detector and delay extracted) gives ``write_energy_pj`` = 25.08 pJ and
 ``write_energy_first_fill_pj`` = 83.7 pJ.
 
 The energy-split deck of the same design (``make energy``, extracted blocks
-as in sign-off) gives, against attempt 3:
+as in sign-off) gives, against attempt 3, and again with the estimated wire
+loads on BLEN, RDEN, the latch clocks ck and ckb and the 12 predecode lines
+(20 fF each, section 5 of the plan's budgets), which the review of the drawn
+core found missing:
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 18
+   :widths: 40 15 15 15
 
    * - Block
      - Attempt 3, schematic
-     - As committed, core extracted
+     - Core extracted
+     - With wire loads
    * - control
      - 4.4 pJ
      - 5.0 pJ
+     - 5.70 pJ
    * - row decoder with the data word line
      - 2.5 pJ
      - 2.8 pJ
+     - 2.98 pJ
    * - bitline drivers with the bitlines and the replica bitline
      - 4.8 pJ
      - 4.8 pJ
+     - 4.84 pJ
    * - replica column with its word line
      - 3.1 pJ
      - 3.5 pJ
+     - 3.50 pJ
    * - completion detector
      - 0.9 pJ
      - 1.6 pJ
+     - 1.64 pJ
    * - guard delay, code 0
      - 0.7 pJ
      - 1.3 pJ
+     - 1.34 pJ
    * - the written word's 16 cells and their Q loads
      - 5.0 pJ
      - 5.0 pJ
+     - 5.00 pJ
+   * - sum
+     - 21.4 pJ
+     - 24.0 pJ
+     - 24.99 pJ
 
-The sum, 24.0 pJ, is again about 1 pJ below the macro bench's figure, since
-the deck alternates between two words. The rise of 2.6 pJ is in the blocks
-that the timing repair made stronger and that are now drawn: the detector
-(0.7 pJ) and the guard delay (0.6 pJ), whose extracted wiring replaces
-estimates that were too light, the control (0.6 pJ) and the replica column
-(0.4 pJ). The deck's array supply, which feeds the 224 cells not written
-since the supply ramp, is left out of the table: those cells draw their
-power-up current (``doc/failures/power_up_node_a.rst``).
+Each sum is taken before its rows are rounded. Each is about 1 pJ below the
+macro bench's figure, since the deck
+alternates between two words. The rise of 2.6 pJ with the drawn core is in
+the blocks that the timing repair made stronger and that are now drawn: the
+detector (0.7 pJ) and the guard delay (0.6 pJ), whose extracted wiring
+replaces estimates that were too light, the control (0.6 pJ) and the replica
+column (0.4 pJ). The wire loads add 1.0 pJ, 0.7 pJ of it in the control
+(BLEN and the two latch clocks) and 0.2 pJ in the decoder. With them the
+macro bench gives ``write_energy_pj`` = 26.1 pJ at tt (``signoff sim
+signoff/sessiletrimram.toml macro --corner tt``, schematic with the replica
+column, detector and delay extracted). The deck's array supply, which feeds
+the 224 cells not written since the supply ramp, is left out of the table:
+those cells draw their power-up current (``doc/failures/power_up_node_a.rst``).
 
 No fourth attempt has been made, so the row stays unmet after three recorded
 attempts. Sections 2 and 3 still describe where the remaining energy goes.

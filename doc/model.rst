@@ -5,8 +5,9 @@ Write-time model
 The Python package ``model/`` predicts the write of a word from the devices
 and loads that set it, with parameters fitted to block simulations at the
 corner being run. The sign-off bench ``model`` compares it with a transistor
-write at the same corner and gives the write-fail probability per bit from a
-fixed-seed mismatch run. Records over supply and temperature, which CI cannot
+write at the same corner and gives the write margin in sigmas, its lower
+confidence bound and the write-fail probability per bit from a fixed-seed
+mismatch run. Records over supply and temperature, which CI cannot
 afford, are made by ``make model-records``.
 
 1 Equations
@@ -51,15 +52,31 @@ I_on from INV2's fitted devices, and the starved stage of the guard delay as
 
 **Mismatch.** A write fails if node A is still below INV1's trip when the
 word line leaves it too little time to finish, that is at the pulse less the
-time INV1 and INV2 need after the trip. M1 and INV1 are separate devices, so
-the node-A level and the trip add in quadrature, and
+time INV1 and INV2 need after the trip. The margin is node A at that time
+less the trip. M1, INV1 and the replica cell R1 are separate devices, so
+three independent terms add: the spread of node A, the spread of the trip,
+and the pulse's own spread, taken as the spread of R1's time to reach its
+trip times node A's slope at the allowed time.
 
 .. code-block:: text
 
-   P_fail = Q((mean(V_A) - mean(V_trip)) / sqrt(sigma_A^2 + sigma_trip^2))
+   m        = mean(V_A) - mean(V_trip)
+   s^2      = sigma_A^2 + sigma_trip^2 + (dV_A/dt * sigma_t)^2
+   se^2     = sigma_A^2 / n_A + sigma_trip^2 / n_trip
+   P_fail   = T_nu(-m / sqrt(s^2 + se^2))
 
-The trip window of the plan is the same margin 1 ns after the word line
-rises, less 4.75 sigma. The hold SNM tail is its mean less 6 sigma.
+The margin in sigmas is m / s. Its lower bound at 95% confidence puts half
+of the risk on a lower bound of m (Student's t with Welch's degrees of
+freedom) and half on an upper bound of s (chi-square with Satterthwaite's
+degrees of freedom nu), so that both hold together. P_fail is the
+probability that a further cell fails under the normal law, with the
+uncertainty of the sampled means and sigmas carried by T_nu, the
+distribution function of Student's t with nu degrees of freedom. The normal
+law is assumed beyond the samples, which reach about 2.5 sigma.
+
+The trip window (``write_window_v``) is the margin 1 ns after the word line
+rises, without the pulse term, less 4.75 sigma. The hold SNM tail is its mean less
+6 sigma.
 
 **Ripple.** With VDD(t) = VDD + a sin(2 pi f t + phi) the node equations are
 integrated on the rippled supply, and the chain's blocks are scaled at the
@@ -99,38 +116,78 @@ is typed in.
      - C of R1 and R0's B and Q
    * - ``end_path``
      - control, decoder and replica column with wl_end driven by the
-       bench: the data word line's edge, the replica word line's lag, and
-       wl_end to the word line falling
+       bench, one write from cells set to hold 0: the data word line's
+       edge, the replica word line's lag, and wl_end to the word line
+       falling
      - edge, lag, return delay
-   * - ``completion`` (``benches/completion_alone.sp``)
-     - last replica node past 90% to done
+   * - ``completion`` (``model/decks/completion_writes.sp``)
+     - the first two writes of ``benches/completion_alone.sp``, last replica
+       node past 90% to done
      - detector delay
-   * - ``guard`` (``benches/guard.sp``)
-     - done to wl_end at code 0, two writes
+   * - ``guard`` (``model/decks/guard_code0.sp``)
+     - code 0 of ``benches/guard.sp``, with the bench's eight sequencers,
+       done to wl_end in two writes
      - guard delay
-   * - ``hold_mismatch``, ``follower_mismatch``
-     - 100 cells, each its own mismatch draw (seed 11): the hold butterfly
-       with the bitline low, and 100 more cells (seed 12): node A 1 ns after
-       the word line rises and at the time the write allows
-     - spreads of the trip, node A and the SNM
+   * - ``hold_mismatch``
+     - 100 cells, each its own mismatch draw (seed 11), the hold butterfly
+       with the bitline low
+     - spreads of the trip and the SNM
+   * - ``follower_mismatch``
+     - 100 more cells (seed 12), each with the data Q load, written 1 by the
+       word line and bitline of the replica bench's write of bit 1: node A
+       1 ns after the word line rises and at the time the write allows, its
+       slope there, and the time it reaches the trip of the hold cell of the
+       same number
+     - spreads of node A and of R1's time to trip
    * - ``replica`` (``benches/replica.sp``)
      - the transistor write that the model is compared with: two writes of
-       word 0 through the whole chain
+       word 0 through the whole chain, and the word line and bitline of the
+       write of bit 1 for ``follower_mismatch``
      - none, compared only
 
-The fits of the device law are within 15% of the simulated currents above a
-tenth of each device's peak (``device_fit_error_pct``). One model run takes
-about six minutes alone on this machine.
+The fits of the device law are within 13.3 to 15.4% of the simulated
+currents above a tenth of each device's peak (``device_fit_error_pct``,
+largest at tt).
+
+The end_path and guard decks and the replica bench take their step from the
+truncation error (``trtol=1``) with a 100 ps maximum, and the guard and
+detector decks run only the part of their benches that the model reads. At the five
+corners of section 3 their figures agree with the references below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Reference and agreement
+   * - detector delay
+     - ``benches/completion_alone.sp``, the same to 0.01 ps
+   * - guard delay at code 0
+     - ``benches/guard.sp``, within 6 ps (0.2 ps at tt)
+   * - word line edge, one write from cells set to hold 0
+     - a second write with a 20 ps step, 4 to 7 ps longer
+   * - wl_end to the word line falling, replica word line lag
+     - the same, within 6 ps
+   * - trip, 20 mV steps of the butterfly
+     - 5 mV steps, within 0.3 mV (the SNM is in section 4)
+   * - node A, 20 ps step of the follower deck
+     - a 5 ps step, within 0.1 mV at tt
+
+One model run took 112 to 141 CPU-seconds at the five corners
+(``/usr/bin/time`` on ``signoff sim``), of which the replica bench took 57
+to 85 s, end_path 14 to 17 s, the two mismatch decks 20 to 24 s together and
+the model's own integration and fits about 6 s. The machine was shared with
+other runs throughout (a load of about 7 on 8 cores). Under the same load
+the decks of the previous revision took 429 to 541 CPU-seconds a corner.
 
 3 Agreement at the five corners
 ===============================
 
 The table below is from ``signoff sim signoff/sessiletrimram.toml model`` at
-the five locked corners on the design as committed, with the replica column,
-the detector and the guard delay extracted. The sign-off run of ``make
-check`` gave the same figures where it was compared (tt, ss_cold, ff_hot and
-fs_hot). The model row ``model_write_time`` takes the larger of the two
-errors and allows 15%.
+the five locked corners on the working tree of this revision, with the
+replica column, the detector and the guard delay extracted and the other
+blocks as schematics with their estimated wire loads. The model row
+``model_write_time`` takes the larger of the two errors and allows 15%.
 
 .. list-table::
    :header-rows: 1
@@ -145,39 +202,39 @@ errors and allows 15%.
      - Error
    * - tt
      - 1.23 ns
-     - 1.34 ns
-     - -8.4%
-     - 3.39 ns
-     - 3.63 ns
-     - -6.7%
+     - 1.35 ns
+     - -8.8%
+     - 3.35 ns
+     - 3.60 ns
+     - -7.0%
    * - ss_cold
-     - 1.71 ns
-     - 1.89 ns
-     - -9.2%
-     - 4.77 ns
-     - 4.59 ns
-     - +4.0%
+     - 1.72 ns
+     - 1.87 ns
+     - -8.3%
+     - 4.71 ns
+     - 4.54 ns
+     - +3.8%
    * - ff_hot
-     - 1.15 ns
-     - 1.26 ns
-     - -8.6%
-     - 3.30 ns
-     - 3.71 ns
-     - -11.0%
+     - 1.16 ns
+     - 1.27 ns
+     - -9.1%
+     - 3.27 ns
+     - 3.68 ns
+     - -11.2%
    * - sf_cold
      - 1.39 ns
-     - 1.52 ns
-     - -8.8%
-     - 3.72 ns
-     - 3.92 ns
-     - -5.1%
+     - 1.53 ns
+     - -8.7%
+     - 3.67 ns
+     - 3.88 ns
+     - -5.3%
    * - fs_hot
      - 2.02 ns
-     - 2.19 ns
-     - -7.9%
-     - 5.99 ns
-     - 5.88 ns
-     - +1.8%
+     - 2.20 ns
+     - -8.0%
+     - 5.93 ns
+     - 5.84 ns
+     - +1.5%
 
 The model's settle is 8 to 9% short at every corner. The model holds the
 bitline at VDD, while the transistor write driver's 2 um PMOS sags as M1
@@ -189,8 +246,10 @@ alone, make up part of it.
 4 Mismatch and fail probability
 ===============================
 
-The mismatch runs of the model bench (``hold_mismatch``, seed 11, and
-``follower_mismatch``, seed 12) give, at the corner's own supply:
+The mismatch decks of the model bench hold 100 cells each, every cell its
+own draw: ``hold_mismatch`` with seed 11 for the trip and the SNM, and
+``follower_mismatch`` with seed 12 for node A. The figures below are from
+the same runs as section 3, at the corner's own supply.
 
 .. list-table::
    :header-rows: 1
@@ -200,55 +259,136 @@ The mismatch runs of the model bench (``hold_mismatch``, seed 11, and
      - Trip, mean
      - Trip, sigma
      - Node A at 1 ns
+     - Node A, sigma
      - Window
-     - Margin
      - SNM less 6 sigma
    * - tt
      - 1.390 V
      - 11.8 mV
      - 2.248 V
+     - 6.5 mV
      - 0.79 V
-     - 70 sigma
-     - 1.195 V
+     - 1.194 V
    * - ss_cold
      - 1.166 V
      - 11.1 mV
-     - 1.672 V
-     - 0.45 V
-     - 44 sigma
-     - 0.993 V
+     - 1.665 V
+     - 5.6 mV
+     - 0.44 V
+     - 0.962 V
    * - ff_hot
      - 1.493 V
      - 12.5 mV
-     - 2.599 V
+     - 2.601 V
+     - 6.4 mV
      - 1.04 V
-     - 86 sigma
-     - 1.219 V
+     - 1.218 V
    * - sf_cold
      - 1.201 V
      - 11.1 mV
-     - 1.694 V
+     - 1.690 V
+     - 5.5 mV
      - 0.43 V
-     - 43 sigma
-     - 1.003 V
+     - 0.959 V
    * - fs_hot
      - 1.120 V
      - 11.3 mV
-     - 1.810 V
-     - 0.63 V
-     - 61 sigma
-     - 0.955 V
+     - 1.795 V
+     - 5.6 mV
+     - 0.61 V
+     - 0.952 V
 
-Node A's spread is 5.5 to 6.4 mV at every corner. The margin is node A at the
-time the write allows less the trip, in sigmas of their combined spread. At
-43 sigma (sf_cold, the worst) the normal law gives a probability far below
-the smallest a double can hold, so the bench prints ``write_fail_per_bit`` at
-its bound of 1e-300, against the stretch row's 1e-6. The 100 samples reach
-about 2.5 sigma. Beyond that the normal law is an extrapolation: D'Agostino
-and Pearson's test gives p-values from 0.13 to 0.27 for the trip, which do
-not speak against it, but nothing here shows the tail at tens of sigmas. The
-figure says only that mismatch of M1 and INV1 alone does not fail a write;
-a defect or a tail far from normal would.
+.. list-table::
+   :header-rows: 1
+   :widths: 13 12 12 12 12 13 13 13
+
+   * - Corner
+     - Time allowed
+     - Node A then
+     - Margin
+     - Sigma
+     - Margin, sigmas
+     - Lower bound, 95%
+     - Fails per bit
+   * - tt
+     - 2.27 ns
+     - 2.320 V
+     - 0.930 V
+     - 13.2 mV
+     - 70.2
+     - 62.1
+     - 8e-116
+   * - ss_cold
+     - 3.21 ns
+     - 1.722 V
+     - 0.556 V
+     - 12.6 mV
+     - 44.0
+     - 38.9
+     - 5e-89
+   * - ff_hot
+     - 2.24 ns
+     - 2.690 V
+     - 1.197 V
+     - 13.9 mV
+     - 86.0
+     - 75.9
+     - 1e-125
+   * - sf_cold
+     - 2.46 ns
+     - 1.739 V
+     - 0.538 V
+     - 12.7 mV
+     - 42.4
+     - 37.5
+     - 3e-87
+   * - fs_hot
+     - 4.15 ns
+     - 1.906 V
+     - 0.786 V
+     - 12.8 mV
+     - 61.3
+     - 54.3
+     - 1e-108
+
+Node A's spread is 5.5 to 6.5 mV at every corner and the trip's 11.1 to
+12.5 mV, so the trip sets most of the margin's sigma. R1's time to reach its
+trip spreads by 2.1 to 4.3 ps, and at a slope of node A of 12 to 34 mV/ns by the
+allowed time this adds well under 0.1 mV to the sigma. The worst margin is
+42.4 sigma at sf_cold, and at 95% confidence it is above 37.5 sigma.
+
+The 100 samples of each deck reach about 2.5 sigma, and everything beyond
+rests on the normal law. D'Agostino and Pearson's test gives p-values of
+0.13 to 0.27 for the trip, which do not speak against it, but nothing here
+shows the tail at tens of sigmas. The printed probability, 3e-87 at
+sf_cold, is that of the normal law with the sampled means and sigmas as
+uncertain as 100 samples leave them, which is what keeps it from vanishing:
+with the sigmas taken as exact it would be below 1e-300 at every corner. It
+says that mismatch of M1, INV1 and R1 alone does not fail a write; a defect
+or a tail far from normal would.
+
+The follower deck drives its copies with the word line and the bitline of
+bit 1 in the replica bench's checkerboard write, which carry the decoder's
+edge and the write driver's sag under the 16 M1 drains (about 25 mV at tt).
+All copies share the two waveforms, so one copy's M1 does not sag its own
+bitline. Each copy carries the data Q load, which does not reach node A
+while the word line holds M2 off. Both waveforms are held from the moment
+the word line starts to fall, since the model, not the transistor write,
+decides when it leaves. Against a bitline tied to VDD, a ramped word line
+and an unloaded Q, node A at 1 ns moved by -15 to +2 mV (fs_hot the most)
+and the margins by less than 0.1 sigma.
+
+The margin leaves out the mismatch of INV1 and INV2 in the time they need
+after the trip, and that of R0, the completion detector, the guard delay and
+the return through the control and decoder in the pulse. The bench prints
+this with its figures.
+
+The hold SNM comes from the same butterflies. On the return curve node A is
+held low only by M2 and leakage, and where the DC sweep leaves it depends on
+the sweep's step: at -40 C the 20 mV steps of the deck give a mean SNM 30 to
+35 mV and a tail 30 to 45 mV below those of 5 mV steps, at the same trip. The tail is therefore a rough
+figure, and the hold SNM's spread is held to the specification by the snm
+bench's own mismatch rows (``snm_mc_mean``, ``snm_mc_sigma``).
 
 5 Records over supply and temperature
 =====================================
@@ -264,7 +404,13 @@ held both the hold and the follower copies under seed 11
 (``doc/failures/model_mismatch_transient.rst``). Rerun at tt, ss_cold and
 fs_hot, the later wl_end moved the pulse errors by about 0.1 points, and the
 settle errors not at all. The new follower draws moved the margins by at most
-1 sigma.
+1 sigma. They also predate the end-path deck's single write, the guard and
+detector decks of the model's own, the follower deck's transistor word line,
+bitline and Q load, and the margin's bound and Student's-t probability, and
+have not been rerun since. At the five corners those changes moved the
+settle and pulse errors by at most 0.8 points and the margins by less than
+0.1 sigma, and the records' fail probabilities are the bound of 1e-300 that
+the bench printed then.
 
 The model's write time against the transistors' over supply, as the settle
 error and the pulse error at each point:
@@ -347,10 +493,9 @@ INV1's trip, and the trip window:
 Over the 20 points the model's settle is 8.1 to 9.7% short, and its pulse
 lies within -11.7 to +3.9% of the transistors'. At typical devices the pulse
 error moves from about -1% at 2.7 V to about -9% at 3.6 V, so the model's
-pulse shortens with supply faster than the transistors' does. Every write-fail probability is
-printed at its bound of 1e-300, so the record shows the margin in sigmas,
-which falls to 43 sigma at sf_cold and 2.7 V and is nowhere near the 4.75
-sigma of the trip window's allowance.
+pulse shortens with supply faster than the transistors' does. The record
+shows the margin in sigmas, which falls to 43 sigma at sf_cold and 2.7 V
+and is nowhere near the 4.75 sigma of the trip window's allowance.
 
 .. figure:: write_time.png
    :width: 100%
@@ -407,13 +552,51 @@ trough, and the transistors give 3.6%.
 
 The fault ``access_device_long`` draws M1 of every data cell 6.0 um long in
 place of 0.6 um. The drawn replica cells keep their M1, so the replica column
-no longer tracks the data. At sf_cold the data cells settle 4.27 ns after the
-word line rises, after it has already fallen at 3.81 ns, while the model,
+no longer tracks the data. At sf_cold the data cells settle 4.25 ns after the
+word line rises, after it has already fallen at 3.77 ns, while the model,
 which takes the replica cells as copies of the data cell, predicts a pulse of
-6.62 ns. The model's settle stays within 5% of the transistors', and its
-write time misses the pulse by 74% at sf_cold and 78% at ss_cold, which fails
-``model_write_time``. The write window falls from 0.43 to 0.04 V at sf_cold
-and to -0.09 V at ss_cold. These figures are from ``signoff sim`` of the
-model bench at sf_cold and ss_cold on a patched copy. An earlier run of the
-fault in sign-off gave misses of 52, 44 and 71% at tt, ff_hot and sf_cold
-(``doc/failures/model_fault_end_path.rst``).
+6.58 ns. The model's write time misses the pulse at every corner, which fails
+``model_write_time``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Settle error
+     - Pulse error
+     - Window
+     - Margin
+   * - tt
+     - -15.3%
+     - +55.6%
+     - 0.32 V
+     - 57.6 sigma
+   * - ss_cold
+     - -3.7%
+     - +79.3%
+     - 0.03 V
+     - 34.3 sigma
+   * - ff_hot
+     - -19.2%
+     - +48.3%
+     - 0.54 V
+     - 70.9 sigma
+   * - sf_cold
+     - -3.0%
+     - +74.4%
+     - 0.09 V
+     - 33.0 sigma
+   * - fs_hot
+     - -13.3%
+     - +63.6%
+     - 0.18 V
+     - 50.3 sigma
+
+In every one of these writes the transistor word line starts to fall 3.1 to
+5.0 ns after rising, before the time the model allows, and the follower deck
+holds it high from there, so the window and the margin are those of the
+model's pulse. These figures are from ``signoff sim`` of the model bench at
+the five corners on a patched copy of the same working tree as section 3. An
+earlier run of the fault in sign-off gave misses of 52, 44 and 71% at tt,
+ff_hot and sf_cold (``doc/failures/model_fault_end_path.rst``).

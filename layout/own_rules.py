@@ -1,10 +1,12 @@
 # ==============================================================================
-# own_rules.py    LU.b and wide-metal spacing on a GDS
+# own_rules.py    LU.b, tie reach and wide-metal spacing on a GDS
 # ==============================================================================
 
 import argparse
 import math
+import os
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,6 +17,7 @@ import klayout.db as db
 # ------------------------------------------------------------------------------
 
 ACTIV       = (1, 0)
+GATPOLY     = (5, 0)
 CONT        = (6, 0)
 NSD_BLOCK   = (7, 21)
 PSD         = (14, 0)
@@ -36,6 +39,8 @@ METALS = {
 # ------------------------------------------------------------------------------
 
 LU_B_REACH = 20.0   # um from N+ active to the nearest substrate tie
+TIE_REACH  = 6.0    # um of tie active beyond a contact, LU.c1 and LU.d1
+TIE_STEP   = 0.1    # um a growth step, below GatPoly's 0.13 um width
 DISC_SIDES = 256    # inscribed polygon, short of a true circle by 1.5 nm at 20 um
 
 
@@ -92,9 +97,11 @@ def load(path, top_name=None):
 
     layout = db.Layout()
     try:
-        layout.read(str(path))
+        warnings = read_quietly(layout, path)
     except RuntimeError as error:
         raise RuleError(f"{path}: not a readable layout ({error})") from None
+    if warnings:
+        raise RuleError(f"{path}: not a clean layout, the reader warned: {warnings}")
 
     if top_name is not None:
         top = layout.cell(top_name)
@@ -110,6 +117,30 @@ def load(path, top_name=None):
         shown = ", ".join(names[:5]) + (f" and {len(names) - 5} more" if len(names) > 5 else "")
         raise RuleError(f"{path}: {len(names)} top cells ({shown}), pick one with --top")
     return layout, tops[0]
+
+
+def read_quietly(layout, path):
+    """Read a layout and return the reader's warnings as one line.
+
+    KLayout patches some broken records (a missing ENDEL, for one) and only
+    prints a warning, so its output is caught from the file descriptors and
+    any warning is treated as a garbled file.
+    """
+    saved = [os.dup(1), os.dup(2)]
+    with tempfile.TemporaryFile(mode="w+") as caught:
+        sys.stdout.flush()
+        sys.stderr.flush()
+        os.dup2(caught.fileno(), 1)
+        os.dup2(caught.fileno(), 2)
+        try:
+            layout.read(str(path))
+        finally:
+            os.dup2(saved[0], 1)
+            os.dup2(saved[1], 2)
+            for descriptor in saved:
+                os.close(descriptor)
+        caught.seek(0)
+        return " ".join(line.strip() for line in caught if line.strip())
 
 
 def region(layout, top, layer):
@@ -132,25 +163,40 @@ def centre(layout, box):
 
 
 # ------------------------------------------------------------------------------
-# LU.b
+# Substrate ties
 # ------------------------------------------------------------------------------
 
-def lu_b_regions(layout, top):
-    """N+ active and contacted substrate ties, both in the p-well.
+@dataclass(frozen=True)
+class Latchup:
+    nplus:     db.Region   # N+ active in the p-well
+    tap:       db.Region   # P+ active in the p-well, gates cut out
+    reached:   db.Region   # active within TIE_REACH of a contact
+    contacted: db.Region   # tap polygons holding a reached part
+    abutting:  db.Region   # tap polygons that touch N+ active
+
+
+def latchup_regions(layout, top, reach=TIE_REACH):
+    """N+ active, P+ taps and the reach of the tap contacts, all in the p-well.
 
     The p-well is the extent of the top cell outside NWell and PWell:block.
     nSD is the default implant, so N+ active is Activ not covered by pSD or
-    nSD:block, and P+ active is Activ under pSD. The kit's deck takes every
-    P+ active in the p-well as a tie. Only those carrying a contact are
-    counted here, since an open tap does not hold the substrate.
+    nSD:block, and P+ active is Activ under pSD. Only the part of a tap within
+    the reach of a contact, measured inside the active, ties the substrate.
     """
     activ = region(layout, top, ACTIV)
     psd = region(layout, top, PSD)
+    gates = region(layout, top, GATPOLY)
     well = db.Region(top.bbox()) - region(layout, top, NWELL) - region(layout, top, PWELL_BLOCK)
 
     nplus = (activ - psd - region(layout, top, NSD_BLOCK)) & well
-    ties = (activ & psd & well).overlapping(region(layout, top, CONT))
-    return nplus, ties
+    tap = ((activ & psd) - gates) & well
+    conducting = activ - gates
+    reached = grow_inside(conducting & region(layout, top, CONT), conducting, to_dbu(layout, reach),
+                          to_dbu(layout, TIE_STEP))
+
+    contacted = tap.interacting(reached & tap)
+    abutting = tap.interacting(activ - psd)
+    return Latchup(nplus, tap, reached, contacted, abutting)
 
 
 def disc(radius):
@@ -161,14 +207,64 @@ def disc(radius):
     return db.Polygon(points)
 
 
+def grow_inside(seeds, inside, distance, step):
+    """Seeds grown by distance along paths that stay inside a region.
+
+    The growth is made in steps, each cut back to the region, so it turns
+    corners but never crosses a gap wider than a step. Each step cuts every
+    corner (sizing mode 0), which keeps the axes exact and comes within
+    0.03 um of a circle elsewhere at 6 um.
+    """
+    grown = seeds & inside
+    left = distance
+    while left > 0 and not grown.is_empty():
+        size = min(step, left)
+        grown = grown.sized(size, size, 0) & inside
+        left -= size
+    return grown
+
+
+def tie_reach(layout, top, reach=TIE_REACH):
+    """Parts of a contacted tap farther than the reach from every contact in its active.
+
+    A tap that touches N+ active is an abutted tie (LU.c1), any other a
+    substrate tie (LU.d1). A tap with no contact at all ties nothing, and
+    LU.b finds the N+ active it leaves out of reach. The reach is a radius,
+    as for LU.b. The kit's deck grows the contacts by squares instead, which
+    passes tap up to 8.5 um away along a diagonal.
+    """
+    regions = latchup_regions(layout, top, reach)
+    stranded = regions.contacted - regions.reached
+
+    violations = []
+    for polygon in stranded.each():
+        abutted = not regions.abutting.interacting(db.Region(polygon)).is_empty()
+        box = polygon.bbox()
+        x, y = centre(layout, box)
+        size = f"part of {box.width() * layout.dbu:.3f} x {box.height() * layout.dbu:.3f} um beyond {reach:g} um of a contact"
+        violations.append(Violation("LU.c1" if abutted else "LU.d1", "P+ Activ", x, y, size))
+    return violations
+
+
+# ------------------------------------------------------------------------------
+# LU.b
+# ------------------------------------------------------------------------------
+
+def lu_b_regions(layout, top):
+    """N+ active in the p-well, and the parts of the taps that tie the substrate."""
+    regions = latchup_regions(layout, top)
+    return regions.nplus, regions.tap & regions.reached
+
+
 def lu_b(layout, top, reach=LU_B_REACH):
     """Parts of N+ active in the p-well farther than 20 um from every substrate tie.
 
     The ties are grown by a disc of the reach (Minkowski sum with an inscribed
     256-gon) and subtracted from the N+ active, so each leftover part is one
-    violation. The kit's deck instead grows the ties by octagons and flags only
-    N+ regions that the grown ties do not touch at all, which passes a large
-    region whose far corner is out of reach.
+    violation. The kit's deck instead grows every P+ tap by octagons, however
+    far it runs from its contact, and flags only N+ regions that the grown
+    ties do not touch at all, which passes a large region whose far corner is
+    out of reach.
     """
     nplus, ties = lu_b_regions(layout, top)
     covered = ties.minkowski_sum(disc(to_dbu(layout, reach))) if not ties.is_empty() else db.Region()
@@ -251,7 +347,7 @@ def wide_metal(layout, top, rules=WIDE_RULES):
 # ------------------------------------------------------------------------------
 
 def check(path, top_name=None):
-    """Run both rules and return (lu_b violations, wide-metal violations, notes)."""
+    """Run the rules and return (LU.b violations, tie-reach violations, wide-metal violations, notes)."""
     layout, top = load(path, top_name)
 
     has_activ = not region(layout, top, ACTIV).is_empty()
@@ -261,21 +357,24 @@ def check(path, top_name=None):
                         "so neither rule can be judged")
 
     notes = []
-    if lu_b_regions(layout, top)[0].is_empty():
+    regions = latchup_regions(layout, top)
+    if regions.nplus.is_empty():
         notes.append("LU.b: no N+ active in the p-well, the rule holds trivially")
+    if regions.contacted.is_empty():
+        notes.append("LU.c1, LU.d1: no contacted P+ tap in the p-well, the rules hold trivially")
     if not has_metal:
         notes.append("wide metal: no shapes on Metal1 to Metal5 or TopMetal2, the rule holds trivially")
-    return lu_b(layout, top), wide_metal(layout, top), notes
+    return lu_b(layout, top), tie_reach(layout, top), wide_metal(layout, top), notes
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check LU.b and wide-metal spacing on a GDS.")
+    parser = argparse.ArgumentParser(description="Check LU.b, LU.c1, LU.d1 and wide-metal spacing on a GDS.")
     parser.add_argument("gds", help="layout in GDS format")
     parser.add_argument("--top", help="top cell, when the file holds more than one")
     arguments = parser.parse_args(argv)
 
     try:
-        latchup, metal, notes = check(arguments.gds, arguments.top)
+        latchup, reach, metal, notes = check(arguments.gds, arguments.top)
     except RuleError as error:
         print(f"own_rules: {error}", file=sys.stderr)
         return 2
@@ -283,10 +382,11 @@ def main(argv=None):
     for note in notes:
         print(f"note: {note}")
     print(f"lu_b_violations = {len(latchup)}")
+    print(f"tie_reach_violations = {len(reach)}")
     print(f"wide_metal_violations = {len(metal)}")
-    for violation in latchup + metal:
+    for violation in latchup + reach + metal:
         print(violation)
-    return 0 if not latchup and not metal else 1
+    return 0 if not latchup and not reach and not metal else 1
 
 
 if __name__ == "__main__":

@@ -145,21 +145,30 @@ def q_after_reads(sequence, signals: Signals, rises, vdd: float) -> tuple[int, i
 # Writes
 # ------------------------------------------------------------------------------
 
-def write_figures(sequence, signals: Signals, rises, falls, vdd: float) -> dict:
-    vt = float(signals["v(vt_probe)"][0])
-    slack = release = to_clock = math.inf
-    backstop = unmeasured = 0
-    energy = {True: [], False: []}
+def cycle_energy(signals: Signals, rises, k: int, stop: float) -> float:
+    """Supply energy of cycle k over one period from its rising edge, in pJ."""
     power = signals["v(vdd)"] * -signals["i(vmacro)"]
+    end = min(stop, rises[k] + schedule.PERIOD_NS)
+    return integral(signals.time, power, rises[k], end) * 1e-9 * 1e12
+
+
+def write_figures(sequence, signals: Signals, rises, falls, vdd: float) -> dict:
+    vt = float(signals["v(vt_probe)"][-1])
+    release = to_clock = math.inf
+    slack, backstop = {}, []
+    unmeasured = 0
+    energy = {"steady": [], "first_fill": []}
     for k, cycle in enumerate(sequence.cycles):
         if cycle.op != "write":
             continue
         start, stop = rises[k], window_end(sequence, signals, rises, k)
-        steady = len(sequence.memory_after(k - 1)) == WORDS
-        energy[steady].append(integral(signals.time, power, start, stop) * 1e-9 * 1e12)
+        if k in sequence.energy_cycles:
+            energy["steady"].append(cycle_energy(signals, rises, k, stop))
+        elif len(sequence.memory_after(k - 1)) < WORDS:
+            energy["first_fill"].append(cycle_energy(signals, rises, k, stop))
         if first_crossing(signals.time, signals["v(xdut.wl_end)"], vdd / 2, "rise",
                           start, falls[k]) is None:
-            backstop += 1
+            backstop.append(k)
         line = signals[f"v(xdut.wwl{cycle.word})"]
         wl_rise = first_crossing(signals.time, line, vdd / 2, "rise", start, stop)
         wl_fall = None if wl_rise is None else first_crossing(
@@ -169,37 +178,60 @@ def write_figures(sequence, signals: Signals, rises, falls, vdd: float) -> dict:
             continue
         to_clock = min(to_clock, falls[k] - wl_fall)
         wl_off = first_crossing(signals.time, line, vt, "fall", wl_rise, stop)
+        slack[k] = math.inf
         for bit in range(BITS):
             value = (cycle.data >> bit) & 1
             settled = [settle_time(signals.time, node, *band(target, vdd), wl_rise, stop)
                        for node, target in ((signals.q(cycle.word, bit), value),
                                             (signals.b(cycle.word, bit), 1 - value))]
             if None in settled:
-                slack = -math.inf
+                slack[k] = -math.inf
             else:
-                slack = min(slack, wl_fall - max(settled))
+                slack[k] = min(slack[k], wl_fall - max(settled))
             if value:
                 moved = first_crossing(signals.time, signals[f"v(xdut.bl{bit})"],
                                        (1 - SETTLE_BAND) * vdd, "fall", wl_rise, stop)
                 if moved is not None:
                     release = min(release, moved - (wl_off if wl_off is not None else stop))
     return {"slack": slack, "backstop": backstop, "unmeasured": unmeasured,
-            "energy_pj": float(np.mean(energy[True])) if energy[True] else None,
-            "first_fill_pj": float(np.mean(energy[False])) if energy[False] else None,
+            "energy_pj": float(np.mean(energy["steady"])) if energy["steady"] else None,
+            "first_fill_pj": float(np.mean(energy["first_fill"])) if energy["first_fill"] else None,
             "release": release, "to_clock": to_clock, "vt": vt}
 
 
+def slack_figure(writes: dict, cycles) -> tuple[float | None, str | None]:
+    """Least slack over the given write cycles, or None with the reason it is withheld."""
+    backstop = [k for k in writes["backstop"] if k in cycles]
+    if backstop:
+        return None, f"{len(backstop)} writes were ended by CLK falling, not by wl_end"
+    missing = [k for k in cycles if k not in writes["slack"]]
+    if missing:
+        return None, f"{len(missing)} writes had no word-line pulse"
+    least = min(writes["slack"][k] for k in cycles)
+    if not math.isfinite(least):
+        return None, "a written cell never settled within 10%"
+    return least, None
+
+
+def replica_bitline_margin(sequence, signals: Signals, rises, vt: float) -> float | None:
+    """M1's threshold less the replica bitline at each CLK rising that follows a write.
+
+    Below the threshold the sense inverter's NMOS is off, so WLEN cannot rise
+    at that edge before the replica bitline has been driven again.
+    """
+    line = signals["v(xdut.rbl1)"]
+    margins = [vt - value_at(signals.time, line, rises[k])
+               for k in range(1, len(sequence.cycles)) if sequence.cycles[k - 1].op == "write"]
+    return min(margins) if margins else None
+
+
 def read_energy(sequence, signals: Signals, rises) -> float | None:
-    """Mean supply energy of the reads after the first write made into a full memory, in pJ."""
-    power = signals["v(vdd)"] * -signals["i(vmacro)"]
-    energy, steady = [], False
-    for k, cycle in enumerate(sequence.cycles):
-        if cycle.op == "write" and len(sequence.memory_after(k - 1)) == WORDS:
-            steady = True
-        if cycle.op != "read" or not steady:
-            continue
-        start, stop = rises[k], window_end(sequence, signals, rises, k)
-        energy.append(integral(signals.time, power, start, stop) * 1e-9 * 1e12)
+    """Mean supply energy of the reads after the first write of the energy row, in pJ."""
+    if not sequence.energy_cycles:
+        return None
+    first = min(sequence.energy_cycles)
+    energy = [cycle_energy(signals, rises, k, window_end(sequence, signals, rises, k))
+              for k, cycle in enumerate(sequence.cycles) if cycle.op == "read" and k > first]
     return float(np.mean(energy)) if energy else None
 
 
@@ -226,7 +258,7 @@ def read_access(sequence, signals: Signals, rises, vdd: float) -> float:
 # ------------------------------------------------------------------------------
 
 def access_figures(sequence, signals: Signals) -> tuple[dict, list[str]]:
-    """Figures of the macro and unique benches, and notes on what was withheld."""
+    """Figures of the access benches, and notes on what was withheld."""
     vdd = supply(signals)
     rises, falls = clock_edges(sequence, signals, vdd)
     figures, notes = {}, []
@@ -241,15 +273,16 @@ def access_figures(sequence, signals: Signals) -> tuple[dict, list[str]]:
     if sequence.q_read_checks:
         figures["q_after_read_compared"] = read_compared
     figures["row_faults"] = faults
-    figures["backstop_writes"] = writes["backstop"]
+    figures["backstop_writes"] = len(writes["backstop"])
     figures["m1_vt_v"] = writes["vt"]
     # Cells come out of power-up with node A near INV1's trip point and draw
-    # current until first written, so the energy row takes writes made once
-    # every word has been written; the first fill is printed beside it.
+    # current until first written, so the energy row takes the writes of a
+    # fill made once every word has been written; the first fill is printed
+    # beside it.
     if writes["energy_pj"] is not None:
         figures["write_energy_pj"] = writes["energy_pj"]
-    # Reads count from the first such write on, so that the macro bench takes
-    # its second read pass, after the second fill.
+    # Reads count from the first of those writes on, which in the macro bench
+    # are the reads of the second pass.
     reads = read_energy(sequence, signals, rises)
     if reads is not None:
         figures["read_energy_pj"] = reads
@@ -262,7 +295,12 @@ def access_figures(sequence, signals: Signals) -> tuple[dict, list[str]]:
     access = read_access(sequence, signals, rises, vdd)
     if math.isfinite(access):
         figures["read_access_ns"] = access
+    if any(c.op == "write" for c in sequence.cycles[:-1]):
+        margin = replica_bitline_margin(sequence, signals, rises, writes["vt"])
+        if margin is not None:
+            figures["rbl_below_vt_at_clk_v"] = margin
 
+    valid = False
     if faults:
         notes.append(f"bits_ok withheld: {faults} word-line faults (a row other than "
                      "the addressed one rose, or the addressed one did not)")
@@ -270,20 +308,17 @@ def access_figures(sequence, signals: Signals) -> tuple[dict, list[str]]:
         notes.append("bits_ok withheld: a bitline moved before its word line was "
                      "below M1's threshold")
     else:
+        valid = True
         figures["bits_ok"] = matched
         if sequence.q_read_checks:
             figures["q_after_read_ok"] = read_matched
 
-    if writes["backstop"]:
-        notes.append(f"write_slack_ns withheld: {writes['backstop']} writes were ended "
-                     "by CLK falling, not by wl_end")
-    elif writes["unmeasured"]:
-        notes.append(f"write_slack_ns withheld: {writes['unmeasured']} writes had no "
-                     "word-line pulse")
-    elif not math.isfinite(writes["slack"]):
-        notes.append("write_slack_ns withheld: a written cell never settled within 10%")
+    all_writes = [k for k, c in enumerate(sequence.cycles) if c.op == "write"]
+    slack, reason = slack_figure(writes, all_writes)
+    if reason:
+        notes.append(f"write_slack_ns withheld: {reason}")
     else:
-        figures["write_slack_ns"] = writes["slack"]
+        figures["write_slack_ns"] = slack
 
     if sequence.ramp:
         when = schedule.RAMP_NS + 0.4
@@ -292,6 +327,51 @@ def access_figures(sequence, signals: Signals) -> tuple[dict, list[str]]:
         preset = r1q > 0.9 * vdd and r0q < 0.1 * vdd
         figures["replica_preset_ok"] = int(preset)
         figures["powerup_wl_below_vt_v"] = powerup_margin(signals, rises[0], writes["vt"])
+
+    if sequence.first_write is not None:
+        found, found_notes = first_write_figures(sequence, signals, rises, writes, vdd, valid)
+        figures.update(found)
+        notes += found_notes
+    if sequence.disturb_from is not None:
+        figures.update(disturb_figures(sequence, signals, rises))
+    return figures, notes
+
+
+def first_write_figures(sequence, signals: Signals, rises, writes, vdd: float,
+                        valid: bool) -> tuple[dict, list[str]]:
+    """The write that meets stale replicas: its Q, its first read-back and its slack."""
+    k = sequence.first_write
+    cycle = sequence.cycles[k]
+    if cycle.op != "write" or cycle.low_ns != schedule.LOW_MIN_NS:
+        raise MeasureError(f"cycle {k} is not a write after a {schedule.LOW_MIN_NS:g} ns low phase")
+    readback = next((j for j in range(k + 1, len(sequence.cycles))
+                     if sequence.cycles[j].op == "read" and sequence.cycles[j].word == cycle.word),
+                    None)
+    if readback is None:
+        raise MeasureError(f"word {cycle.word} is not read back after cycle {k}")
+    if any(c.op == "write" and c.word == cycle.word for c in sequence.cycles[k + 1:readback]):
+        raise MeasureError(f"word {cycle.word} is written again before its read-back")
+
+    matched = 0
+    sample = rises[k + 1] - schedule.SAMPLE_BEFORE_NS
+    for bit in range(BITS):
+        seen = logic(value_at(signals.time, signals.q(cycle.word, bit), sample), vdd)
+        matched += int(seen == (cycle.data >> bit) & 1)
+        seen = logic(value_at(signals.time, signals[f"v(dout{bit})"],
+                              window_end(sequence, signals, rises, readback)
+                              - schedule.SAMPLE_BEFORE_NS), vdd)
+        matched += int(seen == (cycle.data >> bit) & 1)
+
+    figures, notes = {}, []
+    if valid:
+        figures["first_write_bits_ok"] = matched
+    else:
+        notes.append("first_write_bits_ok withheld with bits_ok")
+    slack, reason = slack_figure(writes, [k])
+    if reason:
+        notes.append(f"first_write_slack_ns withheld: {reason}")
+    else:
+        figures["first_write_slack_ns"] = slack
     return figures, notes
 
 
@@ -312,38 +392,27 @@ def inv1_trip(signals: Signals, vdd: float) -> float:
     return value_at(signals.time, signals["v(trip_a)"], when)
 
 
-def disturb_figures(sequence, signals: Signals) -> tuple[dict, list[str]]:
+def disturb_figures(sequence, signals: Signals, rises) -> dict:
+    """Words 0 to 14 held in their bands, and node A of their stored zeros, from the
+    rising edge of the first disturbing cycle to the end of the run."""
     vdd = supply(signals)
-    rises, _ = clock_edges(sequence, signals, vdd)
-    start, stop = float(signals.time[0]), float(signals.time[-1])
-    held = 0
-    for word in range(Q_WORDS):
-        if word not in sequence.preload:
-            raise MeasureError(f"word {word} is not preloaded")
-        expected = sequence.preload[word]
+    start, stop = rises[sequence.disturb_from], float(signals.time[-1])
+    held = sequence.held()
+    if sorted(held) != list(range(Q_WORDS)):
+        raise MeasureError("words 0 to 14 are not all written before the disturb part")
+    bits = 0
+    for word, expected in held.items():
         for bit in range(BITS):
             settled = settle_time(signals.time, signals.q(word, bit),
                                   *band((expected >> bit) & 1, vdd), start, stop)
-            held += int(settled == start)
+            bits += int(settled == start)
     zeros = sequence.held_zeros()
     if not zeros:
         raise MeasureError("no stored 0 is watched")
     node_a = max(window_max(signals.time, signals.a(w, b), start, stop) for w, b in zeros)
     trip = inv1_trip(signals, vdd)
-    matched, compared = compared_bits(sequence, signals, rises, vdd)
-    figures = {"bits_held": held, "dout_matched": matched, "dout_compared": compared,
-               "row_faults": row_faults(sequence, signals, rises, vdd),
-               "node_a_max_v": node_a, "inv1_trip_v": trip, "node_a_margin_v": trip - node_a}
-    return figures, []
-
-
-def retention_figures(sequence, signals: Signals) -> tuple[dict, list[str]]:
-    stop = float(signals.time[-1])
-    if stop < sequence.end_ns() - 1:
-        raise MeasureError(f"the run stopped at {stop:g} ns, before {sequence.end_ns():g} ns")
-    start = stop - RETENTION_WINDOW_NS
-    charge = integral(signals.time, -signals["i(vmacro)"], start, stop)
-    return {"idle_current_na": charge / RETENTION_WINDOW_NS * 1e9}, []
+    return {"disturb_bits_held": bits, "node_a_max_v": node_a, "inv1_trip_v": trip,
+            "node_a_margin_v": trip - node_a}
 
 
 def idle_figures(sequence, signals: Signals) -> tuple[dict, list[str]]:
@@ -369,6 +438,36 @@ def idle_figures(sequence, signals: Signals) -> tuple[dict, list[str]]:
     return figures, []
 
 
-FIGURES = {"macro": access_figures, "short": access_figures, "first_write": access_figures,
-           "unique": access_figures, "disturb": disturb_figures, "retention": retention_figures,
-           "idle_states": idle_figures}
+def held_high_figures(sequence, signals: Signals) -> tuple[dict, list[str]]:
+    """Highest bitline over the last HELD_WINDOW_NS of a clock held high after a write.
+
+    The supply current is not a figure here: the cells not yet written still
+    draw their power-up current.
+    """
+    vdd = supply(signals)
+    stop = float(signals.time[-1])
+    if stop < sequence.end_ns() - 1:
+        raise MeasureError(f"the run stopped at {stop:g} ns, before {sequence.end_ns():g} ns")
+    start = stop - schedule.HELD_WINDOW_NS
+    rise = sequence.rise_ns(len(sequence.cycles) - 1)
+    if start < rise + schedule.HIGH_NS:
+        raise MeasureError("the window starts before the clock is held high")
+    clock = signals["v(clk)"]
+    inside = signals.time >= rise + EDGE_SEARCH_NS
+    if not (clock[inside] > (1 - CLOCK_STOPPED_BAND) * vdd).all():
+        raise MeasureError("CLK is not held high after the write")
+    lines = [f"v(xdut.bl{b})" for b in range(BITS)] + ["v(xdut.rbl1)"]
+    highest = max(window_max(signals.time, signals[name], start, stop) for name in lines)
+    ended = first_crossing(signals.time, signals["v(xdut.wl_end)"], vdd / 2, "rise", rise, stop)
+    return {"bitline_max_v": highest, "write_ended_by_wl_end": int(ended is not None)}, []
+
+
+def retention_bench_figures(sequence, signals: Signals) -> tuple[dict, list[str]]:
+    figures, notes = access_figures(sequence, signals)
+    idle, idle_notes = idle_figures(sequence, signals)
+    figures.update(idle)
+    return figures, notes + idle_notes
+
+
+FIGURES = {"macro": access_figures, "short": access_figures,
+           "retention": retention_bench_figures, "held_high": held_high_figures}

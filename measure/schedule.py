@@ -24,6 +24,8 @@ EDGE_NS = 0.2
 RAMP_NS = 8.0
 SAMPLE_BEFORE_NS = 0.1
 HOLD_NS = 100_000.0
+HELD_HIGH_NS = 300.0
+HELD_WINDOW_NS = 100.0
 IDLE_WINDOW_NS = 10_000.0
 DELAY_CODE = 0
 MASK = (1 << BITS) - 1
@@ -43,11 +45,13 @@ class Sequence:
     name: str
     cycles: list[Cycle]
     ramp: bool                          # supply ramp with replicas preset wrong
-    preload: dict[int, int] = field(default_factory=dict)
     q_checks: list[int] = field(default_factory=list)       # cycles after which every Q is compared
     q_read_checks: list[int] = field(default_factory=list)  # the same, kept out of bits_ok
     idle_states: dict[str, tuple[float, int]] = field(default_factory=dict)  # (end ns, CLK level)
     stop_ns: float | None = None
+    energy_cycles: list[int] = field(default_factory=list)  # writes whose mean is the energy row
+    disturb_from: int | None = None     # cycle from whose rising edge words 0 to 14 must hold
+    first_write: int | None = None      # the write that meets stale replicas after power-up
 
     def rise_ns(self, cycle: int) -> float:
         time = FIRST_FALL_NS
@@ -76,17 +80,23 @@ class Sequence:
 
     def memory_after(self, last: int) -> dict[int, int]:
         """Expected contents once cycles 0..last have run."""
-        memory = dict(self.preload)
+        memory = {}
         for cycle in self.cycles[:last + 1]:
             if cycle.op == "write":
                 memory[cycle.word] = cycle.data
         return memory
 
+    def held(self) -> dict[int, int]:
+        """Contents that words 0 to 14 must hold through the disturb part of the run."""
+        if self.disturb_from is None:
+            return {}
+        memory = self.memory_after(self.disturb_from - 1)
+        return {w: memory[w] for w in range(Q_WORDS) if w in memory}
+
     def held_zeros(self) -> list[tuple[int, int]]:
-        """Word and bit of every preloaded 0 in words 0 to 14."""
-        memory = self.preload
-        return [(w, b) for w in range(Q_WORDS) if w in memory
-                for b in range(BITS) if not (memory[w] >> b) & 1]
+        """Word and bit of every stored 0 in words 0 to 14 through the disturb part."""
+        return [(w, b) for w, data in self.held().items()
+                for b in range(BITS) if not (data >> b) & 1]
 
 
 def checkerboard(word: int) -> int:
@@ -112,11 +122,26 @@ def fill(data=checkerboard) -> list[Cycle]:
 
 
 def macro() -> Sequence:
-    cycles = [Cycle("idle")] + fill()
+    """Checkerboard and inverse through every word, with the disturb run in the second read pass.
+
+    The first write follows the ramp after one clock-low phase of LOW_MIN_NS,
+    with both replicas left in their written state, so that phase alone must
+    clear them. Each read of the second pass follows a write of toggling data
+    to word 15, so that words 0 to 14 hold through 16 toggling writes and 16
+    reads, in which every read line toggles.
+    """
+    cycles = [Cycle("write", 0, checkerboard(0), low_ns=LOW_MIN_NS)] + fill()[1:]
     cycles += [Cycle("read", w) for w in range(WORDS)]
     cycles += fill(lambda w: checkerboard(w) ^ MASK)
-    cycles += [Cycle("read", w) for w in range(WORDS)]
-    return Sequence("macro", cycles, ramp=True, q_checks=[16, 48], q_read_checks=[32, 64])
+    disturb_from = len(cycles)
+    for w in range(WORDS):
+        toggled = MASK if w % 2 == 0 else 0
+        cycles += [Cycle("write", WORDS - 1, toggled), Cycle("read", w)]
+    last = len(cycles) - 1
+    return Sequence("macro", cycles, ramp=True, q_checks=[WORDS - 1, 3 * WORDS - 1],
+                    q_read_checks=[2 * WORDS - 1, last],
+                    energy_cycles=list(range(2 * WORDS, 3 * WORDS)),
+                    disturb_from=disturb_from, first_write=0)
 
 
 def short() -> Sequence:
@@ -126,65 +151,39 @@ def short() -> Sequence:
     return Sequence("short", cycles, ramp=True, q_checks=[1], q_read_checks=[2])
 
 
-def first_write() -> Sequence:
-    """The first write follows the ramp after one clock-low phase of LOW_MIN_NS.
-
-    The replicas leave the ramp in their written state, so that phase alone must
-    clear them before the write.
-    """
-    cycles = [Cycle("write", 0, checkerboard(0), low_ns=LOW_MIN_NS), Cycle("read", 0),
-              Cycle("write", 15, checkerboard(15))]
-    return Sequence("first_write", cycles, ramp=True, q_checks=[0], q_read_checks=[1])
-
-
-def unique() -> Sequence:
-    codes = distinct_codes()
-    cycles = [Cycle("idle")] + fill(lambda w: codes[w])
-    cycles += [Cycle("read", w) for w in range(WORDS)]
-    return Sequence("unique", cycles, ramp=True, q_checks=[16], q_read_checks=[32])
-
-
-def disturb() -> Sequence:
-    """Toggling writes to word 15, each followed by a read of word 14 or 13.
-
-    The two words hold opposite data, so every read line toggles in every read.
-    """
-    cycles = [Cycle("idle")]
-    for k in range(16):
-        cycles.append(Cycle("write", 15, MASK if k % 2 == 0 else 0))
-        cycles.append(Cycle("read", 14 if k % 2 == 0 else 13))
-    preload = {w: checkerboard(w) for w in range(WORDS)}
-    return Sequence("disturb", cycles, ramp=False, preload=preload)
-
-
 def retention() -> Sequence:
-    """Every word written after the supply ramp, then the clock stopped low.
+    """A different code in every word, read back, with the four idle states held for HOLD_NS.
 
-    Writing rather than preloading by .ic takes every cell out of its power-up
-    state and needs no operating point of the macro at full supply.
+    The clock stops high after the last write, then low, then high after the
+    last read, then low, with the inputs low in each stop. Writing rather than
+    preloading by .ic takes every cell out of its power-up state and needs no
+    operating point of the macro at full supply.
     """
-    cycles = [Cycle("idle")] + fill() + [Cycle("idle")]
-    return Sequence("retention", cycles, ramp=True, stop_ns=HOLD_NS)
-
-
-def idle_states() -> Sequence:
-    """Every word written, then three stopped clocks, each held for HOLD_NS with the
-    inputs low: high after a write, low after a read and high after a read.
-    """
-    cycles = [Cycle("idle")] + fill()[:-1]
-    cycles.append(Cycle("write", 15, checkerboard(15), high_ns=HIGH_NS + HOLD_NS))
-    cycles.append(Cycle("read", 14))
-    cycles.append(Cycle("read", 13, low_ns=LOW_NS + HOLD_NS, high_ns=HIGH_NS + HOLD_NS))
-    sequence = Sequence("idle_states", cycles, ramp=True)
+    codes = distinct_codes()
+    cycles = [Cycle("write", w, codes[w]) for w in range(WORDS - 1)]
+    cycles.append(Cycle("write", WORDS - 1, codes[WORDS - 1], high_ns=HIGH_NS + HOLD_NS))
+    cycles.append(Cycle("read", 0, low_ns=LOW_NS + HOLD_NS))
+    cycles += [Cycle("read", w) for w in range(1, WORDS - 1)]
+    cycles.append(Cycle("read", WORDS - 1, high_ns=HIGH_NS + HOLD_NS))
     last = len(cycles) - 1
-    sequence.stop_ns = sequence.fall_ns(last)
+    sequence = Sequence("retention", cycles, ramp=True, q_checks=[WORDS - 1],
+                        q_read_checks=[last])
+    sequence.stop_ns = sequence.fall_ns(last) + HOLD_NS
     sequence.idle_states = {
-        "idle_high_after_write_na": (sequence.fall_ns(last - 2), 1),
-        "idle_low_after_read_na": (sequence.launch_ns(last), 0),
-        "idle_high_after_read_na": (sequence.stop_ns, 1),
+        "idle_high_after_write_na": (sequence.fall_ns(WORDS - 1), 1),
+        "idle_current_na": (sequence.launch_ns(WORDS), 0),
+        "idle_high_after_read_na": (sequence.fall_ns(last), 1),
+        "idle_low_after_read_na": (sequence.stop_ns, 0),
     }
     return sequence
 
 
-SEQUENCES = {"macro": macro, "short": short, "first_write": first_write, "unique": unique,
-             "disturb": disturb, "retention": retention, "idle_states": idle_states}
+def held_high() -> Sequence:
+    """One write after the ramp, with CLK then held high for HELD_HIGH_NS."""
+    cycles = [Cycle("write", 0, checkerboard(0), high_ns=HIGH_NS + HELD_HIGH_NS)]
+    sequence = Sequence("held_high", cycles, ramp=True, q_checks=[0])
+    sequence.stop_ns = sequence.fall_ns(0)
+    return sequence
+
+
+SEQUENCES = {"macro": macro, "short": short, "retention": retention, "held_high": held_high}

@@ -12,6 +12,8 @@ PMOS = ["xm2", "xmp1", "xmp2"]
 GATE_STEP = 0.05
 DRAIN_STEP = 0.1
 CONTROL = "set wr_singlescale\nset wr_vecnames\noption numdgt=7"
+HOLD_STEP = 0.02            # V, moves the trip's mean by 0.3 mV against 5 mV steps
+FOLLOWER_STEP_NS = 0.02
 
 # The data Q load of the replica bench's column: kit MIM and wire estimate
 Q_LOAD = "xtrim{tag} {node} 0 cap_cmim w=3.6u l=3.6u\ncq{tag} {node} 0 15f"
@@ -93,11 +95,14 @@ def replica_nodes(vdd: float, frequency: float = 1e9) -> str:
     return "\n".join(lines)
 
 
-def hold_mismatch(vdd: float, samples: int) -> str:
+def hold_mismatch(vdd: float, samples: int, step: float = HOLD_STEP) -> str:
     """Hold butterflies of cells with the bitline low, each copy its own mismatch draw.
 
     The copies share the forcing sources through resistors switched between
-    1 mohm and 1e18 ohm, as in the snm bench.
+    1 mohm and 1e18 ohm, as in the snm bench. On the return curve node A is
+    held low only by M2 and leakage, and where the sweep leaves it depends on
+    the step: at -40 C the SNM comes out 30 to 35 mV lower with 20 mV steps
+    than with 5 mV steps, with abstol at 1e-12 or 1e-15 alike.
     """
     lines = [f"vdd vdd 0 {vdd}", "vbl bl 0 0", "vfa fa 0 0", "vfb fb 0 0", ".option gmin=1e-15"]
     for k in range(samples):
@@ -110,31 +115,38 @@ def hold_mismatch(vdd: float, samples: int) -> str:
     read_b = " ".join(f"v(bs{k})" for k in range(samples))
     read_a = " ".join(f"v(as{k})" for k in range(samples))
     control = [".control", CONTROL, "op",
-               *alter("rfa", "1e-3"), f"dc vfa 0 {vdd} 5m", f"wrdata force_a.dat v(fa) {read_b}",
-               *alter("rfa", "1e18"), *alter("rfb", "1e-3"), f"dc vfb 0 {vdd} 5m",
+               *alter("rfa", "1e-3"), f"dc vfa 0 {vdd} {step}", f"wrdata force_a.dat v(fa) {read_b}",
+               *alter("rfa", "1e18"), *alter("rfb", "1e-3"), f"dc vfb 0 {vdd} {step}",
                f"wrdata force_b.dat v(fb) {read_a}",
                ".endc", ".end"]
     return "\n".join(lines + control)
 
 
-def follower_mismatch(vdd: float, samples: int, edge_ns: float, times: dict[str, float]) -> str:
-    """Node A passed by M1 at the named times after the word line crosses half supply.
+def pwl(times_ns, volts) -> str:
+    """A PWL source's points, four to a line."""
+    points = [f"{t:.5f}n {v:.5f}" for t, v in zip(times_ns, volts)]
+    rows = [" ".join(points[k:k + 4]) for k in range(0, len(points), 4)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
 
-    Every copy is its own mismatch draw, starts holding 0 with the bitline high,
-    and sees its word line cross half supply at 1 ns. The hold copies are kept
-    out of this transient, because their released nodes, held by femtoamperes
-    at -40 C, stopped it with too small a time step.
+
+def follower_mismatch(vdd: float, samples: int, word_line: tuple, bitline: tuple,
+                      stop_ns: float, step_ns: float = FOLLOWER_STEP_NS) -> str:
+    """Node A of copies written 1 by a word line and a bitline taken from a transistor write.
+
+    Every copy is its own mismatch draw, starts holding 0 and carries the
+    data Q load. All copies share the two waveforms, each given as (times in
+    ns, volts), so a copy's own M1 does not sag its bitline. The hold copies
+    are kept out of this transient, because their released nodes, held by
+    femtoamperes at -40 C, stopped it with too small a time step.
     """
-    full = edge_ns / 0.8
-    start, stop = 1.0 - full / 2, 1.0 + full / 2
-    lines = [f"vdd vdd 0 {vdd}", f"vwl wl 0 pwl(0 0 {start:.4f}n 0 {stop:.4f}n {vdd})"]
+    lines = [f"vdd vdd 0 {vdd}", f"vwl wl 0 {pwl(*word_line)}", f"vbl bl 0 {pwl(*bitline)}"]
     for k in range(samples):
-        lines += [f"xp{k} vdd wl 0 vdd 0 qp{k} ap{k} bp{k} vdd 0 bitcell",
+        lines += [f"xp{k} bl wl 0 vdd 0 qp{k} ap{k} bp{k} vdd 0 bitcell",
+                  Q_LOAD.format(tag=f"p{k}", node=f"qp{k}"),
                   f".ic v(ap{k})=0 v(bp{k})={vdd} v(qp{k})=0"]
-    last = 1.0 + max(times.values())
-    reads = [f"meas tran {name}{k} find v(ap{k}) at={1.0 + after:.4f}n"
-             for name, after in times.items() for k in range(samples)]
-    control = [".control", CONTROL, f"tran 5p {last + 0.2:.3f}n", *reads, ".endc", ".end"]
+    reads = " ".join(f"v(ap{k})" for k in range(samples))
+    control = [".control", CONTROL, f"tran {step_ns}n {stop_ns:.3f}n",
+               f"wrdata follower.dat v(wl) {reads}", ".endc", ".end"]
     return "\n".join(lines + control)
 
 

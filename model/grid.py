@@ -11,7 +11,8 @@ from model.spice import figures
 
 COLUMNS = ["corner", "vdd", "temp", "model_settle_ns", "transistor_settle_ns", "settle_error_pct",
            "model_pulse_ns", "transistor_pulse_ns", "pulse_error_pct", "write_fail_per_bit",
-           "write_margin_sigmas", "write_window_v", "snm_mean_v", "snm_sigma_v"]
+           "write_margin_sigmas", "write_margin_sigmas_lower_bound", "write_window_v", "snm_mean_v",
+           "snm_sigma_v"]
 POINT = re.compile(r"^(?P<corner>.+?)(?:_temp_(?P<temp>-?[\d.]+))?(?:_vdd_(?P<vdd>[\d.]+))?$")
 
 

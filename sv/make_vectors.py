@@ -11,39 +11,19 @@
 TIME is in ps. VALUE is hex, and an x digit marks bits that must be unknown.
 """
 
-import dataclasses
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import schedule  # noqa: E402
-from measure.schedule import (BITS, Q_WORDS, RAMP_NS, SAMPLE_BEFORE_NS, Cycle,  # noqa: E402
-                              Sequence)
+from measure.schedule import BITS, Q_WORDS, RAMP_NS, SAMPLE_BEFORE_NS, Sequence  # noqa: E402
 
 UNKNOWN = "x" * (BITS // 4)
 
 
 def hex_word(value: int | None) -> str:
     return UNKNOWN if value is None else f"{value:04x}"
-
-
-def written_ahead(sequence: Sequence) -> Sequence:
-    """The sequence with its preload written by write cycles ahead of its own.
-
-    The transistor benches set the preload by .ic; the view has no such access,
-    so one write a word at the 50 MHz grid stands in for it.
-    """
-    writes = [Cycle("write", word, data) for word, data in sorted(sequence.preload.items())]
-    shift = len(writes) * schedule.PERIOD_NS
-    stop_ns = None if sequence.stop_ns is None else sequence.stop_ns + shift
-    extended = dataclasses.replace(sequence, cycles=writes + sequence.cycles, preload={},
-                                   q_checks=[k + len(writes) for k in sequence.q_checks],
-                                   q_read_checks=[k + len(writes) for k in sequence.q_read_checks],
-                                   idle_states={}, stop_ns=stop_ns)
-    for k in range(len(sequence.cycles)):
-        assert extended.memory_after(k + len(writes)) == sequence.memory_after(k)
-    return extended
 
 
 def sample_ns(sequence: Sequence, k: int) -> float:
@@ -101,8 +81,6 @@ def main(folder: Path) -> None:
         stale.unlink()
     for name, make in schedule.SEQUENCES.items():
         sequence = make()
-        if sequence.preload:
-            sequence = written_ahead(sequence)
         lines = [f"{round(time * 1000)} {text}" for time, text in records(sequence)]
         (folder / f"{name}.vec").write_text("\n".join(lines) + "\n")
 

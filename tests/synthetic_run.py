@@ -30,10 +30,11 @@ def short_sequence(slow_bits=None) -> Sequence:
 class Run:
     """Waveforms of an ideal macro following a sequence, with hooks to spoil it."""
 
-    def __init__(self, sequence, slow=None, extra_row=None, no_wl_end=None, early_release=None):
+    def __init__(self, sequence, slow=None, extra_row=None, no_wl_end=None, early_release=None,
+                 step_ns=STEP_NS):
         self.sequence = sequence
         self.slow = slow or {}              # cycle -> (bit, extra settling ns)
-        self.time = np.arange(0, sequence.end_ns() + STEP_NS / 2, STEP_NS)
+        self.time = np.arange(0, sequence.end_ns() + step_ns / 2, step_ns)
         self.vectors = {}
         self._build(extra_row, no_wl_end, early_release)
 
@@ -64,6 +65,7 @@ class Run:
         v["v(trip_b)"] = VDD * np.clip((TRIP + TRIP_WIDTH / 2 - v["v(trip_a)"]) / TRIP_WIDTH, 0, 1)
         v["i(vmacro)"] = zero.copy()
         v["v(xdut.wl_end)"] = zero.copy()
+        v["v(xdut.rbl1)"] = zero.copy()
         clock = zero.copy()
         for k in range(len(seq.cycles)):
             clock += self.pulse(seq.rise_ns(k), seq.fall_ns(k))
@@ -77,10 +79,9 @@ class Run:
         for w in range(WORDS):
             for b in range(BITS):
                 q = "q{0}_{1}".format(w, b) if w < Q_WORDS else f"xdut.xarray.q{w}_{b}"
-                stored = (seq.preload.get(w, 0) >> b) & 1
-                v[f"v({q})"] = zero + VDD * stored
-                v[f"v(xdut.xarray.b{w}_{b})"] = zero + VDD * (1 - stored)
-        self.memory = dict(seq.preload)
+                v[f"v({q})"] = zero.copy()
+                v[f"v(xdut.xarray.b{w}_{b})"] = zero + VDD
+        self.memory = {}
 
         for k, cycle in enumerate(seq.cycles):
             rise = seq.rise_ns(k)
@@ -93,6 +94,7 @@ class Run:
                     v["v(xdut.wl_end)"] += self.pulse(rise + WL_END, rise + WL_FALL)
                 v["i(vmacro)"] -= WRITE_CURRENT * self.pulse(rise + 1, rise + 2, 0, 1)
                 release = rise + (WL_RISE + 0.5 if early_release == k else BL_OFF)
+                v["v(xdut.rbl1)"] += self.pulse(rise + BL_ON, rise + BL_OFF)
                 for b in range(BITS):
                     bit = (cycle.data >> b) & 1
                     if bit:

@@ -7,17 +7,17 @@ import pytest
 
 from measure import macro, schedule
 from measure.macro import MeasureError, Signals
-from measure.schedule import Sequence, checkerboard
-from synthetic_run import (CELL_RAMP, CELL_START, EDGE, TRIP, VDD, VT, WL_FALL, WRITE_CURRENT, Run,
-                           short_sequence)
+from measure.schedule import MASK, Cycle, Sequence, checkerboard
+from synthetic_run import (BL_OFF, CELL_RAMP, CELL_START, EDGE, TRIP, VDD, VT, WL_FALL,
+                           WRITE_CURRENT, Run, short_sequence)
 
 # word line falls through VDD/2 half an edge after it starts to fall
 WL_HALF = WL_FALL + EDGE / 2
 
 
 def filled(sequence):
-    """The same sequence with every word already written, so each write is steady."""
-    sequence.preload = {w: 0 for w in range(16)}
+    """The same sequence with every write counted in the energy row."""
+    sequence.energy_cycles = [k for k, c in enumerate(sequence.cycles) if c.op == "write"]
     return sequence
 
 
@@ -29,8 +29,8 @@ def figures(run):
 def test_clean_run_known_answers():
     found, notes = figures(Run(filled(short_sequence())))
     assert notes == []
-    # 2 reads of 16 bits, then the Q of words 0 to 14 after the fill
-    assert found["bits_compared"] == 32 + 15 * 16
+    # 2 reads of 16 bits, then the Q of the two written words after the writes
+    assert found["bits_compared"] == 32 + 2 * 16
     assert found["bits_ok"] == found["bits_compared"]
     assert found["row_faults"] == 0
     assert found["backstop_writes"] == 0
@@ -114,9 +114,9 @@ def with_read_check(sequence):
 def test_q_after_reads_known_answer():
     found, notes = figures(Run(filled(with_read_check(short_sequence()))))
     assert notes == []
-    assert found["q_after_read_compared"] == 15 * 16
-    assert found["q_after_read_ok"] == 15 * 16
-    assert found["bits_compared"] == 32 + 15 * 16
+    assert found["q_after_read_compared"] == 2 * 16
+    assert found["q_after_read_ok"] == 2 * 16
+    assert found["bits_compared"] == 32 + 2 * 16
 
 
 def test_q_lost_in_a_read_pass_misses_only_there():
@@ -125,7 +125,7 @@ def test_q_lost_in_a_read_pass_misses_only_there():
     q = run.vectors["v(q3_0)"]
     q[run.time > run.sequence.rise_ns(4) + 3] = 0.0
     found = figures(run)[0]
-    assert found["q_after_read_ok"] == 15 * 16 - 1
+    assert found["q_after_read_ok"] == 2 * 16 - 1
     assert found["bits_ok"] == found["bits_compared"]
 
 
@@ -146,37 +146,60 @@ def test_no_read_checks_print_no_read_figure():
 # First write after power-up
 # ------------------------------------------------------------------------------
 
+def first_write_sequence():
+    """A write after one short low phase from the ramp, its read-back, and one more write."""
+    cycles = [Cycle("write", 0, checkerboard(0), low_ns=schedule.LOW_MIN_NS), Cycle("read", 0),
+              Cycle("write", 15, checkerboard(15))]
+    return Sequence("first_write", cycles, ramp=True, q_checks=[0], q_read_checks=[1],
+                    first_write=0)
+
+
 def test_first_write_known_answers():
-    sequence = schedule.first_write()
-    found, notes = figures(Run(sequence))
+    found, notes = figures(Run(first_write_sequence()))
     assert notes == []
     # DOUT of the one read, and Q of word 0 after its write
     assert found["bits_compared"] == 2 * 16
     assert found["bits_ok"] == 2 * 16
+    assert found["first_write_bits_ok"] == 2 * 16
     assert found["q_after_read_ok"] == 16
     assert found["replica_preset_ok"] == 1
     assert found["backstop_writes"] == 0
-    assert found["write_slack_ns"] == pytest.approx(WL_HALF - (CELL_START + 0.9 * CELL_RAMP),
-                                                    abs=0.02)
+    assert found["first_write_slack_ns"] == pytest.approx(
+        WL_HALF - (CELL_START + 0.9 * CELL_RAMP), abs=0.02)
     # read access from the read's own rising edge, 5 ns earlier than a uniform clock
     assert found["read_access_ns"] == pytest.approx(3 + 0.45 - EDGE / 2, abs=0.01)
 
 
-def test_first_write_slow_cell_sets_slack():
-    found = figures(Run(schedule.first_write(), slow={0: (1, 2.0)}))[0]
+@pytest.mark.parametrize("slow", [{0: (1, 2.0), 2: (2, 1.0)}, {0: (1, 1.0), 2: (2, 2.0)}])
+def test_first_write_slack_is_that_write_alone(slow):
+    found = figures(Run(first_write_sequence(), slow=slow))[0]
+    assert found["first_write_slack_ns"] == pytest.approx(
+        WL_HALF - (CELL_START + 0.9 * (CELL_RAMP + slow[0][1])), abs=0.02)
     assert found["write_slack_ns"] == pytest.approx(
         WL_HALF - (CELL_START + 0.9 * (CELL_RAMP + 2.0)), abs=0.02)
 
 
 def test_first_write_ended_by_the_clock_withholds_slack():
-    found, notes = figures(Run(schedule.first_write(), no_wl_end=0))
+    found, notes = figures(Run(first_write_sequence(), no_wl_end=0))
     assert found["backstop_writes"] == 1
+    assert "first_write_slack_ns" not in found
     assert "write_slack_ns" not in found
     assert any("CLK falling" in note for note in notes)
+    # a later write ended by the clock withholds the whole row, not the first write's
+    found = figures(Run(first_write_sequence(), no_wl_end=2))[0]
+    assert "write_slack_ns" not in found
+    assert "first_write_slack_ns" in found
+
+
+def test_first_write_wrong_read_back_counts():
+    run = Run(first_write_sequence())
+    run.vectors["v(dout3)"][:] = VDD - run.vectors["v(dout3)"]
+    found = figures(run)[0]
+    assert found["first_write_bits_ok"] == 2 * 16 - 1
 
 
 def test_first_write_replica_not_preset_is_flagged():
-    run = Run(schedule.first_write())
+    run = Run(first_write_sequence())
     run.vectors["v(xdut.r1q)"][:] = 0.0
     assert figures(run)[0]["replica_preset_ok"] == 0
     del run.vectors["v(xdut.r0q)"]
@@ -185,47 +208,104 @@ def test_first_write_replica_not_preset_is_flagged():
 
 
 def test_first_write_on_a_uniform_clock_fails():
-    run = Run(schedule.first_write())
-    uniform = Sequence("first_write", [schedule.Cycle(c.op, c.word, c.data)
-                                       for c in run.sequence.cycles], ramp=True)
+    run = Run(first_write_sequence())
+    uniform = Sequence("first_write", [Cycle(c.op, c.word, c.data) for c in run.sequence.cycles],
+                       ramp=True, first_write=0)
     with pytest.raises(MeasureError):
         macro.access_figures(uniform, Signals(run.vectors))
+
+
+def test_first_write_without_a_read_back_fails():
+    sequence = first_write_sequence()
+    sequence.cycles[1] = Cycle("read", 15)
+    with pytest.raises(MeasureError):
+        figures(Run(sequence))
+
+
+# ------------------------------------------------------------------------------
+# Replica bitline at the edge after a write
+# ------------------------------------------------------------------------------
+
+def test_replica_bitline_margin_known_answer():
+    found = figures(Run(short_sequence()))[0]
+    assert found["rbl_below_vt_at_clk_v"] == pytest.approx(VT, abs=1e-9)
+
+
+@pytest.mark.parametrize("cycles", [(2, 3), (3, 2)])
+def test_replica_bitline_margin_takes_the_highest_edge_in_either_order(cycles):
+    run = Run(short_sequence())
+    sequence = run.sequence
+    line = run.vectors["v(xdut.rbl1)"]
+    for k, height in zip(cycles, (0.3, 1.0)):
+        at = np.searchsorted(run.time, sequence.rise_ns(k) + EDGE / 2)
+        line[at - 30:at + 30] = height
+    # cycles 2 and 3 follow writes, so both edges count
+    assert figures(run)[0]["rbl_below_vt_at_clk_v"] == pytest.approx(VT - 1.0, abs=1e-6)
+
+
+def test_replica_bitline_after_a_read_is_not_counted():
+    run = Run(short_sequence())
+    line = run.vectors["v(xdut.rbl1)"]
+    # cycle 4 follows a read
+    at = np.searchsorted(run.time, run.sequence.rise_ns(4) + EDGE / 2)
+    line[at - 30:at + 30] = VDD
+    assert figures(run)[0]["rbl_below_vt_at_clk_v"] == pytest.approx(VT, abs=1e-9)
+    del run.vectors["v(xdut.rbl1)"]
+    with pytest.raises(MeasureError):
+        figures(run)
 
 
 # ------------------------------------------------------------------------------
 # Disturb
 # ------------------------------------------------------------------------------
 
-def disturb_run(preload=None):
-    preload = preload or {w: checkerboard(w) for w in range(16)}
-    cycles = [schedule.Cycle("idle"), schedule.Cycle("read", 14), schedule.Cycle("read", 13)]
-    sequence = Sequence("disturb", cycles, ramp=False, preload=preload)
-    return sequence, Run(sequence)
+def disturb_sequence():
+    """Every word written, then two toggling writes to word 15, each before a read."""
+    cycles = [Cycle("write", w, checkerboard(w)) for w in range(16)]
+    cycles += [Cycle("write", 15, MASK), Cycle("read", 14), Cycle("write", 15, 0), Cycle("read", 13)]
+    return Sequence("disturb", cycles, ramp=False, disturb_from=16)
+
+
+DISTURB_START = disturb_sequence().rise_ns(16)
+
+
+def disturb_run():
+    sequence = disturb_sequence()
+    return sequence, Run(sequence, step_ns=0.05)
 
 
 def disturb_figures(sequence, run):
-    return macro.disturb_figures(sequence, Signals(run.vectors))[0]
+    return figures(run)[0]
 
 
-def bump(run, node, height, start_ns=30.0, width_ns=0.2):
+def bump(run, node, height, start_ns=DISTURB_START + 30.0, width_ns=0.2):
     vector = run.vectors[node]
     inside = (run.time >= start_ns) & (run.time < start_ns + width_ns)
     vector[inside] = np.maximum(vector[inside], height)
 
 
 def test_disturb_counts_each_bit_that_leaves_its_band():
-    sequence, run = disturb_run({w: 0 for w in range(16)})
+    sequence, run = disturb_run()
     found = disturb_figures(sequence, run)
-    assert found["bits_held"] == 240
-    bump(run, "v(q2_7)", 0.5)          # 0.5 V is outside 10% of a 0
-    assert disturb_figures(sequence, run)["bits_held"] == 239
+    assert found["disturb_bits_held"] == 240
+    dip = run.vectors["v(q2_7)"]       # q2_7 holds 1; 2.8 V is below 90% of VDD
+    dip[(run.time > DISTURB_START + 50) & (run.time < DISTURB_START + 50.3)] = 2.8
+    bump(run, "v(q2_0)", 0.5)          # q2_0 holds 0; 0.5 V is outside 10% of a 0
+    assert disturb_figures(sequence, run)["disturb_bits_held"] == 238
+
+
+def test_disturb_window_starts_at_the_first_disturbing_cycle():
+    sequence, run = disturb_run()
+    # a bump during the fill, before the disturb part, is not a disturb
+    bump(run, "v(q2_0)", 0.5, start_ns=DISTURB_START - 2.0, width_ns=0.5)
+    assert disturb_figures(sequence, run)["disturb_bits_held"] == 240
 
 
 def test_disturb_reads_of_opposite_words_match():
     sequence, run = disturb_run()
     found = disturb_figures(sequence, run)
-    assert found["dout_compared"] == 2 * 16
-    assert found["dout_matched"] == 2 * 16
+    assert found["bits_compared"] == 2 * 16
+    assert found["bits_matched"] == 2 * 16
     assert found["row_faults"] == 0
 
 
@@ -242,15 +322,15 @@ def test_node_a_known_answer():
 @pytest.mark.parametrize("heights", [(0.3, 0.5), (0.5, 0.3)])
 def test_node_a_takes_the_highest_in_either_order(heights):
     sequence, run = disturb_run()
-    bump(run, "v(xdut.xarray.a0_0)", heights[0], start_ns=25.0)
-    bump(run, "v(xdut.xarray.a13_15)", heights[1], start_ns=45.0)
+    bump(run, "v(xdut.xarray.a0_0)", heights[0], start_ns=DISTURB_START + 5.0)
+    bump(run, "v(xdut.xarray.a13_15)", heights[1], start_ns=DISTURB_START + 45.0)
     assert disturb_figures(sequence, run)["node_a_max_v"] == pytest.approx(0.5, abs=1e-6)
 
 
 def test_node_a_of_a_stored_one_is_not_watched():
     sequence, run = disturb_run()
     # a2_1 holds 1 and sits at VDD, a2_0 holds 0
-    assert run.vectors["v(xdut.xarray.a2_1)"].min() == VDD
+    assert run.vectors["v(xdut.xarray.a2_1)"][-1] == VDD
     assert disturb_figures(sequence, run)["node_a_max_v"] == pytest.approx(0.0, abs=1e-9)
     del run.vectors["v(xdut.xarray.a2_1)"]
     assert disturb_figures(sequence, run)["node_a_max_v"] == pytest.approx(0.0, abs=1e-9)
@@ -285,22 +365,11 @@ def test_disturb_garbled_node_a_fails():
         disturb_figures(sequence, run)
 
 
-def test_disturb_without_a_preload_fails():
+def test_disturb_before_every_word_is_written_fails():
     sequence, run = disturb_run()
-    del sequence.preload[7]
+    sequence.cycles[7] = Cycle("idle")
     with pytest.raises(MeasureError):
         disturb_figures(sequence, run)
-
-
-def test_retention_current_known_answer():
-    sequence = Sequence("retention", [], ramp=False, stop_ns=100_000.0)
-    time = np.linspace(0, 100e-6, 2001)
-    current = np.where(time > 85e-6, -200e-9, -5e-6)
-    found = macro.retention_figures(sequence, Signals({"time": time, "i(vmacro)": current}))[0]
-    assert found["idle_current_na"] == pytest.approx(200, rel=1e-3)
-    with pytest.raises(MeasureError):
-        macro.retention_figures(sequence, Signals({"time": time[:1000],
-                                                   "i(vmacro)": current[:1000]}))
 
 
 def test_first_fill_energy_is_kept_apart():
@@ -353,14 +422,16 @@ def test_reads_before_a_steady_write_are_left_out():
     assert "write_energy_pj" not in found
 
 
-def test_read_energy_only_after_the_second_fill():
+def test_read_energy_only_after_the_energy_writes():
     sequence = Sequence("two_fills", [schedule.Cycle("idle"),
                                       *[schedule.Cycle("write", w, 0) for w in range(16)],
                                       schedule.Cycle("read", 2),
                                       schedule.Cycle("write", 5, 0x0F0F),
-                                      schedule.Cycle("read", 5)], ramp=False)
+                                      schedule.Cycle("read", 5)], ramp=False, energy_cycles=[18])
     run = with_read_current(Run(sequence), {17: 6.0, 19: 1.5})
     assert figures(run)[0]["read_energy_pj"] == pytest.approx(VDD * 1.5, rel=0.02)
+    sequence.energy_cycles = []
+    assert "read_energy_pj" not in figures(run)[0]
 
 
 def test_read_energy_garbled_or_missing_current_fails():
@@ -379,12 +450,12 @@ def test_read_energy_garbled_or_missing_current_fails():
 # Idle states
 # ------------------------------------------------------------------------------
 
-IDLE_NA = {"idle_high_after_write_na": 120.0, "idle_low_after_read_na": 35.0,
-           "idle_high_after_read_na": 410.0}
+IDLE_NA = {"idle_high_after_write_na": 120.0, "idle_current_na": 75.0,
+           "idle_low_after_read_na": 35.0, "idle_high_after_read_na": 410.0}
 
 
 def idle_run(sequence, currents):
-    """Clock and supply current of an idle_states run, with a set current in each window."""
+    """Clock and supply current of a retention run, with a set current in each window."""
     points = sorted({0.0, sequence.end_ns()}
                     | {t for end, _ in sequence.idle_states.values()
                        for t in (end - 10_000.0 - 1, end - 10_000.0, end - 1, end)})
@@ -392,7 +463,6 @@ def idle_run(sequence, currents):
     clock = np.zeros_like(time)
     for k in range(len(sequence.cycles)):
         clock[(time >= sequence.rise_ns(k)) & (time < sequence.fall_ns(k))] = VDD
-    clock[time >= sequence.rise_ns(len(sequence.cycles) - 1)] = VDD
     current = np.full_like(time, 5e-6)
     for name, (end, _) in sequence.idle_states.items():
         current[(time >= end - 10_000.0) & (time <= end)] = currents[name] * 1e-9
@@ -401,14 +471,14 @@ def idle_run(sequence, currents):
 
 
 def test_idle_states_known_answer():
-    sequence = schedule.idle_states()
+    sequence = schedule.retention()
     found = macro.idle_figures(sequence, Signals(idle_run(sequence, IDLE_NA)))[0]
     for name, value in IDLE_NA.items():
         assert found[name] == pytest.approx(value, rel=0.02)
 
 
 def test_idle_states_follow_their_own_windows():
-    sequence = schedule.idle_states()
+    sequence = schedule.retention()
     swapped = dict(zip(IDLE_NA, reversed(list(IDLE_NA.values()))))
     found = macro.idle_figures(sequence, Signals(idle_run(sequence, swapped)))[0]
     for name, value in swapped.items():
@@ -416,7 +486,7 @@ def test_idle_states_follow_their_own_windows():
 
 
 def test_idle_state_with_the_clock_moving_fails():
-    sequence = schedule.idle_states()
+    sequence = schedule.retention()
     vectors = idle_run(sequence, IDLE_NA)
     end, _ = sequence.idle_states["idle_low_after_read_na"]
     time = vectors["time"] * 1e9
@@ -426,7 +496,7 @@ def test_idle_state_with_the_clock_moving_fails():
 
 
 def test_idle_states_garbled_current_fails():
-    sequence = schedule.idle_states()
+    sequence = schedule.retention()
     vectors = idle_run(sequence, IDLE_NA)
     vectors["i(vmacro)"][-5] = np.inf
     with pytest.raises(MeasureError):
@@ -434,7 +504,7 @@ def test_idle_states_garbled_current_fails():
 
 
 def test_idle_states_short_run_or_missing_current_fails():
-    sequence = schedule.idle_states()
+    sequence = schedule.retention()
     vectors = idle_run(sequence, IDLE_NA)
     keep = vectors["time"] * 1e9 < sequence.end_ns() - 20_000
     short = {name: value[keep] for name, value in vectors.items()}
@@ -450,26 +520,82 @@ def test_idle_states_short_run_or_missing_current_fails():
 # ------------------------------------------------------------------------------
 
 def test_powerup_margin_known_answer():
-    found = figures(Run(schedule.first_write()))[0]
+    found = figures(Run(first_write_sequence()))[0]
     assert found["powerup_wl_below_vt_v"] == pytest.approx(VT, abs=1e-9)
 
 
 @pytest.mark.parametrize("words", [(2, 9), (9, 2)])
 def test_powerup_margin_takes_the_highest_line_in_either_order(words):
-    run = Run(schedule.first_write())
+    run = Run(first_write_sequence())
     sequence = run.sequence
     for word, height in zip(words, (0.4, 1.5)):
         line = run.vectors[f"v(xdut.wwl{word})"]
         line += run.pulse(1.0, 3.0, 0.0, height)
     assert figures(run)[0]["powerup_wl_below_vt_v"] == pytest.approx(VT - 1.5, abs=1e-6)
     # a pulse after the first rising edge belongs to a cycle, not to the ramp
-    late = Run(schedule.first_write())
+    late = Run(first_write_sequence())
     late.vectors["v(xdut.wwl5)"] += late.pulse(sequence.rise_ns(0) + 12.0, sequence.rise_ns(0) + 13.0)
     assert figures(late)[0]["powerup_wl_below_vt_v"] == pytest.approx(VT, abs=1e-9)
 
 
 def test_powerup_margin_missing_line_fails():
-    run = Run(schedule.first_write())
+    run = Run(first_write_sequence())
     del run.vectors["v(xdut.wwl7)"]
     with pytest.raises(MeasureError):
         figures(run)
+
+
+# ------------------------------------------------------------------------------
+# Clock held high after a write
+# ------------------------------------------------------------------------------
+
+def held_high_run(sequence, bitline_ends=None):
+    """A write whose bitlines fall BL_OFF after CLK rising, or at the given time."""
+    time = np.linspace(0, sequence.end_ns(), 40001)
+    rise = sequence.rise_ns(0)
+    clock = np.where(time >= rise, VDD, 0.0)
+    vectors = {"time": time * 1e-9, "v(clk)": clock, "v(vdd)": np.full_like(time, VDD),
+               "v(xdut.wl_end)": np.where((time > rise + 5) & (time < rise + 6), VDD, 0.0)}
+    for b in range(16):
+        vectors[f"v(xdut.bl{b})"] = np.where((time > rise + 1) & (time < rise + BL_OFF), VDD, 0.0)
+    vectors["v(xdut.rbl1)"] = vectors["v(xdut.bl0)"].copy()
+    for name, end in (bitline_ends or {}).items():
+        vectors[name] = np.where((time > rise + 1) & (time < end), VDD, 0.0)
+    return vectors
+
+
+def test_held_high_known_answer():
+    sequence = schedule.held_high()
+    found, notes = macro.held_high_figures(sequence, Signals(held_high_run(sequence)))
+    assert notes == []
+    assert found["bitline_max_v"] == pytest.approx(0.0, abs=1e-9)
+    assert found["write_ended_by_wl_end"] == 1
+
+
+@pytest.mark.parametrize("name", ["v(xdut.bl9)", "v(xdut.rbl1)"])
+def test_held_high_bitline_left_up_is_seen(name):
+    sequence = schedule.held_high()
+    end = sequence.end_ns()
+    vectors = held_high_run(sequence, {name: end + 1})
+    assert macro.held_high_figures(sequence, Signals(vectors))[0]["bitline_max_v"] == VDD
+    # a bitline that falls before the window is not
+    vectors = held_high_run(sequence, {name: end - schedule.HELD_WINDOW_NS - 5})
+    assert macro.held_high_figures(sequence, Signals(vectors))[0]["bitline_max_v"] == 0.0
+
+
+def test_held_high_clock_falling_or_short_run_fails():
+    sequence = schedule.held_high()
+    vectors = held_high_run(sequence)
+    time = vectors["time"] * 1e9
+    vectors["v(clk)"][time > sequence.end_ns() - 50] = 0.0
+    with pytest.raises(MeasureError):
+        macro.held_high_figures(sequence, Signals(vectors))
+    vectors = held_high_run(sequence)
+    keep = vectors["time"] * 1e9 < sequence.end_ns() - 20
+    with pytest.raises(MeasureError):
+        macro.held_high_figures(sequence, Signals({k: v[keep] for k, v in vectors.items()}))
+    vectors = held_high_run(sequence)
+    del vectors["v(xdut.bl3)"]
+    with pytest.raises(MeasureError):
+        macro.held_high_figures(sequence, Signals(vectors))
+

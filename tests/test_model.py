@@ -8,10 +8,11 @@ import numpy as np
 import pytest
 
 from model import cell as cellmodel
+from model import bench
 from model.bench import error_pct, write_time_error
 from model.chain import Chain, pulse
 from model.devices import Mos, fit, nmos_current, pmos_current
-from model.mismatch import Spread, fail_probability, spread, window
+from model.mismatch import Spread, fail_probability, margin, sigmas_bound, spread, window
 from model.ripple import supply
 from model.spice import (Corner, SimulationError, device_sizes, figures, mismatch_header, need,
                          read_table)
@@ -148,14 +149,56 @@ def test_error_is_signed_and_the_row_takes_the_larger_magnitude():
         error_pct(1.0, 0.0)
 
 
-def test_fail_probability_is_the_normal_tail():
-    passed = Spread(mean=1.7, sigma=0.06, samples=100, normal_p=0.5)
-    trip = Spread(mean=1.4, sigma=0.08, samples=100, normal_p=0.5)
-    # margin 0.3 V over sigma 0.1 V is 3 sigma
-    assert fail_probability(passed, trip) == pytest.approx(1.3499e-3, rel=1e-3)
+def test_fail_probability_tends_to_the_normal_tail():
+    # margin 0.3 V over sigma 0.1 V is 3 sigma; with endless samples the tail is Q(3)
+    many = 10**8
+    passed = Spread(mean=1.7, sigma=0.06, samples=many, normal_p=0.5)
+    trip = Spread(mean=1.4, sigma=0.08, samples=many, normal_p=0.5)
+    assert fail_probability(margin(passed, trip)) == pytest.approx(1.3499e-3, rel=1e-3)
     assert window(passed, trip, sigmas=2.0) == pytest.approx(0.1)
-    swapped = Spread(mean=1.4, sigma=0.06, samples=100, normal_p=0.5)
-    assert fail_probability(swapped, Spread(1.7, 0.08, 100, 0.5)) == pytest.approx(1 - 1.3499e-3, rel=1e-4)
+    swapped = margin(Spread(1.4, 0.06, many, 0.5), Spread(1.7, 0.08, many, 0.5))
+    assert fail_probability(swapped) == pytest.approx(1 - 1.3499e-3, rel=1e-4)
+
+
+def test_few_samples_give_a_wider_tail_and_a_lower_bound():
+    few = margin(Spread(1.7, 0.06, 100, 0.5), Spread(1.4, 0.08, 100, 0.5))
+    assert few.sigmas == pytest.approx(3.0)
+    assert fail_probability(few) > 1.3499e-3
+    assert sigmas_bound(few) < few.sigmas
+
+
+def test_pulse_spread_adds_only_to_the_sigma():
+    passed, trip = Spread(1.7, 0.06, 100, 0.5), Spread(1.4, 0.08, 100, 0.5)
+    alone = margin(passed, trip)
+    widened = margin(passed, trip, Spread(0.0, 0.05, 100, 0.5))
+    assert widened.mean == pytest.approx(alone.mean)
+    assert widened.sigma == pytest.approx(np.sqrt(0.06**2 + 0.08**2 + 0.05**2))
+    assert widened.mean_error == pytest.approx(alone.mean_error)
+
+
+def test_margin_bound_holds_at_its_confidence():
+    rng = np.random.default_rng(5)
+    true_sigmas = 0.5 / np.hypot(0.006, 0.012)
+    held = 0
+    trials = 400
+    for _ in range(trials):
+        passed = spread(rng.normal(1.7, 0.006, 100))
+        trip = spread(rng.normal(1.2, 0.012, 100))
+        held += sigmas_bound(margin(passed, trip)) <= true_sigmas
+    assert held / trials >= 0.95
+
+
+def test_printed_probability_is_not_the_floor():
+    # the spreads of the fast and the slow corners, margins of about 86 and 43 sigmas
+    for node_a, trip_v in ((2.69, 1.49), (1.69, 1.20)):
+        trips = Spread(trip_v, 0.0125, 100, 0.5)
+        early = Spread(node_a - 0.05, 0.0063, 100, 0.5)
+        late = Spread(node_a, 0.0061, 100, 0.5)
+        tripped = Spread(0.6, 0.01, 100, 0.5)
+        found = bench.mismatch_figures(trips, early, late, 0.06, tripped)
+        assert found["write_fail_per_bit"] != bench.PROBABILITY_FLOOR
+        assert bench.PROBABILITY_FLOOR < found["write_fail_per_bit"] < 1e-6
+        assert found["write_margin_sigmas_lower_bound"] < found["write_margin_sigmas"]
 
 
 def test_spread_needs_enough_finite_samples():
@@ -179,6 +222,51 @@ def test_ripple_supply_is_a_sine():
 # ------------------------------------------------------------------------------
 # Simulation results
 # ------------------------------------------------------------------------------
+
+def test_write_one_waveforms_put_the_crossing_at_the_lead(tmp_path):
+    time_ns = np.linspace(0.0, 40.0, 4001)
+    word_line = 3.3 * np.clip((time_ns - 21.0) / 0.5 + 0.5, 0.0, 1.0)
+    bitline = 3.3 * np.clip((time_ns - 20.4) / 0.6, 0.0, 1.0)
+    rows = ["time v(wwl0) v(xcol1.bl)"] + [f"{t * 1e-9:.6e} {w:.6f} {b:.6f}"
+                                             for t, w, b in zip(time_ns, word_line, bitline)]
+    (tmp_path / "write_one.dat").write_text("\n".join(rows) + "\n")
+    (wl_time, wl), (bl_time, bl) = bench.write_one_waveforms(tmp_path, 3.3, 3.0)
+    for times in (wl_time, bl_time):
+        assert times[0] == 0.0 and times[-1] == pytest.approx(bench.LEAD_NS + 3.0)
+        assert times.size < 10
+    assert np.interp(bench.LEAD_NS, wl_time, wl) == pytest.approx(1.65, abs=0.01)
+    assert np.interp(bench.LEAD_NS + 1.0, bl_time, bl) == pytest.approx(3.3)
+    (tmp_path / "write_one.dat").write_text("\n".join(rows[:200]) + "\n")
+    with pytest.raises(SimulationError):
+        bench.write_one_waveforms(tmp_path, 3.3, 3.0)
+
+
+def test_write_one_waveforms_hold_a_word_line_that_falls_early(tmp_path):
+    time_ns = np.linspace(0.0, 40.0, 4001)
+    word_line = 3.3 * np.clip(np.minimum((time_ns - 21.0) / 0.5 + 0.5, (22.5 - time_ns) / 0.5), 0.0, 1.0)
+    bitline = 3.3 * np.clip(np.minimum((time_ns - 20.4) / 0.6, (24.0 - time_ns) / 0.6), 0.0, 1.0)
+    rows = ["time v(wwl0) v(xcol1.bl)"] + [f"{t * 1e-9:.6e} {w:.6f} {b:.6f}"
+                                             for t, w, b in zip(time_ns, word_line, bitline)]
+    (tmp_path / "write_one.dat").write_text("\n".join(rows) + "\n")
+    (wl_time, wl), (bl_time, bl) = bench.write_one_waveforms(tmp_path, 3.3, 3.0)
+    assert np.interp(bench.LEAD_NS + 3.0, wl_time, wl) == pytest.approx(3.3, abs=0.04)
+    assert np.interp(bench.LEAD_NS + 3.0, bl_time, bl) == pytest.approx(3.3, abs=0.04)
+
+
+def test_thinned_waveform_stays_within_its_tolerance():
+    time_ns = np.linspace(0.0, 4.0, 401)
+    volts = 3.3 / (1.0 + np.exp(-(time_ns - 2.0) / 0.2))
+    kept_time, kept = bench.thinned(time_ns, volts, 0.001)
+    assert kept_time[0] == 0.0 and kept_time[-1] == 4.0
+    assert kept_time.size < 60
+    assert np.max(np.abs(np.interp(time_ns, kept_time, kept) - volts)) <= 0.001
+
+
+def test_crossing_interpolates_and_misses():
+    time_ns = np.array([0.0, 1.0, 2.0])
+    assert bench.crossing(time_ns, np.array([0.0, 1.0, 2.0]), 1.5) == pytest.approx(1.5)
+    assert np.isnan(bench.crossing(time_ns, np.array([0.0, 0.5, 1.0]), 1.5))
+
 
 def test_figures_and_missing_figures():
     found = figures("x = 1.5\nnoise\ny = 2e-3\ny = 4e-3\nz = nan-ish\n")

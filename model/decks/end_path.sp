@@ -15,12 +15,19 @@ vss     vss     0 0
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* CLK rises at 2 and 22 ns. wl_end stands in for the guard delay's output: it
-* rises 7 ns after each rising edge and returns 2 ns later, 1 ns before CLK
-* falls. It comes this late so that a slow word line has risen fully first.
+* CLK rises at 2 ns. wl_end stands in for the guard delay's output: it rises
+* 7 ns after the rising edge and returns 2 ns later, 1 ns before CLK falls.
+* It comes this late so that a slow word line has risen fully first.
+*
+* One write is enough. CLK is low in the operating point, so the latches
+* follow their inputs, the end latch is precharged and the replicas are
+* cleared, and the cells are set to hold 0 below, as a write leaves them. At
+* tt the three figures were within 4 ps of those of a second write. Left to
+* the operating point, the cells' state depends on how it is found, and the
+* edge came out 10 ps longer after a transient operating point.
 
-vin_clk  clk_in  0 pwl(0 0 2n 0 2.2n {vdd} 12n {vdd} 12.2n 0 22n 0 22.2n {vdd} 32n {vdd} 32.2n 0)
-vin_end  end_in  0 pwl(0 0 9n 0 9.2n {vdd} 11n {vdd} 11.2n 0 29n 0 29.2n {vdd} 31n {vdd} 31.2n 0)
+vin_clk  clk_in  0 pwl(0 0 2n 0 2.2n {vdd} 12n {vdd} 12.2n 0)
+vin_end  end_in  0 pwl(0 0 9n 0 9.2n {vdd} 11n {vdd} 11.2n 0)
 vin_en   en_in   0 {vdd}
 vin_low  low_in  0 0
 
@@ -76,12 +83,24 @@ xw13 vss wwl0 vss vdd vss wq13 wa13 wb13 vdd vss bitcell
 xw14 vss wwl0 vss vdd vss wq14 wa14 wb14 vdd vss bitcell
 xw15 vss wwl0 vss vdd vss wq15 wa15 wb15 vdd vss bitcell
 
+.ic v(wq0)=0  v(wa0)=0  v(wb0)={vdd}  v(wq1)=0  v(wa1)=0  v(wb1)={vdd}
+.ic v(wq2)=0  v(wa2)=0  v(wb2)={vdd}  v(wq3)=0  v(wa3)=0  v(wb3)={vdd}
+.ic v(wq4)=0  v(wa4)=0  v(wb4)={vdd}  v(wq5)=0  v(wa5)=0  v(wb5)={vdd}
+.ic v(wq6)=0  v(wa6)=0  v(wb6)={vdd}  v(wq7)=0  v(wa7)=0  v(wb7)={vdd}
+.ic v(wq8)=0  v(wa8)=0  v(wb8)={vdd}  v(wq9)=0  v(wa9)=0  v(wb9)={vdd}
+.ic v(wq10)=0 v(wa10)=0 v(wb10)={vdd} v(wq11)=0 v(wa11)=0 v(wb11)={vdd}
+.ic v(wq12)=0 v(wa12)=0 v(wb12)={vdd} v(wq13)=0 v(wa13)=0 v(wb13)={vdd}
+.ic v(wq14)=0 v(wa14)=0 v(wb14)={vdd} v(wq15)=0 v(wa15)=0 v(wb15)={vdd}
+
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
 
-.option itl1=500 abstol=1e-10 vntol=1e-4
-.tran 20p 40n
+* The step is held by the truncation error (trtol=1) and may reach 100 ps
+* between edges. Against a 20 ps maximum step this moved the three figures
+* by under 1 ps at tt.
+.option itl1=500 abstol=1e-10 vntol=1e-4 trtol=1
+.tran 20p 12n 0 100p
 
 .control
 set num_threads=1
@@ -94,13 +113,12 @@ let vhalf = 0.5*vsup
 let vlow  = 0.1*vsup
 let vhigh = 0.9*vsup
 
-* second write, after the first has set every latch
-meas tran wl_rise  when v(wwl0)=$&vhalf rise=2
-meas tran rwl_rise when v(rwwl)=$&vhalf rise=2
-meas tran wl_10    when v(wwl0)=$&vlow  rise=2
-meas tran wl_90    when v(wwl0)=$&vhigh rise=2
-meas tran end_rise when v(wl_end)=$&vhalf rise=2
-meas tran wl_fall  when v(wwl0)=$&vhalf fall=2
+meas tran wl_rise  when v(wwl0)=$&vhalf rise=1
+meas tran rwl_rise when v(rwwl)=$&vhalf rise=1
+meas tran wl_10    when v(wwl0)=$&vlow  rise=1
+meas tran wl_90    when v(wwl0)=$&vhigh rise=1
+meas tran end_rise when v(wl_end)=$&vhalf rise=1
+meas tran wl_fall  when v(wwl0)=$&vhalf fall=1
 let edge_ns   = (wl_90 - wl_10)*1e9
 let return_ns = (wl_fall - end_rise)*1e9
 let lag_ns    = (rwl_rise - wl_rise)*1e9

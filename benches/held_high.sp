@@ -1,6 +1,6 @@
-first_write bench: a write after one short clock-low phase from power-up
+held_high bench: a write with the clock then held high
 * ==============================================================================
-* first_write.sp    a write after one short clock-low phase from power-up
+* held_high.sp      a write with the clock then held high
 * ==============================================================================
 * Typed out by make_benches.py from measure/schedule.py; edit those, not this file.
 
@@ -17,51 +17,51 @@ vbench vbench 0 pwl(0 0 8n {vdd})
 * ------------------------------------------------------------------------------
 * Inputs through bench inverter pairs
 * ------------------------------------------------------------------------------
-vin_clk clk_in 0 pwl(0n 0 8n {vdd} 10n {vdd} 10.2n 0 15n 0 15.2n {vdd} 25n {vdd} 25.2n 0 35n 0 35.2n {vdd} 45n {vdd} 45.2n 0 55n 0 55.2n {vdd} 65n {vdd} 65.2n 0)
+vin_clk clk_in 0 pwl(0n 0 8n {vdd} 10n {vdd} 10.2n 0 20n 0 20.2n {vdd})
 xin_clk clk_in clk vbench 0 input_buffer
-vin_en en_in 0 pwl(0n 0 10n 0 10.2n {vdd})
+vin_en en_in 0 pwl(0n 0 10n 0 10.2n {vdd} 30n {vdd} 30.2n 0)
 xin_en en_in en vbench 0 input_buffer
-vin_we we_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0 45n 0 45.2n {vdd})
+vin_we we_in 0 pwl(0n 0 10n 0 10.2n {vdd} 30n {vdd} 30.2n 0)
 xin_we we_in we vbench 0 input_buffer
-vin_a0 a0_in 0 pwl(0n 0 45n 0 45.2n {vdd})
+vin_a0 a0_in 0 pwl(0n 0)
 xin_a0 a0_in a0 vbench 0 input_buffer
-vin_a1 a1_in 0 pwl(0n 0 45n 0 45.2n {vdd})
+vin_a1 a1_in 0 pwl(0n 0)
 xin_a1 a1_in a1 vbench 0 input_buffer
-vin_a2 a2_in 0 pwl(0n 0 45n 0 45.2n {vdd})
+vin_a2 a2_in 0 pwl(0n 0)
 xin_a2 a2_in a2 vbench 0 input_buffer
-vin_a3 a3_in 0 pwl(0n 0 45n 0 45.2n {vdd})
+vin_a3 a3_in 0 pwl(0n 0)
 xin_a3 a3_in a3 vbench 0 input_buffer
-vin_d0 d0_in 0 pwl(0n 0 45n 0 45.2n {vdd})
+vin_d0 d0_in 0 pwl(0n 0)
 xin_d0 d0_in d0 vbench 0 input_buffer
-vin_d1 d1_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0)
+vin_d1 d1_in 0 pwl(0n 0 10n 0 10.2n {vdd} 30n {vdd} 30.2n 0)
 xin_d1 d1_in d1 vbench 0 input_buffer
-vin_d2 d2_in 0 pwl(0n 0 45n 0 45.2n {vdd})
+vin_d2 d2_in 0 pwl(0n 0)
 xin_d2 d2_in d2 vbench 0 input_buffer
-vin_d3 d3_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0)
+vin_d3 d3_in 0 pwl(0n 0 10n 0 10.2n {vdd} 30n {vdd} 30.2n 0)
 xin_d3 d3_in d3 vbench 0 input_buffer
-vin_d4 d4_in 0 pwl(0n 0 45n 0 45.2n {vdd})
+vin_d4 d4_in 0 pwl(0n 0)
 xin_d4 d4_in d4 vbench 0 input_buffer
-vin_d5 d5_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0)
+vin_d5 d5_in 0 pwl(0n 0 10n 0 10.2n {vdd} 30n {vdd} 30.2n 0)
 xin_d5 d5_in d5 vbench 0 input_buffer
-vin_d6 d6_in 0 pwl(0n 0 45n 0 45.2n {vdd})
+vin_d6 d6_in 0 pwl(0n 0)
 xin_d6 d6_in d6 vbench 0 input_buffer
-vin_d7 d7_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0)
+vin_d7 d7_in 0 pwl(0n 0 10n 0 10.2n {vdd} 30n {vdd} 30.2n 0)
 xin_d7 d7_in d7 vbench 0 input_buffer
-vin_d8 d8_in 0 pwl(0n 0 45n 0 45.2n {vdd})
+vin_d8 d8_in 0 pwl(0n 0)
 xin_d8 d8_in d8 vbench 0 input_buffer
-vin_d9 d9_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0)
+vin_d9 d9_in 0 pwl(0n 0 10n 0 10.2n {vdd} 30n {vdd} 30.2n 0)
 xin_d9 d9_in d9 vbench 0 input_buffer
-vin_d10 d10_in 0 pwl(0n 0 45n 0 45.2n {vdd})
+vin_d10 d10_in 0 pwl(0n 0)
 xin_d10 d10_in d10 vbench 0 input_buffer
-vin_d11 d11_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0)
+vin_d11 d11_in 0 pwl(0n 0 10n 0 10.2n {vdd} 30n {vdd} 30.2n 0)
 xin_d11 d11_in d11 vbench 0 input_buffer
-vin_d12 d12_in 0 pwl(0n 0 45n 0 45.2n {vdd})
+vin_d12 d12_in 0 pwl(0n 0)
 xin_d12 d12_in d12 vbench 0 input_buffer
-vin_d13 d13_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0)
+vin_d13 d13_in 0 pwl(0n 0 10n 0 10.2n {vdd} 30n {vdd} 30.2n 0)
 xin_d13 d13_in d13 vbench 0 input_buffer
-vin_d14 d14_in 0 pwl(0n 0 45n 0 45.2n {vdd})
+vin_d14 d14_in 0 pwl(0n 0)
 xin_d14 d14_in d14 vbench 0 input_buffer
-vin_d15 d15_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0)
+vin_d15 d15_in 0 pwl(0n 0 10n 0 10.2n {vdd} 30n {vdd} 30.2n 0)
 xin_d15 d15_in d15 vbench 0 input_buffer
 vin_dly0 dly0_in 0 0
 xin_dly0 dly0_in dly0 vbench 0 input_buffer
@@ -372,61 +372,34 @@ xvt vt_probe vt_probe 0 0 sg13_hv_nmos w=2.0u l=0.6u
 * ------------------------------------------------------------------------------
 * Bench currents hold R1 written to 1 and R0 written to 0 through the
 * supply ramp and fall to zero after it, so they load nothing later.
-ipreset_r1q 0 xdut.r1q pwl(0n 30u 8n 30u 8.5n 0)
-ipreset_r1b xdut.r1b 0 pwl(0n 30u 8n 30u 8.5n 0)
-ipreset_r0q xdut.r0q 0 pwl(0n 30u 8n 30u 8.5n 0)
-ipreset_r0b 0 xdut.r0b pwl(0n 30u 8n 30u 8.5n 0)
+* They rise with the supply from zero, so that every source is zero at
+* the operating point and every node starts at VSS.
+ipreset_r1q 0 xdut.r1q pwl(0n 0 8n 30u 8.5n 0)
+ipreset_r1b xdut.r1b 0 pwl(0n 0 8n 30u 8.5n 0)
+ipreset_r0q xdut.r0q 0 pwl(0n 0 8n 30u 8.5n 0)
+ipreset_r0b 0 xdut.r0b pwl(0n 0 8n 30u 8.5n 0)
 
-.tran 0.1n 75n 0 2n
+* Breakpoints every 2 ns while the clock runs cap the time step as in the
+* access benches, and the 1 us cap then serves the stopped clocks alone.
+* Without them the step grew through the supply ramp until the solver
+* failed. At 0.5 ns they doubled the points of each cycle, and the
+* retention bench's figures at ff_hot moved by 0.02 ns or less.
+vpace pace 0 pwl(0n 0 2n 0 4n 0 6n 0 8n 0 10n 0 12n 0 14n 0 16n 0 18n 0 20n 0 22n 0 24n 0 26n 0 28n 0 30n 0 32n 0 34n 0 36n 0 38n 0 40n 0)
+
+* A truncation-error tolerance of 10 (7 by default) takes 15% fewer time
+* points. Against the default, the macro bench at fs_hot moved its write
+* slack by -0.08 ns, the word line's margin to CLK falling by +0.016 ns and
+* read access by +0.015 ns. The short bench keeps the default.
+.option trtol=10
+
+.tran 0.1n 330n 0 1u
 .control
 set num_threads=1
-save v(vdd) v(clk) v(xdut.wl_end) v(vt_probe) i(vmacro) v(xdut.r1q) v(xdut.r0q) v(xdut.wwl0)
-save v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8)
-save v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15) v(xdut.rwl0)
-save v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8)
-save v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15) v(xdut.bl0)
-save v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7) v(xdut.bl8)
-save v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15) v(dout0)
-save v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8)
-save v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(q0_0)
-save v(q0_1) v(q0_2) v(q0_3) v(q0_4) v(q0_5) v(q0_6) v(q0_7) v(q0_8)
-save v(q0_9) v(q0_10) v(q0_11) v(q0_12) v(q0_13) v(q0_14) v(q0_15) v(xdut.xarray.b0_0)
-save v(xdut.xarray.b0_1) v(xdut.xarray.b0_2) v(xdut.xarray.b0_3) v(xdut.xarray.b0_4) v(xdut.xarray.b0_5) v(xdut.xarray.b0_6) v(xdut.xarray.b0_7) v(xdut.xarray.b0_8)
-save v(xdut.xarray.b0_9) v(xdut.xarray.b0_10) v(xdut.xarray.b0_11) v(xdut.xarray.b0_12) v(xdut.xarray.b0_13) v(xdut.xarray.b0_14) v(xdut.xarray.b0_15) v(xdut.xarray.q15_0)
-save v(xdut.xarray.q15_1) v(xdut.xarray.q15_2) v(xdut.xarray.q15_3) v(xdut.xarray.q15_4) v(xdut.xarray.q15_5) v(xdut.xarray.q15_6) v(xdut.xarray.q15_7) v(xdut.xarray.q15_8)
-save v(xdut.xarray.q15_9) v(xdut.xarray.q15_10) v(xdut.xarray.q15_11) v(xdut.xarray.q15_12) v(xdut.xarray.q15_13) v(xdut.xarray.q15_14) v(xdut.xarray.q15_15) v(xdut.xarray.b15_0)
-save v(xdut.xarray.b15_1) v(xdut.xarray.b15_2) v(xdut.xarray.b15_3) v(xdut.xarray.b15_4) v(xdut.xarray.b15_5) v(xdut.xarray.b15_6) v(xdut.xarray.b15_7) v(xdut.xarray.b15_8)
-save v(xdut.xarray.b15_9) v(xdut.xarray.b15_10) v(xdut.xarray.b15_11) v(xdut.xarray.b15_12) v(xdut.xarray.b15_13) v(xdut.xarray.b15_14) v(xdut.xarray.b15_15) v(q1_0)
-save v(q1_1) v(q1_2) v(q1_3) v(q1_4) v(q1_5) v(q1_6) v(q1_7) v(q1_8)
-save v(q1_9) v(q1_10) v(q1_11) v(q1_12) v(q1_13) v(q1_14) v(q1_15) v(q2_0)
-save v(q2_1) v(q2_2) v(q2_3) v(q2_4) v(q2_5) v(q2_6) v(q2_7) v(q2_8)
-save v(q2_9) v(q2_10) v(q2_11) v(q2_12) v(q2_13) v(q2_14) v(q2_15) v(q3_0)
-save v(q3_1) v(q3_2) v(q3_3) v(q3_4) v(q3_5) v(q3_6) v(q3_7) v(q3_8)
-save v(q3_9) v(q3_10) v(q3_11) v(q3_12) v(q3_13) v(q3_14) v(q3_15) v(q4_0)
-save v(q4_1) v(q4_2) v(q4_3) v(q4_4) v(q4_5) v(q4_6) v(q4_7) v(q4_8)
-save v(q4_9) v(q4_10) v(q4_11) v(q4_12) v(q4_13) v(q4_14) v(q4_15) v(q5_0)
-save v(q5_1) v(q5_2) v(q5_3) v(q5_4) v(q5_5) v(q5_6) v(q5_7) v(q5_8)
-save v(q5_9) v(q5_10) v(q5_11) v(q5_12) v(q5_13) v(q5_14) v(q5_15) v(q6_0)
-save v(q6_1) v(q6_2) v(q6_3) v(q6_4) v(q6_5) v(q6_6) v(q6_7) v(q6_8)
-save v(q6_9) v(q6_10) v(q6_11) v(q6_12) v(q6_13) v(q6_14) v(q6_15) v(q7_0)
-save v(q7_1) v(q7_2) v(q7_3) v(q7_4) v(q7_5) v(q7_6) v(q7_7) v(q7_8)
-save v(q7_9) v(q7_10) v(q7_11) v(q7_12) v(q7_13) v(q7_14) v(q7_15) v(q8_0)
-save v(q8_1) v(q8_2) v(q8_3) v(q8_4) v(q8_5) v(q8_6) v(q8_7) v(q8_8)
-save v(q8_9) v(q8_10) v(q8_11) v(q8_12) v(q8_13) v(q8_14) v(q8_15) v(q9_0)
-save v(q9_1) v(q9_2) v(q9_3) v(q9_4) v(q9_5) v(q9_6) v(q9_7) v(q9_8)
-save v(q9_9) v(q9_10) v(q9_11) v(q9_12) v(q9_13) v(q9_14) v(q9_15) v(q10_0)
-save v(q10_1) v(q10_2) v(q10_3) v(q10_4) v(q10_5) v(q10_6) v(q10_7) v(q10_8)
-save v(q10_9) v(q10_10) v(q10_11) v(q10_12) v(q10_13) v(q10_14) v(q10_15) v(q11_0)
-save v(q11_1) v(q11_2) v(q11_3) v(q11_4) v(q11_5) v(q11_6) v(q11_7) v(q11_8)
-save v(q11_9) v(q11_10) v(q11_11) v(q11_12) v(q11_13) v(q11_14) v(q11_15) v(q12_0)
-save v(q12_1) v(q12_2) v(q12_3) v(q12_4) v(q12_5) v(q12_6) v(q12_7) v(q12_8)
-save v(q12_9) v(q12_10) v(q12_11) v(q12_12) v(q12_13) v(q12_14) v(q12_15) v(q13_0)
-save v(q13_1) v(q13_2) v(q13_3) v(q13_4) v(q13_5) v(q13_6) v(q13_7) v(q13_8)
-save v(q13_9) v(q13_10) v(q13_11) v(q13_12) v(q13_13) v(q13_14) v(q13_15) v(q14_0)
-save v(q14_1) v(q14_2) v(q14_3) v(q14_4) v(q14_5) v(q14_6) v(q14_7) v(q14_8)
-save v(q14_9) v(q14_10) v(q14_11) v(q14_12) v(q14_13) v(q14_14) v(q14_15)
+save v(vdd) v(clk) v(xdut.wl_end) v(xdut.rbl1) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3)
+save v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7) v(xdut.bl8) v(xdut.bl9) v(xdut.bl10) v(xdut.bl11)
+save v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15)
 run
 set filetype=binary
-write first_write.raw
+write held_high.raw
 .endc
 .end

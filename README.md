@@ -79,7 +79,7 @@ The pins swing between VSS and VDD.
 | WE | input | 1 writes, 0 reads |
 | A[3:0] | input | word address |
 | D[15:0] | input | write data |
-| DLY[2:0] | input | static guard-delay code; code 0 is used at every corner |
+| DLY[2:0] | input | static guard-delay code, changed only while CLK is low and followed by one cycle with EN low (a change during a write can end it early); code 0 is used at every corner |
 | DOUT[15:0] | output | read data, valid before CLK falls and held until the next read |
 | Q0[15:0] ... Q14[15:0] | output | stored words 0 to 14, static |
 
