@@ -386,12 +386,6 @@ ipreset_r0b 0 xdut.r0b pwl(0n 0 8n 30u 8.5n 0)
 * retention bench's figures at ff_hot moved by 0.02 ns or less.
 vpace pace 0 pwl(0n 0 2n 0 4n 0 6n 0 8n 0 10n 0 12n 0 14n 0 16n 0 18n 0 20n 0 22n 0 24n 0 26n 0 28n 0 30n 0 32n 0 34n 0 36n 0 38n 0 40n 0)
 
-* A truncation-error tolerance of 10 (7 by default) takes 15% fewer time
-* points. Against the default, the macro bench at fs_hot moved its write
-* slack by -0.08 ns, the word line's margin to CLK falling by +0.016 ns and
-* read access by +0.015 ns. The short bench keeps the default.
-.option trtol=10
-
 .tran 0.1n 330n 0 1u
 .control
 set num_threads=1

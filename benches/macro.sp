@@ -391,12 +391,6 @@ xtrip 0 0 0 vbench 0 trip_q trip_a trip_b vbench 0 bitcell
 * alone sets a cold stored level.
 .option gmin=1e-15
 
-* A truncation-error tolerance of 10 (7 by default) takes 15% fewer time
-* points. Against the default, the macro bench at fs_hot moved its write
-* slack by -0.08 ns, the word line's margin to CLK falling by +0.016 ns and
-* read access by +0.015 ns. The short bench keeps the default.
-.option trtol=10
-
 .tran 0.1n 1615n 0 2n
 .control
 set num_threads=1

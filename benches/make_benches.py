@@ -24,7 +24,6 @@ PRESET_UA = 30
 VT_PROBE_NA = 100       # constant-current threshold, per square of M1
 PACE_NS = 2.0
 IDLE_MAX_STEP = "1u"
-LOOSE_TRUNCATION = ("macro", "retention", "held_high")
 ACCESS_MAX_STEP = "2n"
 
 TITLES = {
@@ -225,12 +224,6 @@ def deck(sequence) -> str:
         # every edge. The short bench ran 19% faster than with 0.1 ns and its
         # figures moved by 0.03 ns or less.
         tran = f".tran 0.1n {nanoseconds(sequence.end_ns())} 0 {ACCESS_MAX_STEP}"
-    if name in LOOSE_TRUNCATION:
-        lines += ["", "* A truncation-error tolerance of 10 (7 by default) takes 15% fewer time",
-                  "* points. Against the default, the macro bench at fs_hot moved its write",
-                  "* slack by -0.08 ns, the word line's margin to CLK falling by +0.016 ns and",
-                  "* read access by +0.015 ns. The short bench keeps the default.",
-                  ".option trtol=10"]
     lines += ["", tran, ".control", "set num_threads=1"]
     saved = saved_vectors(sequence)
     for start in range(0, len(saved), 8):

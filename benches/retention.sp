@@ -386,12 +386,6 @@ ipreset_r0b 0 xdut.r0b pwl(0n 0 8n 30u 8.5n 0)
 * retention bench's figures at ff_hot moved by 0.02 ns or less.
 vpace pace 0 pwl(0n 0 2n 0 4n 0 6n 0 8n 0 10n 0 12n 0 14n 0 16n 0 18n 0 20n 0 22n 0 24n 0 26n 0 28n 0 30n 0 32n 0 34n 0 36n 0 38n 0 40n 0 42n 0 44n 0 46n 0 48n 0 50n 0 52n 0 54n 0 56n 0 58n 0 60n 0 62n 0 64n 0 66n 0 68n 0 70n 0 72n 0 74n 0 76n 0 78n 0 80n 0 82n 0 84n 0 86n 0 88n 0 90n 0 92n 0 94n 0 96n 0 98n 0 100n 0 102n 0 104n 0 106n 0 108n 0 110n 0 112n 0 114n 0 116n 0 118n 0 120n 0 122n 0 124n 0 126n 0 128n 0 130n 0 132n 0 134n 0 136n 0 138n 0 140n 0 142n 0 144n 0 146n 0 148n 0 150n 0 152n 0 154n 0 156n 0 158n 0 160n 0 162n 0 164n 0 166n 0 168n 0 170n 0 172n 0 174n 0 176n 0 178n 0 180n 0 182n 0 184n 0 186n 0 188n 0 190n 0 192n 0 194n 0 196n 0 198n 0 200n 0 202n 0 204n 0 206n 0 208n 0 210n 0 212n 0 214n 0 216n 0 218n 0 220n 0 222n 0 224n 0 226n 0 228n 0 230n 0 232n 0 234n 0 236n 0 238n 0 240n 0 242n 0 244n 0 246n 0 248n 0 250n 0 252n 0 254n 0 256n 0 258n 0 260n 0 262n 0 264n 0 266n 0 268n 0 270n 0 272n 0 274n 0 276n 0 278n 0 280n 0 282n 0 284n 0 286n 0 288n 0 290n 0 292n 0 294n 0 296n 0 298n 0 300n 0 302n 0 304n 0 306n 0 308n 0 310n 0 312n 0 314n 0 316n 0 318n 0 320n 0 322n 0 324n 0 326n 0 328n 0 330n 0 332n 0 334n 0 336n 0 338n 0 340n 0 200330n 0 200332n 0 200334n 0 200336n 0 200338n 0 200340n 0 200342n 0 200344n 0 200346n 0 200348n 0 200350n 0 200352n 0 200354n 0 200356n 0 200358n 0 200360n 0 200362n 0 200364n 0 200366n 0 200368n 0 200370n 0 200372n 0 200374n 0 200376n 0 200378n 0 200380n 0 200382n 0 200384n 0 200386n 0 200388n 0 200390n 0 200392n 0 200394n 0 200396n 0 200398n 0 200400n 0 200402n 0 200404n 0 200406n 0 200408n 0 200410n 0 200412n 0 200414n 0 200416n 0 200418n 0 200420n 0 200422n 0 200424n 0 200426n 0 200428n 0 200430n 0 200432n 0 200434n 0 200436n 0 200438n 0 200440n 0 200442n 0 200444n 0 200446n 0 200448n 0 200450n 0 200452n 0 200454n 0 200456n 0 200458n 0 200460n 0 200462n 0 200464n 0 200466n 0 200468n 0 200470n 0 200472n 0 200474n 0 200476n 0 200478n 0 200480n 0 200482n 0 200484n 0 200486n 0 200488n 0 200490n 0 200492n 0 200494n 0 200496n 0 200498n 0 200500n 0 200502n 0 200504n 0 200506n 0 200508n 0 200510n 0 200512n 0 200514n 0 200516n 0 200518n 0 200520n 0 200522n 0 200524n 0 200526n 0 200528n 0 200530n 0 200532n 0 200534n 0 200536n 0 200538n 0 200540n 0 200542n 0 200544n 0 200546n 0 200548n 0 200550n 0 200552n 0 200554n 0 200556n 0 200558n 0 200560n 0 200562n 0 200564n 0 200566n 0 200568n 0 200570n 0 200572n 0 200574n 0 200576n 0 200578n 0 200580n 0 200582n 0 200584n 0 200586n 0 200588n 0 200590n 0 200592n 0 200594n 0 200596n 0 200598n 0 200600n 0 200602n 0 200604n 0 200606n 0 200608n 0 200610n 0 200612n 0 200614n 0 200616n 0 200618n 0 200620n 0 200622n 0 200624n 0 200626n 0 200628n 0 200630n 0 200632n 0 200634n 0 200636n 0 200638n 0 200640n 0 200642n 0 200644n 0 200646n 0 200648n 0 200650n 0 200652n 0 200654n 0 200656n 0 200658n 0 200660n 0)
 
-* A truncation-error tolerance of 10 (7 by default) takes 15% fewer time
-* points. Against the default, the macro bench at fs_hot moved its write
-* slack by -0.08 ns, the word line's margin to CLK falling by +0.016 ns and
-* read access by +0.015 ns. The short bench keeps the default.
-.option trtol=10
-
 .tran 0.1n 400650n 0 1u
 .control
 set num_threads=1
