@@ -17,20 +17,27 @@ tap on node B drives the column read line, so a read never touches the storage
 loop. Each write pulse is timed by a replica column and ended by a completion
 detector and a programmable guard delay.
 
-Each table below names the run and the bench that gave its figures. Most come
-from the sign-off run of the committed design (``make check``). The
-whole-macro benches and the replica bench simulate the schematic, with the
-replica column, completion detector and guard delay extracted from their
-layouts (capacitance only). The cell benches simulate the schematic of one
-cell. The write-time model's figures, in section 5, come from the model
-and say so.
+Each table below names the bench that gave its figures and what it
+simulated. Most figures come from one run, the sign-off run of ``.ci/run`` on
+a clean clone of commit 744c4ac, called the sign-off run below. Its
+whole-macro benches simulate the schematic of the control, decoder, drivers,
+read latches and array, with the replica column, completion detector and
+guard delay extracted from their drawn layouts (capacitance only). The model
+bench runs the replica bench's deck on the same netlists at each corner as
+its transistor reference. The guard delay and the completion detector are
+also simulated alone from their extracted layouts, and the cell benches
+simulate the schematic of one cell. The write-time model's figures, in
+section 5, come from the model and say so. The few figures from runs outside
+CI name their run.
 
 1 Block diagram
 ===============
 
 The macro contains the blocks below. The replica column, the completion
 detector and the guard delay are drawn in Magic from the kit's device
-generators. The other blocks are schematics with estimated wire loads.
+generators. The other blocks are schematics with estimated wire loads on the
+word lines, bitlines, read lines and Q outputs. BLEN, RDEN, the latch clocks
+ck and ckb and each of the 12 predecode lines carry an estimated 20 fF.
 
 ::
 
@@ -64,8 +71,8 @@ sensed below M1's threshold. CLK falling ends WLEN at the latest. While CLK is
 low, the replica cells are cleared.
 
 The three drawn blocks are shown below at one scale, from the GDS that
-``make layout`` draws. This picture and the two plots further on are made by
-``make datasheet-plots``.
+``make layout`` draws. This picture, the energy split and the hold butterfly
+further on are made by ``make datasheet-plots``.
 
 .. figure:: drawn_core.png
    :width: 100%
@@ -153,8 +160,9 @@ The macro is specified over the conditions below.
      -
      -
 
-Every bench runs at the five locked corners below. The benches load each Q
-with 35 fF, the trim input and an estimate of its wire.
+The benches run at the five locked corners below, except the retention and
+held_high benches, which run at ff_hot only. The benches load each Q with
+35 fF, the trim input and an estimate of its wire.
 
 .. list-table::
    :header-rows: 1
@@ -191,10 +199,13 @@ with 35 fF, the trim input and an estimate of its wire.
      - 125 C
      - wcs
 
-In the sign-off run of the committed design (``make check``) the macro bench
-writes a checkerboard and its inverse into all 16 words at 50 MHz and reads
-them back, with 992 of 992 bits correct at every corner. The unique bench
-writes a different code into every word at tt, with 496 of 496 bits correct.
+In the sign-off run the macro bench writes a checkerboard and its inverse
+into all 16 words at 50 MHz and reads them back, with 992 of 992 bits correct
+at every corner. The Q outputs of words 0 to 14, compared after each of its
+two read passes, are right in 480 of 480 bits at every corner. The retention
+bench of the same run writes a different code into every word at ff_hot and
+reads it back, with 496 of 496 bits correct. All of these figures are from
+the schematic with the three drawn blocks extracted.
 
 DLY[2:0] is a static code. It must change only while CLK is low, followed by
 one clock cycle with EN low before the next write. A code switch while a
@@ -205,12 +216,15 @@ newly connected capacitor. No bench changes DLY during operation.
 
 DLY[2:0] is tied to code 0, the only code that the whole-macro benches run.
 The other codes were simulated on the guard delay alone, in the guard bench
-of the same sign-off run (the guard delay's own configuration, extracted
-layout, with a copy of the end latch). They lengthen the word-line pulse by
-the difference to code 0, which comes out of the 0.72 ns between the word
-line's fall and CLK falling at fs_hot. Read from the table below, code 1 would
-leave about 0.2 ns there, which was not simulated. The delay from done to
-wl_end is:
+of ``signoff/guard_delay.toml`` in the same CI run (extracted layout of the
+guard delay, with a copy of the end latch, two writes at each code). They
+lengthen the word-line pulse by their difference to code 0, which comes out
+of the 0.59 ns between the word line's fall and CLK falling at fs_hot. Read
+from the table below, code 1 would leave about 0.06 ns there, which was not
+simulated. The drawn code capacitors extract at about 1 : 1.4 : 2.1 instead
+of 1 : 2 : 4, so code 4 adds only 0.02 to 0.06 ns over code 3 (listed in
+``signoff/pending``). The delay from done to wl_end, the longer of the two
+writes, is:
 
 .. list-table::
    :header-rows: 1
@@ -223,63 +237,62 @@ wl_end is:
      - sf_cold
      - fs_hot
    * - 0
-     - 0.59 ns
-     - 1.10 ns
+     - 0.60 ns
+     - 1.11 ns
      - 0.57 ns
-     - 0.69 ns
-     - 1.25 ns
+     - 0.70 ns
+     - 1.26 ns
    * - 1
      - 0.80 ns
-     - 1.56 ns
-     - 0.71 ns
-     - 0.94 ns
-     - 1.77 ns
+     - 1.57 ns
+     - 0.72 ns
+     - 0.95 ns
+     - 1.78 ns
    * - 2
      - 0.94 ns
-     - 1.78 ns
-     - 0.82 ns
+     - 1.79 ns
+     - 0.83 ns
      - 1.09 ns
-     - 2.01 ns
+     - 2.03 ns
    * - 3
-     - 1.18 ns
-     - 2.14 ns
+     - 1.19 ns
+     - 2.15 ns
      - 1.03 ns
      - 1.34 ns
-     - 2.46 ns
+     - 2.48 ns
    * - 4
-     - 1.21 ns
+     - 1.22 ns
      - 2.20 ns
      - 1.05 ns
      - 1.37 ns
-     - 2.50 ns
+     - 2.52 ns
    * - 5
-     - 1.40 ns
-     - 2.46 ns
+     - 1.41 ns
+     - 2.47 ns
      - 1.21 ns
      - 1.56 ns
-     - 2.83 ns
+     - 2.86 ns
    * - 6
-     - 1.56 ns
-     - 2.68 ns
+     - 1.57 ns
+     - 2.69 ns
      - 1.35 ns
-     - 1.72 ns
-     - 3.08 ns
+     - 1.73 ns
+     - 3.11 ns
    * - 7
-     - 1.71 ns
-     - 2.89 ns
+     - 1.72 ns
+     - 2.90 ns
      - 1.48 ns
-     - 1.87 ns
-     - 3.35 ns
+     - 1.88 ns
+     - 3.38 ns
 
 4 Timing
 ========
 
 The clock and the inputs must meet the times below. The whole-macro benches
 run CLK at 50 MHz with a 10 ns high phase and change the inputs at CLK
-falling. The
-measured rows come from the sign-off run of the committed design
-(``make check``), macro and first_write benches, schematic with the replica
-column, completion detector and guard delay extracted.
+falling. The measured rows other than setup and hold come from the macro
+bench of the sign-off run, schematic with the replica column, completion
+detector and guard delay extracted.
 
 .. list-table::
    :header-rows: 1
@@ -297,56 +310,92 @@ column, completion detector and guard delay extracted.
      - 10 ns
      -
      - the word line falls at least 0.5 ns before CLK falls at every corner
-       (least 0.72 ns, fs_hot, macro bench)
+       (least 0.59 ns, fs_hot, macro bench)
    * - CLK low
      - 5 ns
      -
-     - the replica clear and the bitline release, shown by a write after a
-       single 5 ns low phase from power-up at every corner (first_write
-       bench)
+     - the replica clear and the bitline release, shown by the macro bench's
+       first write, which follows a single 5 ns low phase from power-up with
+       both replicas stale, at every corner
    * - EN, WE, A, D setup to CLK rising
      - 1 ns
      -
-     - the setup_hold bench took an input that changed up to 0.01 ns after
-       CLK rose (table below); sf_cold and fs_hot were not run, hence the
-       allowance
+     - the setup_hold bench needed 0.043 ns at most, on read and write
+       cycles at the five corners (table below)
    * - EN, WE, A, D hold after CLK rising
      - 1 ns
      -
-     - the setup_hold bench needed 0.25 ns at most (table below)
+     - the setup_hold bench needed 0.70 ns at most (table below)
    * - Read access, CLK rising to DOUT within 10% of its rail
      -
-     - 3.68 ns
+     - 3.77 ns
      - fs_hot, macro bench
 
 The input latches close at CLK rising, so setup and hold are taken about
 that edge. The benches change every input at CLK falling, which is always
-inside these times. The setup_hold bench (``make setup-hold``, schematic of
-the control block with the row decoder and 16 write drivers as its load,
-every input through a bench inverter pair with 0.2 ns edges) moves the data
-and address inputs in both directions in 0.05 ns steps about CLK rising, and
-takes a latch as having captured when its output is within 10% of the right
-rail 1 ns before CLK falls. A negative setup means that the input may still
-change after CLK rises. The figures are at most one step pessimistic.
+inside these times. The setup_hold bench (``make setup-hold``, outside CI)
+simulates the control block with the row decoder, the 16 write drivers, the
+word-line and bitline loads of 16 cells with their wire estimates, the BLEN
+and RDEN wires, and the replica column, completion detector and guard delay
+extracted from their layouts, every input through a bench inverter pair with
+0.2 ns edges. Each transient runs a read pair and a write pair, each pair a
+setup cycle and a hold cycle, and the inputs (EN and WE among them) move in
+both directions in 0.05 ns steps about CLK rising. A read passes when the A
+and D latches hold the right value and RDEN is high 1 ns before CLK falls,
+with BLEN low throughout. A write passes when word line 5 alone rises, RDEN
+stays low and every bitline is within 10% of its written value at the last
+instant word line 5 is above half VDD. A negative setup means that the input
+may still change after CLK rises, and each figure is at most one step
+pessimistic. The figures below are from one run of ``make setup-hold`` on
+the design as committed, schematic with the three drawn blocks extracted.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 30 14 14 14 14 14
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
-   * - Setup, worst of data and address
-     - -0.03 ns
-     - -0.01 ns
-     - -0.07 ns
-   * - Hold, worst of data and address
-     - 0.24 ns
-     - 0.25 ns
-     - 0.22 ns
+     - sf_cold
+     - fs_hot
+   * - Setup, read cycles
+     - -0.005 ns
+     - 0.035 ns
+     - 0.012 ns
+     - 0.043 ns
+     - 0.021 ns
+   * - Hold, read cycles
+     - 0.488 ns
+     - 0.595 ns
+     - 0.521 ns
+     - 0.540 ns
+     - **0.704 ns**
+   * - Setup, write cycles
+     - 0.025 ns
+     - 0.041 ns
+     - 0.034 ns
+     - 0.022 ns
+     - **0.043 ns**
+   * - Hold, write cycles
+     - 0.439 ns
+     - 0.546 ns
+     - 0.471 ns
+     - 0.490 ns
+     - 0.654 ns
 
-The figures at each corner, from the macro bench of the sign-off run, are:
+Read setup is set by EN and WE, which pass two gates before their latches,
+write setup by the write taking place at all, and both holds by D falling
+after CLK rises. The hold grew from the 0.25 ns of the earlier read-only
+bench with the 20 fF wire estimates on the latch clocks, which delay the
+latches' closing: the earlier bench run on the present circuit gives the
+same hold at tt, 0.488 ns.
+
+The figures at each corner, from the macro bench of the sign-off run
+(schematic with the three drawn blocks extracted), are below. The last row is
+the least over every CLK rising that follows a write. Below M1's threshold
+the NMOS of the replica bitline's sense inverter is off, so WLEN cannot rise
+at a read's edge before the bitline has been driven again.
 
 .. list-table::
    :header-rows: 1
@@ -359,42 +408,51 @@ The figures at each corner, from the macro bench of the sign-off run, are:
      - sf_cold
      - fs_hot
    * - Read access
-     - 2.28 ns
-     - 2.77 ns
+     - 2.34 ns
+     - 2.85 ns
+     - 2.43 ns
      - 2.37 ns
-     - 2.31 ns
-     - 3.68 ns
+     - 3.77 ns
    * - Word line falling to CLK falling
-     - 4.26 ns
-     - 3.06 ns
-     - 3.99 ns
-     - 4.00 ns
-     - 0.72 ns
+     - 4.17 ns
+     - 2.96 ns
+     - 3.89 ns
+     - 3.92 ns
+     - 0.59 ns
    * - Bitline falling after the word line is below M1's threshold
-     - 2.01 ns
-     - 2.26 ns
-     - 2.18 ns
-     - 1.97 ns
-     - 2.99 ns
+     - 2.11 ns
+     - 2.38 ns
+     - 2.29 ns
+     - 2.07 ns
+     - 3.14 ns
+   * - M1's threshold less the replica bitline at CLK rising after a write
+     - 0.60 V
+     - 0.70 V
+     - 0.46 V
+     - 0.67 V
+     - 0.49 V
 
 At the crossing of ss devices, 2.7 V and 125 C, which is not a locked corner,
-the word line falls 0.28 ns after CLK falls with a 10 ns high phase. That
-figure comes from the crossing run recorded in doc/crossings.rst
-(``make crossings``, short bench, schematic with the replica column,
-completion detector and guard delay extracted). Every bit is still written and
-read back there, and wl_end still ends every write, but the word line's fall
-races CLK falling. Read from the crossing's timings, and not simulated, a high
-phase of at least 10.8 ns would keep 0.5 ns there.
+the word line falls 0.46 ns after CLK falls with a 10 ns high phase. That
+figure comes from the crossing run with the wire loads recorded in
+doc/crossings.rst (``make crossings``, outside CI, short bench, schematic with
+the replica column, completion detector and guard delay extracted). Every bit
+is still written and read back there, and wl_end still ends every write, but
+the word line's fall races CLK falling. Read from the crossing's timings, and
+not simulated, a high phase of at least 11.0 ns would keep 0.5 ns there.
 
 5 Write time
 ============
 
 The write is self-timed. The table gives the times from CLK rising at each
-corner, from the replica bench of the sign-off run of the committed design
-(``make check``), which drives the replica column, the completion detector
-and the guard delay, extracted, with the real control and decoder and a data
-word of 16 columns. The last row gives the write slack of the macro bench in
-the same run.
+corner, from the replica bench's deck as the model bench runs it in the
+sign-off run. The deck drives the replica column, the completion detector
+and the guard delay, extracted, with the schematic control and decoder and a
+data word of 16 columns. It writes word 0 three times, the first with both
+replicas left written (section 9), and the table is taken from the other
+two. Each time is the later of those two writes, which differ by 0.01 ns at
+most. The next two rows give the lesser of the two. The last row gives the
+write slack of the macro bench in the same run, least over all its writes.
 
 .. list-table::
    :header-rows: 1
@@ -407,75 +465,83 @@ the same run.
      - sf_cold
      - fs_hot
    * - WLEN rising
-     - 1.43 ns
-     - 1.63 ns
-     - 1.55 ns
-     - 1.44 ns
-     - 2.33 ns
+     - 1.45 ns
+     - 1.65 ns
+     - 1.57 ns
+     - 1.45 ns
+     - 2.35 ns
    * - farthest data cell settled within 10%
-     - 3.41 ns
-     - 4.24 ns
-     - 3.51 ns
-     - 3.59 ns
-     - 5.53 ns
+     - 3.50 ns
+     - 4.34 ns
+     - 3.61 ns
+     - 3.68 ns
+     - 5.66 ns
    * - replica R1 at 90%
-     - 3.89 ns
-     - 4.93 ns
-     - 3.95 ns
-     - 4.14 ns
-     - 6.36 ns
+     - 3.92 ns
+     - 4.95 ns
+     - 3.99 ns
+     - 4.16 ns
+     - 6.39 ns
    * - replica R0 at 90%
-     - 3.71 ns
-     - 4.24 ns
-     - 4.01 ns
-     - 3.60 ns
-     - 6.10 ns
+     - 3.75 ns
+     - 4.27 ns
+     - 4.04 ns
+     - 3.64 ns
+     - 6.13 ns
    * - done rising
-     - 4.36 ns
-     - 5.39 ns
-     - 4.53 ns
-     - 4.62 ns
-     - 7.12 ns
+     - 4.40 ns
+     - 5.42 ns
+     - 4.57 ns
+     - 4.64 ns
+     - 7.16 ns
    * - wl_end rising
-     - 4.88 ns
-     - 6.01 ns
-     - 5.06 ns
-     - 5.15 ns
-     - 7.92 ns
+     - 4.91 ns
+     - 6.04 ns
+     - 5.10 ns
+     - 5.17 ns
+     - 7.97 ns
    * - word line falling through half VDD
-     - 5.70 ns
-     - 6.95 ns
-     - 5.95 ns
-     - 5.99 ns
-     - 9.22 ns
+     - 5.76 ns
+     - 7.01 ns
+     - 6.02 ns
+     - 6.03 ns
+     - 9.33 ns
    * - done after the data settled (at least 0)
-     - 0.95 ns
-     - 1.14 ns
-     - 1.02 ns
-     - 1.04 ns
-     - 1.59 ns
-   * - write slack, replica bench
-     - 2.29 ns
-     - 2.70 ns
-     - 2.44 ns
-     - 2.40 ns
-     - 3.69 ns
-   * - write slack, macro bench (at least 0.3 ns)
+     - 0.88 ns
+     - 1.08 ns
+     - 0.96 ns
+     - 0.96 ns
+     - 1.50 ns
+   * - write slack, replica bench's deck
      - 2.26 ns
-     - 2.69 ns
-     - 2.38 ns
-     - 2.30 ns
-     - 3.69 ns
+     - 2.67 ns
+     - 2.41 ns
+     - 2.35 ns
+     - 3.66 ns
+   * - write slack, macro bench (at least 0.3 ns)
+     - 2.22 ns
+     - 2.64 ns
+     - 2.34 ns
+     - 2.25 ns
+     - 3.62 ns
 
 The write slack is the time from the farthest cell settling within 10% of its
-rails to its word line falling through half VDD. No write in either bench was
-ended by CLK falling.
+rails to its word line falling through half VDD. Neither the two timed
+writes of the deck nor any write of the macro bench was ended by CLK falling.
+
+The completion detector alone, in the completion_alone bench of
+``signoff/completion.toml`` in the same CI run (extracted layout, two writes
+at each corner), raises done 0.39 to 0.87 ns (fs_hot) after the last replica
+node has passed 90% of its swing, against at most 1 ns. With one replica not
+cleared, done stays at 0.013 V or below while WLEN is high, against at most
+0.27 V.
 
 The cell alone writes as follows, from word line at half VDD to Q within 10%
 of its new rail with a 35 fF Q load and bench drivers on the bitline and word
-line. These figures come from a run of the cell_write bench at the five
-corners on the committed design (``signoff sim signoff/sessiletrimram.toml
-cell_write``), schematic of the cell.
+line. The sign-off run does not run the cell_write bench. These figures come
+from ``signoff sim signoff/sessiletrimram.toml cell_write`` at the five
+locked corners with the cell and bench as committed, schematic of the cell
+(the run recorded in ``doc/failures/cell_write_cold_leakage.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -503,26 +569,94 @@ cell_write``), schematic of the cell.
 The write-time model (``doc/model.rst``) integrates the cell's node
 equations with devices fitted at each corner, and adds the replica cells,
 the detector, the guard delay and the return through the control and the
-decoder. From the model bench of the sign-off run (``signoff sim``, model
-fitted to block simulations at each corner, compared with the replica bench),
-the model's time from the word line rising to the farthest cell settled is
-7.9 to 9.2% short of the transistors', and its word-line pulse is within
--11.0 to +4.0% of theirs, against the 15% that ``model_write_time`` allows.
+decoder. The figures below come from the model bench of the sign-off run,
+from the model fitted to block simulations at each corner and compared with
+the transistor run of the replica bench's deck at the same corner. The
+model's time from the word line rising to the farthest cell settled is 8.0
+to 9.9% short of the transistors', and its word-line pulse is within -11.6 to
++3.3% of theirs, against the 15% that ``model_write_time`` allows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 12 12 12 12
+
+   * - Model figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - Settle, model against transistors
+     - -9.6%
+     - -8.7%
+     - -9.9%
+     - -9.5%
+     - -8.0%
+   * - Word-line pulse, model against transistors
+     - -7.4%
+     - +3.3%
+     - -11.6%
+     - -5.6%
+     - +1.1%
+   * - INV1's trip, sigma
+     - 11.8 mV
+     - 11.1 mV
+     - 12.5 mV
+     - 11.1 mV
+     - 11.3 mV
+   * - Node A 1 ns into the write, sigma
+     - 6.5 mV
+     - 5.6 mV
+     - 6.4 mV
+     - 5.5 mV
+     - 5.6 mV
+   * - Write margin
+     - 70.2 sigma
+     - 44.0 sigma
+     - 86.1 sigma
+     - 42.4 sigma
+     - 61.3 sigma
+   * - Write margin, 95% lower bound
+     - 62.1 sigma
+     - 38.9 sigma
+     - 75.9 sigma
+     - 37.5 sigma
+     - 54.3 sigma
+   * - Write fails per bit
+     - 8e-116
+     - 5e-89
+     - 1e-125
+     - 3e-87
+     - 1e-108
+   * - Trip window, node A at 1 ns less the trip less 4.75 sigma (at least 0)
+     - 0.80 V
+     - 0.44 V
+     - 1.04 V
+     - 0.43 V
+     - 0.62 V
+
+The spreads come from the model's fixed-seed mismatch runs of 100 cells
+(seed 11 for the trip, seed 12 for node A), at each corner's own supply and
+temperature. The write margin is node A less INV1's trip at the time the
+write must have tripped INV1, in sigmas of their combined spread and of R1's
+spread in its time to trip. Its lower bound holds at 95% confidence from the
+100 samples. The fail probability takes the normal law beyond the 2.5 sigma
+that the samples reach, with the uncertainty of their means and sigmas
+carried by Student's t. At sf_cold, the worst corner, it is 3e-87 per bit,
+far under the stretch figure of 1e-6. It shows that mismatch of M1, INV1 and
+R1 alone does not fail a write, and says nothing of a defect or of a tail
+far from normal.
+
 The plot shows the model against the transistors over supply at typical
-devices, from ``make model-records``.
+devices, from ``make model-records`` (outside CI). Those records were made
+with an earlier state of the model bench and have not been rerun since
+(``doc/model.rst``, section 5).
 
 .. figure:: write_time.png
    :width: 100%
 
    Write time against VDD at -40, 27 and 125 C, typical devices: model lines
    and transistor points (replica bench).
-
-From the model's fixed-seed mismatch run of 100 cells, INV1's trip spreads by
-11 to 12.5 mV and node A by 5.5 to 6.4 mV, and the margin between them when
-the write must have tripped INV1 is 43 sigma at sf_cold, the worst corner.
-The model's write-fail probability per bit is therefore below 1e-300, far
-under the stretch figure of 1e-6, on a normal law extrapolated well beyond
-the 2.5 sigma that the samples reach.
 
 6 Energy
 ========
@@ -531,8 +665,8 @@ The write energy is the energy drawn from the macro's VDD per write cycle at
 50 MHz, Q loads included, with every bit of the word flipped. It is taken over
 the second fill of the macro bench, when every cell has been written once
 since the supply ramp. The figures come from the macro bench of the sign-off
-run of the committed design (``make check``), schematic with the replica
-column, completion detector and guard delay extracted.
+run, schematic with the replica column, completion detector and guard delay
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -544,27 +678,29 @@ column, completion detector and guard delay extracted.
      - Corner
    * - Write energy per cycle
      - at most 20 pJ
-     - **25.1 pJ, missed**
+     - **26.1 pJ, missed**
      - tt (3.3 V, 27 C)
    * - Write energy per cycle, first fill after power-up
      -
-     - 83.7 pJ
+     - 85.0 pJ
      - tt
    * - Read energy per cycle
      -
-     - 18.4 pJ
+     - 19.7 pJ
      - tt
 
 The read energy is the energy of a whole read cycle, averaged over the 16
-reads of the second read pass (``read_energy_pj``). The first of those reads
-returns the word that the read before it left on DOUT and draws 7.8 pJ. The
-others draw 18.3 to 19.7 pJ.
+reads of the second read pass (``read_energy_pj``). Each of those reads
+follows a write of toggling data to word 15 (section 8). The run prints only
+the mean, so the energy of each read cannot be given.
 
-The write energy misses its limit by 5.1 pJ. Three recorded designs gave
-29.5, 25.0 and 22.4 pJ, and the timing repair and the drawn core raised the
-last to 25.1 pJ. doc/energy.rst records the attempts and what remains.
+The write energy misses its limit by 6.1 pJ. Three recorded designs gave
+29.5, 25.0 and 22.4 pJ on the schematic. The timing repair and the drawn
+core added 2.6 pJ to the last, and the estimated wire loads on BLEN, RDEN,
+the latch clocks and the predecode lines 1.0 pJ more. doc/energy.rst records
+the attempts and what remains.
 
-The macro bench prints the write energy at the other corners as well, at each
+The macro bench prints these energies at the other corners as well, at each
 corner's own supply, with no limit held:
 
 .. list-table::
@@ -578,23 +714,30 @@ corner's own supply, with no limit held:
      - sf_cold
      - fs_hot
    * - Write energy per cycle
-     - 25.1 pJ
-     - 15.7 pJ
-     - 31.7 pJ
-     - 16.1 pJ
-     - 16.6 pJ
+     - 26.1 pJ
+     - 16.3 pJ
+     - 33.0 pJ
+     - 16.7 pJ
+     - 17.3 pJ
    * - First fill
-     - 83.7 pJ
-     - 22.2 pJ
-     - 114.3 pJ
-     - 29.4 pJ
-     - 36.9 pJ
+     - 85.0 pJ
+     - 22.9 pJ
+     - 118.2 pJ
+     - 30.1 pJ
+     - 37.8 pJ
+   * - Read energy per cycle
+     - 19.7 pJ
+     - 11.9 pJ
+     - 25.4 pJ
+     - 12.2 pJ
+     - 12.8 pJ
 
 The split by block comes from the energy-split run of the committed design at
-tt (``make energy``), schematic with the replica column, completion detector
-and guard delay extracted. The deck gives each block its own supply and
-writes words 0 and 1 twice each with inverted data, so that every write flips
-all 16 bits, and takes the mean of the last two writes.
+tt with the wire loads (``make energy``, outside CI), schematic with the
+replica column, completion detector and guard delay extracted. The deck gives
+each block its own supply and writes words 0 and 1 twice each with inverted
+data, so that every write flips all 16 bits, and takes the mean of the last
+two writes.
 
 .. list-table::
    :header-rows: 1
@@ -603,23 +746,23 @@ all 16 bits, and takes the mean of the last two writes.
    * - Block
      - Energy per write
    * - control
-     - 5.0 pJ
+     - 5.70 pJ
    * - row decoder with the data word line
-     - 2.8 pJ
+     - 2.98 pJ
    * - bitline drivers with the bitlines and the replica bitline
-     - 4.8 pJ
+     - 4.84 pJ
    * - replica column with its word line
-     - 3.5 pJ
+     - 3.50 pJ
    * - completion detector
-     - 1.6 pJ
+     - 1.64 pJ
    * - guard delay, code 0
-     - 1.3 pJ
+     - 1.34 pJ
    * - the written word's 16 cells and their Q loads
-     - 5.0 pJ
+     - 5.00 pJ
    * - sum
-     - 24.0 pJ
+     - 24.99 pJ
 
-The sum is about 1 pJ below the macro bench's figure, because the deck
+The sum is 1.1 pJ below the macro bench's figure, because the deck
 alternates between two words while the macro bench steps through all 16. The
 array supply of the deck, which feeds the 224 cells not written since the
 supply ramp, is left out, since those cells draw their power-up current.
@@ -632,50 +775,60 @@ supply ramp, is left out, since those cells draw their power-up current.
 7 Supply current with the clock stopped
 =======================================
 
-With the clock stopped, the macro draws only leakage. The current is the mean
-over the last 10 us of a 100 us stop, after every word has been written. The
-figures come from the retention and idle_states benches of the sign-off run
-of the committed design (``make check``), schematic with the replica column,
+With the clock stopped, the macro draws only leakage. The figures come from
+the retention bench of the sign-off run, schematic with the replica column,
 completion detector and guard delay extracted, at ff_hot (3.6 V, 125 C),
-where the specification states it.
+where the specification states the retention current. The bench writes a
+different code into every word, holds CLK high for 100 us after the last
+write and then low for 100 us, reads every word back, and holds CLK high and
+then low for 100 us each after the last read. The inputs are low in every
+stop. Each current is the mean over the last 10 us of its stop.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 16 16 18
+   :widths: 38 16 12 34
 
    * - State
      - Limit
      - Value
-     - Bench
+     - Row
    * - CLK stopped low after writes
      - at most 500 nA
-     - 130 nA
-     - retention
+     - 132 nA
+     - ``retention_current``
    * - CLK stopped high after a write
      - at most 500 nA
-     - 132 nA
-     - idle_states
+     - 133 nA
+     - ``idle_high_after_write``
    * - CLK stopped low after a read
      - at most 500 nA
-     - 117 nA
-     - idle_states
+     - 116 nA
+     - ``idle_low_after_read``
    * - CLK stopped high after a read
      - at most 500 nA
-     - 120 nA
-     - idle_states
+     - 118 nA
+     - ``idle_high_after_read``
 
-The cells take most of it. The cell_write run of the write-time tables gives
-at most 0.36 nA a cell at ff_hot, about 92 nA for the 256 cells. A cell not
-yet written after power-up draws far more, about 6.4 uA at tt.
+The cells take most of it. The cell_write run of section 5 gives at most
+0.36 nA a cell at ff_hot, about 92 nA for the 256 cells. A cell not yet
+written after power-up draws far more, about 6.4 uA at tt.
+
+With CLK held high after a write, the write drivers must still release the
+bitlines. The held_high bench of the sign-off run (ff_hot, same netlists)
+writes word 0 after the supply ramp and holds CLK high for 300 ns, and
+wl_end ends that write. Over the last 100 ns the highest data or replica
+bitline is 3.7 uV, against at most 0.27 V (10% of the lowest supply). The
+bench's supply current is not a figure, since the 15 words not yet written
+still draw their power-up current.
 
 8 Hold margin
 =============
 
 The hold static noise margin is the side of the smaller square that fits in
 the butterfly of the cell in hold, with M1 off and the bitline at VSS. The
-figures come from the snm bench of the sign-off run of the committed design
-(``make check``), schematic of the cell, at 2.7 V and both ends of the
-temperature range. The limit is at least 0.7 V.
+figures come from the snm bench of the sign-off run, schematic of the cell,
+at 2.7 V and both ends of the temperature range. The limit is at least
+0.7 V.
 
 .. list-table::
    :header-rows: 1
@@ -703,18 +856,19 @@ temperature range. The limit is at least 0.7 V.
 The worst case is fs_hot devices at 2.7 V and -40 C, where INV1 trips at
 1.12 V and the a-low lobe is the smaller. Its butterfly is drawn below from a
 run of the snm bench at fs_hot (``signoff sim signoff/sessiletrimram.toml snm
---corner fs_hot --samples 0``), which repeats the sign-off run's figures to
-the last digit printed.
+--corner fs_hot --samples 0``, outside CI). The cell and the snm bench are
+unchanged since that run, and the sign-off run gives the same figures to the
+last digit printed.
 
 .. figure:: hold_butterfly.png
    :width: 50%
 
    Hold butterfly at fs_hot, 2.7 V, -40 C. The solid square is the SNM.
 
-The mismatch spread comes from the same sign-off run, with 50 samples of
-fixed seeds (1 to 50) at each corner, at 2.7 V and the corner's own
-temperature, schematic of the cell. The mean is held to at least 0.5 V and the
-sigma to at most 0.05 V.
+The mismatch spread comes from the snm bench of the same run, with 50
+samples of fixed seeds (1 to 50) at each corner, at 2.7 V and the corner's
+own temperature, schematic of the cell. The mean is held to at least 0.5 V
+and the sigma to at most 0.05 V.
 
 .. list-table::
    :header-rows: 1
@@ -746,18 +900,54 @@ sigma to at most 0.05 V.
      - 0.992 V
 
 The worst mean less four times the worst sigma is 0.963 V. The model's own
-mismatch run of 100 cells (seed 11, at each corner's own supply and
-temperature, ``doc/model.rst``) puts the SNM 6 sigma below its mean at
-0.955 V or more (fs_hot, 2.7 V, 125 C). That tail is a normal law
-extrapolated from samples that reach about 2.5 sigma.
+mismatch run of 100 cells in the model bench of the sign-off run (seed 11,
+at each corner's own supply and temperature, ``doc/model.rst``) puts the SNM
+6 sigma below its mean at 0.952 V or more (fs_hot, 2.7 V, 125 C). That tail
+is a normal law extrapolated from samples that reach about 2.5 sigma.
 
 A stored 0 whose bitline is driven high, while another word of its column is
 written with 1, keeps less margin. The snm bench, which holds the bitline at
 VDD, gives 0.23 V for that case at fs_hot and -40 C, the least over the
-corners. In the disturb bench of the same run, in which 16 writes to word 15
-and 16 reads of words 13 and 14 alternate, all 240 bits of words 0 to 14 hold
-at every corner, and node A of every stored 0 stays at least 1.13 V (fs_hot)
-below INV1's trip.
+corners.
+
+The disturb part of the macro bench, in the sign-off run, is its second read
+pass. Each of its 16 reads, of words 0 to 15 in turn, follows a write to
+word 15 whose data toggles every bit (0xFFFF, 0x0000, and so on), so that
+every bitline and every read line toggles. From the first of those writes to
+the end of the run, every bit of words 0 to 14 is checked to stay within 10%
+of its rail, and node A of every stored 0 is compared with INV1's trip,
+taken on a spare cell of the same deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - Bits of words 0 to 14 held (at least 240)
+     - 240
+     - 240
+     - 240
+     - 240
+     - 240
+   * - INV1's trip less the highest stored-0 node A (at least 0.5 V)
+     - 1.61 V
+     - 1.52 V
+     - 1.52 V
+     - 1.53 V
+     - **1.18 V**
+
+The highest stored-0 node A over that part lies below VSS at every corner
+(-0.03 V at ff_hot to -0.34 V at ss_cold). When a word line falls after a
+write of 0, M1's gate capacitance pulls node A below VSS. M2, whose gate is
+then at VSS, does not conduct while node A is below Q, so only leakage
+brings node A back, slowly when cold. A node
+A below VSS holds INV1 further off, so the margin above is the larger for
+it.
 
 9 Power-up
 ==========
@@ -766,17 +956,21 @@ Every cell comes out of the supply ramp holding 0, with node A near 1.0 V,
 where INV1 conducts. Each cell draws about 6.4 uA at tt until it is first
 written, so every word must be written once after power-up before the supply
 current falls to its retention value (doc/failures/power_up_node_a.rst). The
-first fill costs 83.7 pJ per write at tt, against 25.1 pJ once every cell has
-been written. A power-up clear of the array has not been designed.
+first fill costs 85.0 pJ per write at tt, against 26.1 pJ once every cell has
+been written (macro bench of the sign-off run). A power-up clear of the array
+has not been designed.
 
 The replica cells and the word lines behave as follows through the ramp. The
-figures come from the macro, first_write and replica benches of the sign-off
-run of the committed design (``make check``), schematic with the replica
-column, completion detector and guard delay extracted. In the macro and
-first_write benches the supply ramps from 0 to VDD in 8 ns with CLK held high,
-and both replica cells are forced into their written state during the ramp.
-The replica bench has no ramp and starts its first write with both replicas
-left written. Slower ramps were not simulated.
+figures come from the macro bench of the sign-off run and from the replica
+bench's deck as the model bench runs it in the same run, schematic with the
+replica column, completion detector and guard delay extracted. In the macro
+bench the supply ramps from 0 to VDD in 8 ns with CLK held high. Preset
+currents that rise from zero with the supply force both replica cells into
+their written state and stop 0.5 ns after the ramp. CLK then falls, and the
+first write, of word 0, follows after a single 5 ns clock-low phase, so that
+this phase alone must clear both replicas. The replica bench's deck has no
+ramp and starts its first write with both replicas left written and no clear
+before it. Slower ramps were not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -790,21 +984,38 @@ left written. Slower ramps were not simulated.
        CLK rising (macro bench)
      - at least 0 V
      - 0.34 V (ff_hot)
-     - 0.34 to 0.52 V
-   * - Bits of word 0 written after one 5 ns clock-low phase with both
-       replicas left written, Q and read-back (first_write bench)
+     - 0.34 to 0.53 V
+   * - Both replicas in their written state after the ramp, so that the first
+       write meets stale replicas (macro bench)
+     - 1
+     - 1
+     - 1
+   * - Bits of word 0 written by that first write, Q and read-back (macro
+       bench)
      - 32 bits
      - 32
      - 32
-   * - Write slack of those writes (first_write bench)
+   * - Write slack of that write (macro bench)
      - at least 0.3 ns
-     - 2.35 ns (tt)
-     - 2.35 to 3.80 ns
+     - 2.30 ns (tt)
+     - 2.30 to 3.76 ns
    * - Word line falling after CLK falls, write with both replicas left
-       written and no clear before it (replica bench)
+       written and no clear before it (replica bench's deck)
      - at least 0 ns
-     - 0.76 ns (tt)
-     - 0.76 to 1.20 ns
+     - 0.79 ns (tt)
+     - 0.79 to 1.26 ns
+   * - Nodes of the replica bench's deck set by its stimulus and more than
+       10% off their levels at its first time point
+     - 0
+     - 0
+     - 0
+
+The first write's slack is printed only if wl_end, not CLK falling, ended
+that write, so the 5 ns low phase clears both replicas at every corner. The
+replica bench's deck reaches its operating point only through ngspice's
+transient fallback. The last row shows that the 34 nodes its stimulus sets
+start at their levels, so that no figure of the deck depends on the point
+found.
 
 The end-of-write latch is skewed to power up with the write ended, so no word
 line rises with CLK held high through the ramp. The completion detector arms

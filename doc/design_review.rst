@@ -55,10 +55,11 @@ The findings are listed as the review numbered them.
      - Clear devices in every clock-low phase, once WLEN and the replica word
        line are low. The detector arms only on seeing both replicas cleared
        after WLEN rose.
-     - ``replica`` bench with the replicas started in the wrong state, project
-       row ``stale_replica_backstop``; ``first_write`` after a single 5 ns
-       clock-low phase from a supply ramp with both replicas preset wrong
-       (rows ``first_write_function``, ``first_write_slack``,
+     - ``replica`` bench's deck with the replicas started in the wrong state
+       (run by the ``model`` bench), project row ``stale_replica_backstop``;
+       the ``macro`` bench's first write, after a single 5 ns clock-low phase
+       from a supply ramp with both replicas preset wrong (rows
+       ``first_write_function``, ``first_write_slack``,
        ``first_write_replica_preset``)
    * - R4
      - A delay chain starved on both edges, with its bias gated by WLEN, cannot
@@ -76,7 +77,8 @@ The findings are listed as the review numbered them.
      - The macro bench prints no ``write_slack_ns`` when any write was ended by
        CLK falling rather than by wl_end.
      - ``macro`` (``backstop_writes``); planted fault ``detector_stuck_low``,
-       caught by the ``replica`` row ``replica_after_data``
+       caught by the detector's own row ``completion_done_delay`` in
+       ``signoff/completion.toml``
    * - R6
      - One macro run of about 4,000 PSP devices over 64 cycles takes 30 to 70
        minutes, and faults aimed at macro rows would rerun it at every corner.
@@ -90,8 +92,8 @@ The findings are listed as the review numbered them.
      - Minimum clocked devices, a clear by device rather than a second word-line
        pulse, bench input drivers on their own supply. Three designs were
        measured (29.5, 25.0 and 22.4 pJ); the timing repair F2 and the drawn
-       core raised it to 25.1 pJ. The row stays unmet with its
-       analysis in ``doc/energy.rst``.
+       core raised it to 25.1 pJ, and the wire estimates of G1 to 26.1 pJ.
+       The row stays unmet with its analysis in ``doc/energy.rst``.
      - ``macro`` ``write_energy_pj`` at tt; ``make energy`` for the split
    * - R8
      - An rhigh bias makes the guard delay 2.4 times shorter at ff_hot than at
@@ -140,7 +142,7 @@ and are closed in the design as follows.
        the addressed row's WWL or RWL and no other. A second bench writes and
        reads back a different, non-periodic code in every word.
      - ``macro`` ``row_faults`` (project row ``single_row_access``);
-       ``unique`` ``bits_ok`` at tt (project row ``unique_codes``)
+       ``retention`` ``bits_ok`` at ff_hot (project row ``unique_codes``)
    * - S2
      - The bitline drivers were released after WLEN fell, not after the word
        line, which still falls through the row NAND and a loaded driver. A
@@ -184,9 +186,11 @@ follows.
        new bench then found R0's node A leaking up through its PMOS clear
        device, fixed by NMOS clears
        (``doc/failures/replica_clear_junction.rst``).
-     - ``idle_states`` at ff_hot, project row ``idle_high_after_write``
-       (132 nA), with ``idle_low_after_read`` and
-       ``idle_high_after_read``; planted fault ``blen_without_end``
+     - ``retention`` at ff_hot, project row ``idle_high_after_write``
+       (133 nA), with ``idle_low_after_read`` and
+       ``idle_high_after_read``; ``held_high`` at ff_hot, project row
+       ``bitlines_released_clock_high``, which catches the planted fault
+       ``blen_without_end``
    * - F2
      - At fs_hot the word line fell 0.08 ns after CLK fell: CLK to the word
        line 4.5 ns, cells settled 2.2 ns later, wl_end 2.1 ns after that and
@@ -205,41 +209,42 @@ follows.
      - The disturb bench read word 14 sixteen times with the same data, so no
        read line toggled, and the macro bench compared Q only after each fill.
      - serious
-     - The disturb readbacks alternate between words 14 and 13, which hold
-       opposite data. The macro bench compares every Q after each read pass
-       too, apart from the locked ``bits_ok``.
-     - ``disturb`` ``dout_matched`` at every corner; ``macro``
-       ``q_after_read_ok``, project row ``q_after_read``
+     - The disturb readbacks are the macro bench's second read pass, in
+       which consecutive words hold opposite data, each read following a
+       toggling write to word 15. The macro bench compares every Q after
+       each read pass too, apart from the locked ``bits_ok``.
+     - ``macro`` ``bits_ok`` and ``disturb_bits_held`` at every corner;
+       ``macro`` ``q_after_read_ok``, project row ``q_after_read``
    * - F4
      - The disturb bench watched Q only, while a stored 0 could drift towards
        INV1's trip unseen.
      - minor
-     - The bench saves node A of the 120 unselected stored zeros and prints
-       the highest over the run beside INV1's trip, measured in the same deck
-       on a spare cell.
-     - ``disturb`` ``node_a_margin_v`` at every corner, project row
+     - The macro bench saves node A of the 120 stored zeros of words 0 to 14
+       and prints the highest over its disturb part beside INV1's trip,
+       measured in the same deck on a spare cell.
+     - ``macro`` ``node_a_margin_v`` at every corner, project row
        ``node_a_margin`` (at least 0.5 V, which keeps node A under INV1's
        NMOS threshold)
    * - F5
      - At -40 C the disturb deck's 1 Tohm shunt and the solver's gmin were
        taken to be stronger than M1's leakage on node A.
      - minor
-     - The disturb and snm decks run with ``gmin=1e-15`` and no shunt. The
+     - The macro and snm decks run with ``gmin=1e-15`` and no shunt. The
        shunt moved node A by at most 0.2 mV and the trip by 1 mV at ss_cold.
        ngspice's gmin does not reach the kit's MOS model, which keeps its own
        1e-15 S from drain to source, so the nominal cold figures are the same
        with either gmin. In the mismatch runs of the snm bench the lowered
        gmin removed some samples that showed node A at 0.9 mV with the
        bitline at VDD, and sigma at ss_cold fell from 0.0156 to 0.0113 V.
-     - ``disturb`` and ``snm`` at ss_cold and sf_cold, in CI
+     - ``macro`` and ``snm`` at ss_cold and sf_cold, in CI
    * - F6
      - The macro bench cleared its preset replicas in two clock-low phases
        before the first write, so it did not test a stale replica.
      - minor
-     - A bench whose first write follows a single clock-low phase of 5 ns,
-       the shortest the README allows, after a supply ramp with both
+     - The macro bench's first write follows a single clock-low phase of
+       5 ns, the shortest the README allows, after a supply ramp with both
        replicas preset to their written state.
-     - ``first_write`` at every corner, project rows
+     - ``macro`` at every corner, project rows
        ``first_write_function``, ``first_write_slack`` and
        ``first_write_replica_preset``
    * - F7
@@ -249,9 +254,9 @@ follows.
      - Both benches now drive the blocks with the real control and decoder
        (replica) or a copy of the end latch (guard), and each has rows.
      - ``replica`` rows ``replica_after_data`` and
-       ``stale_replica_backstop``; ``guard`` row ``guard_code0`` in
-       ``signoff/guard_delay.toml``, on the extracted layout; planted
-       fault ``detector_stuck_low``
+       ``stale_replica_backstop``, read from the run of the replica bench's
+       deck that the ``model`` bench makes; ``guard`` row ``guard_code0`` in
+       ``signoff/guard_delay.toml``, on the extracted layout
 
 4 Findings of the review of the changed plan
 ============================================
@@ -277,9 +282,9 @@ and what was done:
        the write energy near 22 pJ against 20 pJ.
      - serious
      - Built as a third attempt with further trims of the drivers, which
-       gave 22.4 pJ. The row stays unmet, now at 25.1 pJ after the timing
-       repair F2 and the drawn core, with the analysis of what remains
-       (``doc/energy.rst``).
+       gave 22.4 pJ. The row stays unmet, now at 26.1 pJ after the timing
+       repair F2, the drawn core and the wire estimates of G1, with the
+       analysis of what remains (``doc/energy.rst``).
      - ``macro`` ``write_energy_pj`` at tt; ``make energy``
    * - C2
      - The whole CI run of the first circuit took about 250 CPU-minutes,
@@ -415,8 +420,12 @@ extracted from their layouts), unless the row says otherwise.
        transient fallback (macro, first_write, snm, replica).
      - minor
      - The whole-macro decks start their replica presets from zero with the
-       supply, so every source is zero at the operating point, which then
-       converges at once. The first_write bench is now the macro bench's
+       supply, so every source is zero at the operating point. It then
+       converges at once, but for the macro bench at ss_cold, where nodes
+       with no leakage path at -40 C make the matrix singular and ngspice
+       falls back to its transient point: there every saved node but M1's
+       threshold probe was within 1e-15 V of VSS at the first time point,
+       so nothing depends on it. The first_write bench is now the macro bench's
        first write. The snm bench falls back only at the first point of
        the bitline-high sweep at fs devices and -40 C, which no row reads
        (``doc/failures/snm_transient_operating_point.rst``). The replica
@@ -435,19 +444,39 @@ extracted from their layouts), unless the row says otherwise.
    * - G10
      - Setup and hold were measured on read cycles only, at three corners.
      - minor
-     - SETUP_HOLD_FIX
+     - The setup_hold bench runs a read pair and a write pair in each
+       transient, with the word-line, bitline and wire loads and the drawn
+       write loop, and judges the write by its word line and bitlines. At
+       the five corners setup is 0.043 ns and hold 0.70 ns at most (fs_hot),
+       inside the 1 ns stated in the README and datasheet
+       (``doc/failures/setup_hold_final_time_point.rst``).
      - ``make setup-hold``, outside CI
    * - L5
      - The project's own LU.b check credited a whole tap polygon as a tie if
        it carried one contact anywhere.
      - minor
-     - L5_FIX
+     - A tap counts as a tie only within 6 um of a contact, measured inside
+       its active around corners and not across gates, and any tap with
+       active beyond that reach is reported (LU.c1 where it abuts N+ active,
+       LU.d1 otherwise). A layout that KLayout reads only with a warning
+       fails. The tests take each width, run, space and reach at its
+       boundary and one grid step past it. The three drawn blocks pass.
      - ``tests/test_own_rules.py``; ``make rules`` in CI
    * - G11
      - The whole CI run took 310 CPU-minutes on 8 cores, which a 2-core
        machine cannot finish inside 120 minutes.
      - serious
-     - CI_FIX
+     - The whole-macro cycles were cut from about 590 to 434 over every
+       bench, corner and fault: the disturb run is the macro bench's second
+       read pass, the first-write case its first write, the four idle states
+       and the unique codes share one retention bench, and the faults run on
+       short benches (the detector's own bench, a 300 ns held-high bench and a
+       model bench of about two CPU-minutes a corner, which also carries the
+       replica rows). The guard bench's 5 ps step cap became 50 ps. The run
+       now takes 210 CPU-minutes and 42 minutes on 8 cores, 157 of them in
+       the macro bench's 400 cycles; a looser solver tolerance stopped that
+       deck (``doc/failures/macro_time_step_tolerance.rst``). Open in
+       ``signoff/pending`` as ``ci_cpu_time``.
      - README, run times
 
 The layout review's other findings (the guard delay's code capacitors and

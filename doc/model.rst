@@ -183,8 +183,8 @@ the decks of the previous revision took 429 to 541 CPU-seconds a corner.
 3 Agreement at the five corners
 ===============================
 
-The table below is from ``signoff sim signoff/sessiletrimram.toml model`` at
-the five locked corners on the working tree of this revision, with the
+The table below is from the model bench of the sign-off run of ``.ci/run``
+on a clean clone of commit 744c4ac, at the five locked corners, with the
 replica column, the detector and the guard delay extracted and the other
 blocks as schematics with their estimated wire loads. The model row
 ``model_write_time`` takes the larger of the two errors and allows 15%.
@@ -202,46 +202,49 @@ blocks as schematics with their estimated wire loads. The model row
      - Error
    * - tt
      - 1.23 ns
-     - 1.35 ns
-     - -8.8%
+     - 1.36 ns
+     - -9.6%
      - 3.35 ns
-     - 3.60 ns
-     - -7.0%
+     - 3.62 ns
+     - -7.4%
    * - ss_cold
      - 1.72 ns
-     - 1.87 ns
-     - -8.3%
+     - 1.88 ns
+     - -8.7%
      - 4.71 ns
-     - 4.54 ns
-     - +3.8%
+     - 4.56 ns
+     - +3.3%
    * - ff_hot
      - 1.16 ns
-     - 1.27 ns
-     - -9.1%
+     - 1.28 ns
+     - -9.9%
      - 3.27 ns
-     - 3.68 ns
-     - -11.2%
+     - 3.70 ns
+     - -11.6%
    * - sf_cold
      - 1.39 ns
-     - 1.53 ns
-     - -8.7%
+     - 1.54 ns
+     - -9.5%
      - 3.67 ns
-     - 3.88 ns
-     - -5.3%
+     - 3.89 ns
+     - -5.6%
    * - fs_hot
      - 2.02 ns
      - 2.20 ns
      - -8.0%
      - 5.93 ns
-     - 5.84 ns
-     - +1.5%
+     - 5.86 ns
+     - +1.1%
 
-The model's settle is 8 to 9% short at every corner. The model holds the
+The model's settle is 8 to 10% short at every corner. The model holds the
 bitline at VDD, while the transistor write driver's 2 um PMOS sags as M1
 draws its peak current, and the small-signal capacitances miss the charge of
 the inverters' own switching. The replica's flip is predicted 0.2 to 0.3 ns
 early for the same reasons, and the blocks of the chain, each simulated
-alone, make up part of it.
+alone, make up part of it. The replica bench's deck now runs at the default
+truncation tolerance; against the tolerance of 1 used for the runs of
+section 2, its settle and pulse at tt grew by 12 and 15 ps, which moved the
+model's error at tt from -8.8 to -9.6%.
 
 4 Mismatch and fail probability
 ===============================
@@ -249,7 +252,7 @@ alone, make up part of it.
 The mismatch decks of the model bench hold 100 cells each, every cell its
 own draw: ``hold_mismatch`` with seed 11 for the trip and the SNM, and
 ``follower_mismatch`` with seed 12 for node A. The figures below are from
-the same runs as section 3, at the corner's own supply.
+the same run as section 3, at the corner's own supply.
 
 .. list-table::
    :header-rows: 1
@@ -265,21 +268,21 @@ the same runs as section 3, at the corner's own supply.
    * - tt
      - 1.390 V
      - 11.8 mV
-     - 2.248 V
+     - 2.250 V
      - 6.5 mV
-     - 0.79 V
+     - 0.80 V
      - 1.194 V
    * - ss_cold
      - 1.166 V
      - 11.1 mV
-     - 1.665 V
+     - 1.667 V
      - 5.6 mV
      - 0.44 V
      - 0.962 V
    * - ff_hot
      - 1.493 V
      - 12.5 mV
-     - 2.601 V
+     - 2.602 V
      - 6.4 mV
      - 1.04 V
      - 1.218 V
@@ -293,9 +296,9 @@ the same runs as section 3, at the corner's own supply.
    * - fs_hot
      - 1.120 V
      - 11.3 mV
-     - 1.795 V
+     - 1.796 V
      - 5.6 mV
-     - 0.61 V
+     - 0.62 V
      - 0.952 V
 
 .. list-table::
@@ -331,7 +334,7 @@ the same runs as section 3, at the corner's own supply.
      - 2.690 V
      - 1.197 V
      - 13.9 mV
-     - 86.0
+     - 86.1
      - 75.9
      - 1e-125
    * - sf_cold

@@ -57,7 +57,7 @@ The macro contains the blocks below, one SPICE subcircuit each in `circuit/`.
 | guard delay | `guard_delay.sp` | rppd-biased chain starved on its timing edge, DLY selects 1, 2 and 4 MIM units, bias on only while BLEN is; drawn in `layout/guard_delay.tcl` |
 | read path | `read_latch.sp` | bus keeper, latch transparent during the read window, DOUT buffer |
 | control | `control.sp` | 22 C2MOS input latches transparent while CLK and BLEN are low, BLEN from CLK until the write has ended and the replica word line is sensed low, WLEN once the replica bitline is sensed high, clock-low backstop, RDEN, replica clear |
-| macro | `sessiletrimram.sp` | top level and estimated wire loads, typed out by `make_netlists.py` |
+| macro | `sessiletrimram.sp` | top level and estimated wire loads (word lines, bitlines, read lines, Q, BLEN, RDEN), typed out by `make_netlists.py`; the latch clocks and predecode lines carry theirs in `control.sp` and `row_decoder.sp` |
 
 A write starts at CLK rising: BLEN drives the bitlines, WLEN follows once the
 replica bitline is sensed at half VDD, and the addressed word line and the
@@ -89,10 +89,10 @@ The clock must meet the times below. The benches run CLK at 50 MHz with a
 | Parameter | Value | Set by |
 |---|---|---|
 | CLK period | 20 ns or more | the specification's 50 MHz |
-| CLK high | 10 ns or more | the word line falls at least 0.5 ns before CLK falls at every locked corner (`wl_to_clk_fall_ns`, least 0.72 ns, at fs_hot); read access is 3.7 ns at most (fs_hot). At the crossing of ss devices, 2.7 V and 125 C the word line falls 0.28 ns after CLK falls with a 10 ns high phase (listed in `signoff/pending`, `doc/crossings.rst`) |
-| CLK low | 5 ns or more | the replica clear and the bitline release; the `first_write` bench writes after a single 5 ns low phase from power-up |
-| EN, WE, A, D setup to CLK rising | 1 ns | the setup_hold bench (`make setup-hold`, control, decoder and drivers on the schematic, read cycles) found the latches taking an input that changed up to 0.01 ns after CLK rose, worst at ss_cold of tt, ss_cold and ff_hot; sf_cold and fs_hot were not run |
-| EN, WE, A, D hold after CLK rising | 1 ns | the same bench found 0.25 ns at most (ss_cold) |
+| CLK high | 10 ns or more | the word line falls at least 0.5 ns before CLK falls at every locked corner (`wl_to_clk_fall_ns`, least 0.59 ns, at fs_hot); read access is 3.8 ns at most (fs_hot). At the crossing of ss devices, 2.7 V and 125 C the word line falls 0.46 ns after CLK falls with a 10 ns high phase (listed in `signoff/pending`, `doc/crossings.rst`) |
+| CLK low | 5 ns or more | the replica clear and the bitline release; the macro bench's first write follows a single 5 ns low phase from power-up with both replicas stale |
+| EN, WE, A, D setup to CLK rising | 1 ns | the setup_hold bench (`make setup-hold`, outside CI: control, decoder, drivers and loads on the schematic with the replica column, detector and guard delay extracted, read and write cycles at the five locked corners) needed 0.043 ns at most (write cycles at fs_hot, read cycles at sf_cold) |
+| EN, WE, A, D hold after CLK rising | 1 ns | the same bench needed 0.70 ns at most (read cycles at fs_hot) |
 
 After power-up every cell holds 0 and draws about 6.4 uA at tt until it is
 first written, so every word must be written once before the supply current
@@ -102,64 +102,75 @@ falls to its retention value (`doc/failures/power_up_node_a.rst`).
 
 The datasheet, `doc/datasheet.rst`, gives the figures of the macro in full,
 with its plots. The table gives each row of the specification and each row
-of the project's own with its worst figure over the corners it names. All figures
-come from the whole sign-off run that `make check` makes (`signoff run` of
-each configuration in `signoff/`), simulated from the schematic of the
-control, decoder, drivers, read latches and array, with the replica column,
-the completion detector and the guard delay extracted from their drawn
-layouts (capacitance only). The model rows come from the model bench of the
-same run, whose figures come from the model fitted to block simulations at
+of the project's own with its worst figure over the corners it names. All
+figures come from the whole sign-off run of `.ci/run` on a clean clone of
+commit 744c4ac (`signoff run` of each configuration in `signoff/`),
+simulated from the schematic of the control, decoder, drivers, read latches
+and array, with the replica column, the completion detector and the guard
+delay extracted from their drawn layouts (capacitance only). The model rows
+come from the model bench of the same run, whose figures come from the model
+fitted to block simulations at each corner. The replica rows read the
+transistor run of the replica bench's deck that the model bench makes at
 each corner. The guard-delay row runs in `signoff/guard_delay.toml`, on the
 same extracted layout.
 
 | Row | Limit | Worst | Where | Range over the corners |
 |---|---|---|---|---|
 | `function_tt`, `function`: checkerboard and inverse written and read back, 50 MHz | at least 992 bits | 992 | every corner | 992 |
-| `write_slack`: farthest cell settled to the word line falling | at least 0.3 ns | 2.26 ns | tt | 2.26 to 3.69 ns |
-| `write_energy`: supply energy per write cycle, 3.3 V, 27 C | at most 20 pJ | **25.08 pJ, missed** | tt | |
+| `write_slack`: farthest cell settled to the word line falling | at least 0.3 ns | 2.22 ns | tt | 2.22 to 3.62 ns |
+| `write_energy`: supply energy per write cycle, 3.3 V, 27 C | at most 20 pJ | **26.12 pJ, missed** | tt | |
 | `hold_snm`: hold SNM at 2.7 V, -40 and 125 C | at least 0.7 V | 0.980 V | fs_hot, -40 C | 0.980 to 1.037 V |
-| `snm_mc_mean`: mean of 50 mismatch samples | at least 0.5 V | 1.008 V | ff_hot | 1.008 to 1.048 V |
-| `snm_mc_sigma`: sigma of 50 mismatch samples | at most 0.05 V | 0.0113 V | ss_cold | 0.0068 to 0.0113 V |
-| `disturb`: bits of words 0 to 14 held through 16 writes and 16 reads | at least 240 | 240 | every corner | 240 |
-| `retention_current`: clock stopped low after writes, 3.6 V, 125 C | at most 500 nA | 130 nA | ff_hot | |
-| `model_write_time`: model write time against the transistors, from the model | at most 15% | 11.0% | ff_hot | 7.9 to 11.0% |
-| `write_fail_probability` (stretch): write fails per bit, from the model | at most 1e-6 | below 1e-300 | every corner | margin 43 to 86 sigma |
+| `snm_mc_mean` (stretch): mean of 50 mismatch samples | at least 0.5 V | 1.008 V | ff_hot | 1.008 to 1.048 V |
+| `snm_mc_sigma` (stretch): sigma of 50 mismatch samples | at most 0.05 V | 0.0113 V | ss_cold | 0.0068 to 0.0113 V |
+| `disturb`: bits of words 0 to 14 held through 16 toggling writes to word 15 and 16 readbacks | at least 240 | 240 | every corner | 240 |
+| `retention_current`: clock stopped low after writes, 3.6 V, 125 C | at most 500 nA | 132 nA | ff_hot | |
+| `model_write_time`: model write time against the transistors, from the model | at most 15% | 11.6% | ff_hot | 8.0 to 11.6% |
+| `write_fail_probability` (stretch): write fails per bit, from the model | at most 1e-6 | 3.1e-87 | sf_cold | margin 42 to 86 sigma, 95% lower bound 38 to 76 sigma |
 | `single_row_access` (own): word lines raised outside their cycle or missing | at most 0 | 0 | every corner | 0 |
-| `bitline_release` (own): bitline falls after its word line is below M1's threshold | at least 0 ns | 1.97 ns | sf_cold | 1.97 to 2.99 ns |
-| `unique_codes` (own): a different code in every word | at least 496 bits | 496 | tt | |
+| `bitline_release` (own): bitline falls after its word line is below M1's threshold | at least 0 ns | 2.07 ns | sf_cold | 2.07 to 3.14 ns |
+| `unique_codes` (own): a different code in every word, retention bench | at least 496 bits | 496 | ff_hot | |
 | `q_after_read` (own): Q compared after each read pass | at least 480 bits | 480 | every corner | 480 |
-| `first_write_function`, `first_write_replica_preset` (own): write after one 5 ns low phase with stale replicas | 32 bits, 1 | 32, 1 | every corner | |
-| `first_write_slack` (own) | at least 0.3 ns | 2.35 ns | tt | 2.35 to 3.80 ns |
-| `node_a_margin` (own): INV1's trip less the highest stored-0 node A in the disturb run | at least 0.5 V | 1.13 V | fs_hot | 1.13 to 1.49 V |
-| `idle_high_after_write` (own): clock stopped high after a write | at most 500 nA | 132 nA | ff_hot | |
-| `idle_low_after_read` (own): clock stopped low after a read | at most 500 nA | 117 nA | ff_hot | |
-| `idle_high_after_read` (own): clock stopped high after a read | at most 500 nA | 120 nA | ff_hot | |
-| `replica_after_data` (own): done after the farthest cell settled | at least 0 ns | 0.95 ns | tt | 0.95 to 1.59 ns |
-| `stale_replica_backstop` (own): stale replicas leave the write to CLK falling | at least 0 ns | 0.76 ns | tt | 0.76 to 1.20 ns |
-| `word_line_before_clk_fall` (own) | at least 0.5 ns | 0.72 ns | fs_hot | 0.72 to 4.26 ns |
-| `powerup_word_lines` (own): M1's threshold less the highest word line in the ramp | at least 0 V | 0.34 V | ff_hot | 0.34 to 0.52 V |
-| `guard_code0` (own): code-0 guard delay | 0.2 to 2.0 ns | 0.57 to 1.25 ns | ff_hot, fs_hot | |
+| `first_write_function`, `first_write_replica_preset` (own): the macro bench's first write, after one 5 ns low phase with stale replicas | 32 bits, 1 | 32, 1 | every corner | |
+| `first_write_slack` (own): that write's slack | at least 0.3 ns | 2.30 ns | tt | 2.30 to 3.76 ns |
+| `node_a_margin` (own): INV1's trip less the highest stored-0 node A in the disturb part | at least 0.5 V | 1.18 V | fs_hot | 1.18 to 1.61 V |
+| `replica_bitline_reset` (own): M1's threshold less the replica bitline at each CLK rising after a write | at least 0 V | 0.46 V | ff_hot | 0.46 to 0.70 V |
+| `idle_high_after_write` (own): clock stopped high after a write | at most 500 nA | 133 nA | ff_hot | |
+| `idle_low_after_read` (own): clock stopped low after a read | at most 500 nA | 116 nA | ff_hot | |
+| `idle_high_after_read` (own): clock stopped high after a read | at most 500 nA | 118 nA | ff_hot | |
+| `bitlines_released_clock_high` (own): highest bitline 200 to 300 ns into a clock held high after a write | at most 0.27 V | 4 uV | ff_hot | |
+| `replica_after_data` (own): done after the farthest cell settled | at least 0 ns | 0.88 ns | tt | 0.88 to 1.50 ns |
+| `stale_replica_backstop` (own): stale replicas leave the write to CLK falling | at least 0 ns | 0.79 ns | tt | 0.79 to 1.26 ns |
+| `replica_start_state` (own): replica bench nodes off their stimulus levels at its first point | 0 | 0 | every corner | 0 |
+| `word_line_before_clk_fall` (own) | at least 0.5 ns | 0.59 ns | fs_hot | 0.59 to 4.17 ns |
+| `powerup_word_lines` (own): M1's threshold less the highest word line in the ramp | at least 0 V | 0.34 V | ff_hot | 0.34 to 0.53 V |
+| `guard_code0` (own): code-0 guard delay | 0.2 to 2.0 ns | 0.57 to 1.26 ns | ff_hot, fs_hot | |
 | `write_window` (own): node A 1 ns into a write less INV1's trip less 4.75 sigma, from the model | at least 0 V | 0.43 V | sf_cold | 0.43 to 1.04 V |
 
-The macro bench also prints the read access from CLK rising to DOUT: 2.28 ns
-at tt and 3.68 ns at fs_hot, the slowest corner. The planted faults
-`detector_stuck_low` (completion detector's output held low, caught by
-`replica_after_data`), `blen_without_end` (bitline enable set without the
-end-of-write term, caught by `idle_high_after_write`) and
-`bias_string_via_missing` (a Via1 left out of the drawn guard delay, caught
-by LVS in `signoff/guard_delay.toml`) and `access_device_long` (M1 of the data
-cells drawn 6.0 um long, caught by `model_write_time`, since the drawn replica
-cells no longer track the data cells) are run by sign-off. The drawn blocks'
-own configurations (`signoff/completion.toml`, `signoff/guard_delay.toml`,
-`signoff/replica_column.toml`) check DRC, LVS and one row on each block alone
-at the five corners.
+The macro bench also prints the read access from CLK rising to DOUT: 2.34 ns
+at tt and 3.77 ns at fs_hot, the slowest corner. Its second read pass
+alternates with 16 writes to word 15, toggling every bit each time, so that
+the disturb row and the node-A margin come from the same run as the
+function rows. The planted faults are run by sign-off, each on a short bench:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `detector_stuck_low` | the done pull-up stack's drain misnamed in the completion detector's schematic and layout, so done never rises | `completion_done_delay` in `signoff/completion.toml`, which prints no delay |
+| `blen_without_end` | the bitline enable set without its end-of-write term | `bitlines_released_clock_high`: the bitlines written 1 stay at 3.6 V |
+| `access_device_long` | M1 of the data cells drawn 6.0 um long | `model_write_time`, at every corner, since the drawn replica cells no longer track the data cells |
+| `bias_string_via_missing` | a Via1 left out of the drawn guard delay | LVS in `signoff/guard_delay.toml` |
+
+The drawn blocks' own configurations (`signoff/completion.toml`,
+`signoff/guard_delay.toml`, `signoff/replica_column.toml`) check DRC, LVS
+and their rows on each block alone at the five corners.
 
 The rows missed or not built are listed, with their reasons, in
 `signoff/pending`, which `make check` prints: the write energy
 (`doc/energy.rst`), a power-up clear of the array, the word line's fall
 against CLK falling at the crossing of ss devices with 125 C
-(`doc/crossings.rst`), and the time of the CI run. The runs at the range
-crossings are recorded in `doc/crossings.rst`.
+(`doc/crossings.rst`), the calibration logic of the later core interface,
+the layout review's findings that go with the redraw of the write path, and
+the CPU time of the CI run. The runs at the range crossings are recorded in
+`doc/crossings.rst`.
 
 ### Model
 
@@ -169,9 +180,11 @@ word line rising to the farthest cell settled, and the replica cells, the
 detector, the guard delay and the return through the control and decoder give
 the word line's fall. Its parameters are fitted at each corner to block
 simulations that the `model` bench runs through the sign-off netlists, and
-it is compared there with the replica bench's transistor write. A fixed-seed
-mismatch run of 100 cells gives the spread of INV1's trip and of node A, and
-from them the write-fail probability and the trip window. `make
+it is compared there with a transistor run of the replica bench's deck, whose
+figures the replica rows read too. A fixed-seed mismatch run of 100 cells
+gives the spread of INV1's trip and of node A, and from them the write margin
+in sigma with its 95% lower bound, the write-fail probability and the trip
+window. Beyond the samples (about 2.5 sigma) the normal law is assumed. `make
 model-records` records the model over supply and temperature and against one
 transistor write with ripple on VDD.
 
@@ -185,7 +198,7 @@ word read, and DLY is accepted and ignored. The array has no reset, so a word
 that was never written reads as X in simulation. `make sv`, part of `make
 check`, replays every sequence of the whole-macro benches
 (`measure/schedule.py`) on the view in Icarus Verilog, comparing DOUT and
-the Q of words 0 to 14 after every cycle (49136 bits, no mismatch), and
+the Q of words 0 to 14 after every cycle (30352 bits, no mismatch), and
 requires never-written words to read as X. It also runs Yosys `synth` with
 `check -assert` on the view. Two planted bugs in `tests/cases/sv/` must fail
 the bench (`tests/test_sv.py`). No logic of the macro goes through the kit's
@@ -218,30 +231,47 @@ The project needs these tools, which the build machine provides:
 | Command | Does |
 |---|---|
 | `make run` | simulates the macro bench at tt and prints its figures |
-| `make check` | the test command: regenerates and compares the typed-out netlists and decks, runs the Python tests, draws the three blocks, measures the kit's LU.b and wide-metal rules on them (`layout/own_rules.py`), runs the SystemVerilog view's bench and synthesis check, and runs the whole sign-off of every configuration in `signoff/` |
+| `make check` | the test command: regenerates and compares the typed-out netlists and decks, runs the Python tests, draws the three blocks, measures the kit's LU.b, LU.c1, LU.d1 and wide-metal rules on them (`layout/own_rules.py`), runs the SystemVerilog view's bench and synthesis check, and runs the whole sign-off of every configuration in `signoff/` |
 | `make bench BENCH=snm CORNER=fs_hot` | one bench at one corner |
 | `make netlists` | types out `array.sp`, `sessiletrimram.sp`, the whole-macro benches and the energy-split deck |
 | `make layout`, `make plots` | draws the three blocks into `build/layout/`, and their pictures into `doc/` |
 | `make energy` | the write energy of each block at tt (`doc/energy.rst`) |
-| `make crossings` | each block's shortest bench at the crossings of the ranges (`doc/crossings.rst`) |
+| `make crossings` | each block's shortest bench at six crossings of the ranges (`doc/crossings.rst`) |
 | `make sv` | the SystemVerilog view against every bench sequence, and its synthesis check |
 | `make model-records` | the model over supply and temperature, and with ripple (`doc/model.rst`) |
-| `make setup-hold` | the input latches' setup and hold at tt, ss_cold and ff_hot (`doc/datasheet.rst`) |
+| `make setup-hold` | the input latches' setup and hold on read and write cycles at the five locked corners (`doc/datasheet.rst`) |
 | `make datasheet-plots` | the butterfly, energy-split and drawn-core plots of the datasheet |
 
 Run times on this 8-core machine, from `.ci/run` on a clean clone of commit
-0de0ede with an empty HOME (the commits after it change only documents):
+744c4ac with an empty HOME: 42 min wall and 210 CPU-minutes (user and system
+time of the whole run). The commits after it change only documents, the
+reasons in `signoff/pending` and the setup_hold bench and its time limit,
+which CI does not run. ngspice reports no CPU time for a
+run, so each bench's share below is the summed wall time of its runs, read
+from their files' times, scaled by 0.9 so that the shares add up to the
+measured total; with up to ten runs sharing eight cores, the wall time of a
+run was above its CPU time.
 
-| Run | Time |
-|---|---|
-| `bash .ci/run`, whole | 50 min wall, 273 CPU-minutes |
-| of which `signoff run signoff/sessiletrimram.toml` | spec rows 33.5 min, planted faults 13.6 min |
-| the three drawn blocks' configurations | about 2 min wall together |
+| Part of the run | Runs | CPU-minutes |
+|---|---|---|
+| `macro`, five corners | 5 | 157 |
+| `retention`, ff_hot | 1 | 16 |
+| `model`, five corners (block decks and the replica bench's deck) | 5 | 11 |
+| `snm`, two temperatures and 50 mismatch samples at five corners | 260 | 9 |
+| `held_high`, ff_hot | 1 | 1.3 |
+| fault `access_device_long` (model, five corners) | 5 | 7 |
+| fault `blen_without_end` (held_high, ff_hot) | 1 | 0.6 |
+| `signoff/completion.toml`, with fault `detector_stuck_low` | 10 | 1.2 |
+| `signoff/guard_delay.toml`, with fault `bias_string_via_missing` | 5 | 1.6 |
+| `signoff/replica_column.toml` | 5 | 0.6 |
+| layout, rule check, pytest, SystemVerilog, DRC, LVS and extraction | | 4 |
+| whole `bash .ci/run` | | 210 |
 
-The model bench takes about six CPU-minutes a corner, and its planted fault
-runs it again at the five corners. The run is over the project's aims of 30
-minutes and 200 CPU-minutes, and on two cores it would take well over 120
-minutes; `signoff/pending` lists it as `ci_cpu_time`.
+The macro bench writes and reads 80 cycles at each of the five corners that
+its locked rows name, which is the fewest those rows allow, at about 24
+CPU-seconds a cycle in this run. On two cores the run would take at least
+105 minutes, inside CI's 120 but above the project's aim of 180 CPU-minutes,
+so `signoff/pending` lists it as `ci_cpu_time`.
 
 ## 6 Files
 
