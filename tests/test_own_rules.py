@@ -12,7 +12,6 @@ import pytest
 from layout.own_rules import lu_b, tie_reach, wide_metal
 
 SCRIPT = Path(__file__).resolve().parent.parent / "layout" / "own_rules.py"
-CASES  = Path(__file__).resolve().parent / "cases" / "own_rules"
 
 ACTIV       = (1, 0)
 GATPOLY     = (5, 0)
@@ -452,9 +451,27 @@ def test_garbage_file_fails(tmp_path):
     assert run_script(truncated).returncode != 0
 
 
-def test_patched_record_fails():
+def swallowed_endel(tmp_path):
+    """Two Metal1 boxes whose first XY record is 4 bytes long enough to swallow its ENDEL."""
+    path = write(tmp_path, lines(METAL1, 0.5, 0.25, 0.2, 5.0), "missing_endel.gds")
+    data = bytearray(path.read_bytes())
+    at = 0
+    while at < len(data):
+        length, kind = int.from_bytes(data[at:at + 2], "big"), data[at + 2]
+        if kind == 0x10:                    # XY
+            assert data[at + length + 2] == 0x11, "the XY record is not followed by ENDEL"
+            data[at:at + 2] = (length + 4).to_bytes(2, "big")
+            break
+        at += length
+    else:
+        raise AssertionError("the stream holds no XY record")
+    path.write_bytes(bytes(data))
+    return path
+
+
+def test_patched_record_fails(tmp_path):
     # An XY record whose length swallows its ENDEL, which KLayout reads on with a warning
-    result = run_script(CASES / "missing_endel.gds")
+    result = run_script(swallowed_endel(tmp_path))
     assert result.returncode == 2
     assert "not a clean layout" in result.stderr
     assert "lu_b_violations" not in result.stdout
@@ -467,8 +484,14 @@ def test_no_input_or_a_folder_fails(tmp_path):
     assert "no such file" in result.stderr
 
 
-def test_ring_case_fails_on_both_rules():
-    result = run_script(CASES / "ring_one_contact.gds")
+def test_ring_case_fails_on_both_rules(tmp_path):
+    # a 100 um P+ ring with one contact, around two N+ islands
+    sides = ((0, 0, 100, 2), (0, 98, 100, 100), (0, 0, 2, 100), (98, 0, 100, 100))
+    ring = [(ACTIV, box) for box in sides]
+    ring += [(PSD, (x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)) for x1, y1, x2, y2 in sides]
+    ring += [(CONT, (50, 0.9, 50.16, 1.06))]
+    ring += [(ACTIV, (49, 14, 51, 16)), (ACTIV, (10, 10, 12, 12))]
+    result = run_script(write(tmp_path, ring, "ring_one_contact.gds"))
     assert result.returncode == 1
     assert "lu_b_violations = 1" in result.stdout
     assert "tie_reach_violations = 1" in result.stdout
