@@ -245,8 +245,9 @@ The project needs these tools, which the build machine provides:
 Run times on this 8-core machine, from `.ci/run` on a clean clone of commit
 744c4ac with an empty HOME: 42 min wall and 210 CPU-minutes (user and system
 time of the whole run). The commits after it change only documents, the
-reasons in `signoff/pending` and the setup_hold bench and its time limit,
-which CI does not run. ngspice reports no CPU time for a
+reasons in `signoff/pending`, the setup_hold bench and its time limit, which
+CI does not run, and the rule check's tests, which now draw the two cases
+they had stored as GDS files. ngspice reports no CPU time for a
 run, so each bench's share below is the summed wall time of its runs, read
 from their files' times, scaled by 0.9 so that the shares add up to the
 measured total; with up to ten runs sharing eight cores, the wall time of a
