@@ -247,11 +247,11 @@ Run times on this 8-core machine, from `.ci/run` on a clean clone of commit
 time of the whole run). The commits after it change only documents, the
 reasons in `signoff/pending`, the setup_hold bench and its time limit, which
 CI does not run, and the rule check's tests, which now draw the two cases
-they had stored as GDS files. ngspice reports no CPU time for a
-run, so each bench's share below is the summed wall time of its runs, read
-from their files' times, scaled by 0.9 so that the shares add up to the
-measured total; with up to ten runs sharing eight cores, the wall time of a
-run was above its CPU time.
+they had stored as GDS files. ngspice reports no CPU time for a run, so
+each simulation's share below is the summed wall time of its runs, read from
+their files' times and scaled by 0.9, since with up to ten runs sharing eight
+cores the wall time of a run was above its CPU time. The last part is what
+remains of the measured total.
 
 | Part of the run | Runs | CPU-minutes |
 |---|---|---|
@@ -265,7 +265,7 @@ run was above its CPU time.
 | `signoff/completion.toml`, with fault `detector_stuck_low` | 10 | 1.2 |
 | `signoff/guard_delay.toml`, with fault `bias_string_via_missing` | 5 | 1.6 |
 | `signoff/replica_column.toml` | 5 | 0.6 |
-| layout, rule check, pytest, SystemVerilog, DRC, LVS and extraction | | 4 |
+| the rest: layout, rule check, pytest, SystemVerilog, DRC, LVS, extraction and the scripts that read the runs | | 4.7 |
 | whole `bash .ci/run` | | 210 |
 
 The macro bench writes and reads 80 cycles at each of the five corners that
