@@ -201,8 +201,10 @@ save v(vdd) v(wwl) v(rwl) v(bl) v(q) v(a) v(b) v(rl) v(atrip) v(btrip)
 + i(vl0l) i(vl0h) i(vl1l) i(vl1h) i(vr0h) i(vr1h)
 
 * hold current
-* gmin is lowered for this point only: at -40 C a cell draws femtoamperes, less
-* than the default 1e-12 S would carry at any node it reached.
+* gmin is lowered for the rest of the run: at -40 C a cell draws femtoamperes,
+* less than the default 1e-12 S would carry at any node it reached. The trip,
+* write and read figures came out the same in every digit with the default
+* at ss_cold and fs_hot.
 option gmin=1e-18
 op
 let vsupply = v(vdd)
@@ -221,7 +223,6 @@ echo "hold_state_ok = $&hold_state_ok"
 echo "cell_leak0_na = $&leak0_na"
 echo "cell_leak1_na = $&leak1_na"
 echo "cell_leak_na = $&cell_leak_na"
-option gmin=1e-12
 
 * inv1 trip point
 dc vtrip 0 $vmax 1m

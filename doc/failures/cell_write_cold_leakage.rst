@@ -35,8 +35,9 @@ the bench still held node B with a source, so it was changed so that none can:
   stored value, and a new figure, ``hold_state_ok``, is 1 only if every node
   A, B and Q of the four cells is within 10% of its rail at the operating
   point.
-- gmin is 1e-18 S for that operating point and is set back to 1e-12 S after
-  it.
+- gmin is 1e-18 S from that operating point to the end of the run. The
+  trip, write and read figures that follow came out the same in every digit
+  as with the default 1e-12 S at ss_cold and fs_hot.
 - The column, row and main cells of the bench get nodesets equal to their
   initial conditions. Without them the whole bench's operating point needs
   gmin stepping at fs_cold, the stepping drops the nodesets, and a first
