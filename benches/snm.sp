@@ -36,25 +36,29 @@ op
 let vsupply = v(vdd)
 set vmax = $&vsupply
 
+* Each curve is swept in 5 mV steps; the butterfly's curves are interpolated
+* in rotated axes (measure/snm.py). At tt the 52 runs gave the same figures
+* within 0.07 mV as steps of 1 mV (hold SNM 0.99670 against 0.99673 V, mean
+* 1.04789 against 1.04783 V, sigma 7.083 against 7.096 mV) in 43% of the CPU time.
 * bitline at vss
 alter rfa = 1e-3
 alter rfb = 1e18
-dc vfa 0 $vmax 1m
+dc vfa 0 $vmax 5m
 wrdata snm_bl_low_force_a.dat v(a) v(b)
 alter rfa = 1e18
 alter rfb = 1e-3
-dc vfb 0 $vmax 1m
+dc vfb 0 $vmax 5m
 wrdata snm_bl_low_force_b.dat v(a) v(b)
 
 * bitline at vdd
 alter vbl dc = $vmax
 alter rfa = 1e-3
 alter rfb = 1e18
-dc vfa 0 $vmax 1m
+dc vfa 0 $vmax 5m
 wrdata snm_bl_high_force_a.dat v(a) v(b)
 alter rfa = 1e18
 alter rfb = 1e-3
-dc vfb 0 $vmax 1m
+dc vfb 0 $vmax 5m
 wrdata snm_bl_high_force_b.dat v(a) v(b)
 .endc
 .end

@@ -156,7 +156,7 @@ function rows. The planted faults are run by sign-off, each on a short bench:
 |---|---|---|
 | `detector_stuck_low` | the done pull-up stack's drain misnamed in the completion detector's schematic and layout, so done never rises | `completion_done_delay` in `signoff/completion.toml`, which prints no delay |
 | `blen_without_end` | the bitline enable set without its end-of-write term | `bitlines_released_clock_high`: the bitlines written 1 stay at 3.6 V |
-| `access_device_long` | M1 of the data cells drawn 6.0 um long | `model_write_time`, at every corner, since the drawn replica cells no longer track the data cells |
+| `access_device_long` | M1 of the data cells drawn 6.0 um long | `model_write_time_sf_cold`, the model's write-time row at sf_cold alone, since the drawn replica cells no longer track the data cells (73.7% against 15% in a run of the model bench at sf_cold on a patched copy) |
 | `bias_string_via_missing` | a Via1 left out of the drawn guard delay | LVS in `signoff/guard_delay.toml` |
 
 The drawn blocks' own configurations (`signoff/completion.toml`,
