@@ -36,29 +36,30 @@ op
 let vsupply = v(vdd)
 set vmax = $&vsupply
 
-* Each curve is swept in 5 mV steps; the butterfly's curves are interpolated
-* in rotated axes (measure/snm.py). At tt the 52 runs gave the same figures
-* within 0.07 mV as steps of 1 mV (hold SNM 0.99670 against 0.99673 V, mean
-* 1.04789 against 1.04783 V, sigma 7.083 against 7.096 mV) in 43% of the CPU time.
+* Each curve is swept in 2 mV steps; the butterfly's curves are interpolated
+* in rotated axes (measure/snm.py). At the five corners the rows' figures
+* moved by at most 0.03 mV from steps of 1 mV, in about 60% of the CPU
+* time. Steps of 5 mV moved one ss_cold sample's SNM by 6.8 mV and the
+* sigma there by 1 mV, so they are not used (doc/failures/ci_cpu_time.rst).
 * bitline at vss
 alter rfa = 1e-3
 alter rfb = 1e18
-dc vfa 0 $vmax 5m
+dc vfa 0 $vmax 2m
 wrdata snm_bl_low_force_a.dat v(a) v(b)
 alter rfa = 1e18
 alter rfb = 1e-3
-dc vfb 0 $vmax 5m
+dc vfb 0 $vmax 2m
 wrdata snm_bl_low_force_b.dat v(a) v(b)
 
 * bitline at vdd
 alter vbl dc = $vmax
 alter rfa = 1e-3
 alter rfb = 1e18
-dc vfa 0 $vmax 5m
+dc vfa 0 $vmax 2m
 wrdata snm_bl_high_force_a.dat v(a) v(b)
 alter rfa = 1e18
 alter rfb = 1e-3
-dc vfb 0 $vmax 5m
+dc vfb 0 $vmax 2m
 wrdata snm_bl_high_force_b.dat v(a) v(b)
 .endc
 .end

@@ -828,7 +828,9 @@ The hold static noise margin is the side of the smaller square that fits in
 the butterfly of the cell in hold, with M1 off and the bitline at VSS. The
 figures come from the snm bench of the sign-off run, schematic of the cell,
 at 2.7 V and both ends of the temperature range. The limit is at least
-0.7 V.
+0.7 V. That run swept the curves in 1 mV steps; the bench now sweeps them in
+2 mV steps, and ``signoff sim`` of it at each corner gives every figure of
+this section's tables to the last digit printed.
 
 .. list-table::
    :header-rows: 1
@@ -856,9 +858,9 @@ at 2.7 V and both ends of the temperature range. The limit is at least
 The worst case is fs_hot devices at 2.7 V and -40 C, where INV1 trips at
 1.12 V and the a-low lobe is the smaller. Its butterfly is drawn below from a
 run of the snm bench at fs_hot (``signoff sim signoff/sessiletrimram.toml snm
---corner fs_hot --samples 0``, outside CI). The cell and the snm bench are
-unchanged since that run, and the sign-off run gives the same figures to the
-last digit printed.
+--corner fs_hot --samples 0``, outside CI), with the bench's earlier 1 mV
+steps. The cell is unchanged since that run, and the sign-off run gives the
+same figures to the last digit printed.
 
 .. figure:: hold_butterfly.png
    :width: 50%

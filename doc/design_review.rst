@@ -473,10 +473,14 @@ extracted from their layouts), unless the row says otherwise.
        short benches (the detector's own bench, a 300 ns held-high bench and a
        model bench of about two CPU-minutes a corner, which also carries the
        replica rows). The guard bench's 5 ps step cap became 50 ps. The run
-       now takes 210 CPU-minutes and 42 minutes on 8 cores, 157 of them in
-       the macro bench's 400 cycles; a looser solver tolerance stopped that
-       deck (``doc/failures/macro_time_step_tolerance.rst``). Open in
-       ``signoff/pending`` as ``ci_cpu_time``.
+       then took 210 CPU-minutes and 42 minutes on 8 cores; a looser solver
+       tolerance stopped the macro deck
+       (``doc/failures/macro_time_step_tolerance.rst``). The model fault now
+       reruns one corner, and the SNM curves are swept in 2 mV steps. Run on
+       two cores, as a 2-core machine runs it, the whole CI took 110 minutes
+       and 217.6 CPU-minutes, 178.3 of them in the macro bench's 400 cycles,
+       the fewest its locked rows allow (``doc/failures/ci_cpu_time.rst``).
+       Open in ``signoff/pending`` as ``ci_cpu_time``.
      - README, run times
 
 The layout review's other findings (the guard delay's code capacitors and

@@ -112,7 +112,12 @@ come from the model bench of the same run, whose figures come from the model
 fitted to block simulations at each corner. The replica rows read the
 transistor run of the replica bench's deck that the model bench makes at
 each corner. The guard-delay row runs in `signoff/guard_delay.toml`, on the
-same extracted layout.
+same extracted layout. The later clean-clone run of edf56f8 (section 5, run
+times) gave the same figures, to the digits shown, for every row but the
+SNM sigma, whose worst came to 10.8 mV at sf_cold with the 5 mV sweep steps
+of that commit; the committed 2 mV steps give 11.3 mV at ss_cold, as 1 mV
+steps did (`signoff sim` of the SNM bench at each corner). The one-corner
+row `model_write_time_sf_cold` comes from that run.
 
 | Row | Limit | Worst | Where | Range over the corners |
 |---|---|---|---|---|
@@ -145,6 +150,7 @@ same extracted layout.
 | `powerup_word_lines` (own): M1's threshold less the highest word line in the ramp | at least 0 V | 0.34 V | ff_hot | 0.34 to 0.53 V |
 | `guard_code0` (own): code-0 guard delay | 0.2 to 2.0 ns | 0.57 to 1.26 ns | ff_hot, fs_hot | |
 | `write_window` (own): node A 1 ns into a write less INV1's trip less 4.75 sigma, from the model | at least 0 V | 0.43 V | sf_cold | 0.43 to 1.04 V |
+| `model_write_time_sf_cold` (own): `model_write_time` at sf_cold alone, the planted model fault's row | at most 15% | 9.5% | sf_cold | |
 
 The macro bench also prints the read access from CLK rising to DOUT: 2.34 ns
 at tt and 3.77 ns at fs_hot, the slowest corner. Its second read pass
@@ -156,7 +162,7 @@ function rows. The planted faults are run by sign-off, each on a short bench:
 |---|---|---|
 | `detector_stuck_low` | the done pull-up stack's drain misnamed in the completion detector's schematic and layout, so done never rises | `completion_done_delay` in `signoff/completion.toml`, which prints no delay |
 | `blen_without_end` | the bitline enable set without its end-of-write term | `bitlines_released_clock_high`: the bitlines written 1 stay at 3.6 V |
-| `access_device_long` | M1 of the data cells drawn 6.0 um long | `model_write_time_sf_cold`, the model's write-time row at sf_cold alone, since the drawn replica cells no longer track the data cells (73.7% against 15% in a run of the model bench at sf_cold on a patched copy) |
+| `access_device_long` | M1 of the data cells drawn 6.0 um long | `model_write_time_sf_cold`, the model's write-time row at sf_cold alone, since the drawn replica cells no longer track the data cells (73.7% against 15% in the run of edf56f8) |
 | `bias_string_via_missing` | a Via1 left out of the drawn guard delay | LVS in `signoff/guard_delay.toml` |
 
 The drawn blocks' own configurations (`signoff/completion.toml`,
@@ -242,37 +248,39 @@ The project needs these tools, which the build machine provides:
 | `make setup-hold` | the input latches' setup and hold on read and write cycles at the five locked corners (`doc/datasheet.rst`) |
 | `make datasheet-plots` | the butterfly, energy-split and drawn-core plots of the datasheet |
 
-Run times on this 8-core machine, from `.ci/run` on a clean clone of commit
-744c4ac with an empty HOME: 42 min wall and 210 CPU-minutes (user and system
-time of the whole run). The commits after it change only documents, the
-reasons in `signoff/pending`, the setup_hold bench and its time limit, which
-CI does not run, and the rule check's tests, which now draw the two cases
-they had stored as GDS files. ngspice reports no CPU time for a run, so
-each simulation's share below is the summed wall time of its runs, read from
-their files' times and scaled by 0.9, since with up to ten runs sharing eight
-cores the wall time of a run was above its CPU time. The last part is what
-remains of the measured total.
+Run times, from `.ci/run` on a clean clone of commit edf56f8 with an empty
+HOME, confined to two of this machine's eight cores (`taskset -c 0,1`), as
+on the 2-core machines that CI must fit: green, 110 minutes wall and 217.6
+CPU-minutes (user and system time of the whole run). Sign-off then ran two
+jobs at a time, so each simulation below had a core of its own, and its
+share is the summed wall time of its runs, read from their files' times;
+those times also hold what the sign-off command and the scripts that read the
+runs did on the same cores, so the shares are upper bounds and the last part
+is what remains of the measured total. The commits after it change the SNM
+bench's sweep step from 5 mV to 2 mV, which five runs of that bench (one a
+corner) show to cost about 2 CPU-minutes more, and documents.
 
 | Part of the run | Runs | CPU-minutes |
 |---|---|---|
-| `macro`, five corners | 5 | 157 |
-| `retention`, ff_hot | 1 | 16 |
-| `model`, five corners (block decks and the replica bench's deck) | 5 | 11 |
-| `snm`, two temperatures and 50 mismatch samples at five corners | 260 | 9 |
-| `held_high`, ff_hot | 1 | 1.3 |
-| fault `access_device_long` (model, five corners) | 5 | 7 |
-| fault `blen_without_end` (held_high, ff_hot) | 1 | 0.6 |
-| `signoff/completion.toml`, with fault `detector_stuck_low` | 10 | 1.2 |
-| `signoff/guard_delay.toml`, with fault `bias_string_via_missing` | 5 | 1.6 |
-| `signoff/replica_column.toml` | 5 | 0.6 |
-| the rest: layout, rule check, pytest, SystemVerilog, DRC, LVS, extraction and the scripts that read the runs | | 4.7 |
-| whole `bash .ci/run` | | 210 |
+| `macro`, five corners (31.2 to 37.6 each) | 5 | 178.3 |
+| `retention`, ff_hot | 1 | 16.1 |
+| `model`, five corners (block decks and the replica bench's deck) | 5 | 9.9 |
+| `snm`, two temperatures and 50 mismatch samples at five corners, 5 mV steps | 260 | 3.5 |
+| `held_high`, ff_hot | 1 | 0.8 |
+| fault `access_device_long` (model, sf_cold) | 1 | 1.9 |
+| fault `blen_without_end` (held_high, ff_hot) | 1 | 0.9 |
+| `signoff/completion.toml`, with fault `detector_stuck_low` | 11 | 2.4 |
+| `signoff/guard_delay.toml`, with fault `bias_string_via_missing` | 6 | 2.4 |
+| `signoff/replica_column.toml` | 5 | 1.1 |
+| the rest: layout, rule check, pytest, SystemVerilog, DRC, LVS, extraction | | 0.3 |
+| whole `bash .ci/run` | | 217.6 |
 
 The macro bench writes and reads 80 cycles at each of the five corners that
-its locked rows name, which is the fewest those rows allow, at about 24
-CPU-seconds a cycle in this run. On two cores the run would take at least
-105 minutes, inside CI's 120 but above the project's aim of 180 CPU-minutes,
-so `signoff/pending` lists it as `ci_cpu_time`.
+its locked rows name, which is the fewest those rows allow, at 23 to 28
+CPU-seconds a cycle in this run. The project's aim of 180 CPU-minutes for the
+whole run is missed, by the macro bench alone, so `signoff/pending` lists it
+as `ci_cpu_time`; `doc/failures/ci_cpu_time.rst` records the three attempts
+and why the CPU time of the same run varies by more than the aim's margin.
 
 ## 6 Files
 
