@@ -257,8 +257,9 @@ share is the summed wall time of its runs, read from their files' times;
 those times also hold what the sign-off command and the scripts that read the
 runs did on the same cores, so the shares are upper bounds and the last part
 is what remains of the measured total. The commits after it change the SNM
-bench's sweep step from 5 mV to 2 mV, which five runs of that bench (one a
-corner) show to cost about 2 CPU-minutes more, and documents.
+bench's sweep step from 5 mV to 2 mV, which costs about 2 CPU-minutes more
+(65 and 68 CPU-seconds for the 52 runs of that bench at tt and ss_cold,
+against about 42 a corner in the run), and documents.
 
 | Part of the run | Runs | CPU-minutes |
 |---|---|---|
