@@ -21,47 +21,47 @@ vin_clk clk_in 0 pwl(0n 0 8n {vdd} 10n {vdd} 10.2n 0 15n 0 15.2n {vdd} 25n {vdd}
 xin_clk clk_in clk vbench 0 input_buffer
 vin_en en_in 0 pwl(0n 0 10n 0 10.2n {vdd})
 xin_en en_in en vbench 0 input_buffer
-vin_we we_in 0 pwl(0n 0 10n 0 10.2n {vdd} 325n {vdd} 325.2n 0 645n 0 645.2n {vdd} 985n {vdd} 985.2n 0 1005n 0 1005.2n {vdd} 1025n {vdd} 1025.2n 0 1045n 0 1045.2n {vdd} 1065n {vdd} 1065.2n 0 1085n 0 1085.2n {vdd} 1105n {vdd} 1105.2n 0 1125n 0 1125.2n {vdd} 1145n {vdd} 1145.2n 0 1165n 0 1165.2n {vdd} 1185n {vdd} 1185.2n 0 1205n 0 1205.2n {vdd} 1225n {vdd} 1225.2n 0 1245n 0 1245.2n {vdd} 1265n {vdd} 1265.2n 0 1285n 0 1285.2n {vdd} 1305n {vdd} 1305.2n 0 1325n 0 1325.2n {vdd} 1345n {vdd} 1345.2n 0 1365n 0 1365.2n {vdd} 1385n {vdd} 1385.2n 0 1405n 0 1405.2n {vdd} 1425n {vdd} 1425.2n 0 1445n 0 1445.2n {vdd} 1465n {vdd} 1465.2n 0 1485n 0 1485.2n {vdd} 1505n {vdd} 1505.2n 0 1525n 0 1525.2n {vdd} 1545n {vdd} 1545.2n 0 1565n 0 1565.2n {vdd} 1585n {vdd} 1585.2n 0)
+vin_we we_in 0 pwl(0n 0 10n 0 10.2n {vdd} 325n {vdd} 325.2n 0 645n 0 645.2n {vdd} 965n {vdd} 965.2n 0 985n 0 985.2n {vdd} 1005n {vdd} 1005.2n 0 1025n 0 1025.2n {vdd} 1045n {vdd} 1045.2n 0 1065n 0 1065.2n {vdd} 1085n {vdd} 1085.2n 0 1105n 0 1105.2n {vdd} 1125n {vdd} 1125.2n 0 1145n 0 1145.2n {vdd} 1165n {vdd} 1165.2n 0 1185n 0 1185.2n {vdd} 1205n {vdd} 1205.2n 0 1225n 0 1225.2n {vdd} 1245n {vdd} 1245.2n 0 1265n 0 1265.2n {vdd} 1285n {vdd} 1285.2n 0 1305n 0 1305.2n {vdd} 1325n {vdd} 1325.2n 0 1345n 0 1345.2n {vdd} 1365n {vdd} 1365.2n 0 1385n 0 1385.2n {vdd} 1405n {vdd} 1405.2n 0 1425n 0 1425.2n {vdd} 1445n {vdd} 1445.2n 0 1465n 0 1465.2n {vdd} 1485n {vdd} 1485.2n 0 1505n 0 1505.2n {vdd} 1525n {vdd} 1525.2n 0 1545n 0 1545.2n {vdd} 1565n {vdd} 1565.2n 0 1585n 0 1585.2n {vdd})
 xin_we we_in we vbench 0 input_buffer
-vin_a0 a0_in 0 pwl(0n 0 25n 0 25.2n {vdd} 45n {vdd} 45.2n 0 65n 0 65.2n {vdd} 85n {vdd} 85.2n 0 105n 0 105.2n {vdd} 125n {vdd} 125.2n 0 145n 0 145.2n {vdd} 165n {vdd} 165.2n 0 185n 0 185.2n {vdd} 205n {vdd} 205.2n 0 225n 0 225.2n {vdd} 245n {vdd} 245.2n 0 265n 0 265.2n {vdd} 285n {vdd} 285.2n 0 305n 0 305.2n {vdd} 325n {vdd} 325.2n 0 345n 0 345.2n {vdd} 365n {vdd} 365.2n 0 385n 0 385.2n {vdd} 405n {vdd} 405.2n 0 425n 0 425.2n {vdd} 445n {vdd} 445.2n 0 465n 0 465.2n {vdd} 485n {vdd} 485.2n 0 505n 0 505.2n {vdd} 525n {vdd} 525.2n 0 545n 0 545.2n {vdd} 565n {vdd} 565.2n 0 585n 0 585.2n {vdd} 605n {vdd} 605.2n 0 625n 0 625.2n {vdd} 645n {vdd} 645.2n 0 665n 0 665.2n {vdd} 685n {vdd} 685.2n 0 705n 0 705.2n {vdd} 725n {vdd} 725.2n 0 745n 0 745.2n {vdd} 765n {vdd} 765.2n 0 785n 0 785.2n {vdd} 805n {vdd} 805.2n 0 825n 0 825.2n {vdd} 845n {vdd} 845.2n 0 865n 0 865.2n {vdd} 885n {vdd} 885.2n 0 905n 0 905.2n {vdd} 925n {vdd} 925.2n 0 945n 0 945.2n {vdd} 985n {vdd} 985.2n 0 1005n 0 1005.2n {vdd} 1065n {vdd} 1065.2n 0 1085n 0 1085.2n {vdd} 1145n {vdd} 1145.2n 0 1165n 0 1165.2n {vdd} 1225n {vdd} 1225.2n 0 1245n 0 1245.2n {vdd} 1305n {vdd} 1305.2n 0 1325n 0 1325.2n {vdd} 1385n {vdd} 1385.2n 0 1405n 0 1405.2n {vdd} 1465n {vdd} 1465.2n 0 1485n 0 1485.2n {vdd} 1545n {vdd} 1545.2n 0 1565n 0 1565.2n {vdd})
+vin_a0 a0_in 0 pwl(0n 0 25n 0 25.2n {vdd} 45n {vdd} 45.2n 0 65n 0 65.2n {vdd} 85n {vdd} 85.2n 0 105n 0 105.2n {vdd} 125n {vdd} 125.2n 0 145n 0 145.2n {vdd} 165n {vdd} 165.2n 0 185n 0 185.2n {vdd} 205n {vdd} 205.2n 0 225n 0 225.2n {vdd} 245n {vdd} 245.2n 0 265n 0 265.2n {vdd} 285n {vdd} 285.2n 0 305n 0 305.2n {vdd} 325n {vdd} 325.2n 0 345n 0 345.2n {vdd} 365n {vdd} 365.2n 0 385n 0 385.2n {vdd} 405n {vdd} 405.2n 0 425n 0 425.2n {vdd} 445n {vdd} 445.2n 0 465n 0 465.2n {vdd} 485n {vdd} 485.2n 0 505n 0 505.2n {vdd} 525n {vdd} 525.2n 0 545n 0 545.2n {vdd} 565n {vdd} 565.2n 0 585n 0 585.2n {vdd} 605n {vdd} 605.2n 0 625n 0 625.2n {vdd} 645n {vdd} 645.2n 0 665n 0 665.2n {vdd} 685n {vdd} 685.2n 0 705n 0 705.2n {vdd} 725n {vdd} 725.2n 0 745n 0 745.2n {vdd} 765n {vdd} 765.2n 0 785n 0 785.2n {vdd} 805n {vdd} 805.2n 0 825n 0 825.2n {vdd} 845n {vdd} 845.2n 0 865n 0 865.2n {vdd} 885n {vdd} 885.2n 0 905n 0 905.2n {vdd} 925n {vdd} 925.2n 0 945n 0 945.2n {vdd} 1005n {vdd} 1005.2n 0 1025n 0 1025.2n {vdd} 1085n {vdd} 1085.2n 0 1105n 0 1105.2n {vdd} 1165n {vdd} 1165.2n 0 1185n 0 1185.2n {vdd} 1245n {vdd} 1245.2n 0 1265n 0 1265.2n {vdd} 1325n {vdd} 1325.2n 0 1345n 0 1345.2n {vdd} 1405n {vdd} 1405.2n 0 1425n 0 1425.2n {vdd} 1485n {vdd} 1485.2n 0 1505n 0 1505.2n {vdd} 1565n {vdd} 1565.2n 0 1585n 0 1585.2n {vdd})
 xin_a0 a0_in a0 vbench 0 input_buffer
-vin_a1 a1_in 0 pwl(0n 0 45n 0 45.2n {vdd} 85n {vdd} 85.2n 0 125n 0 125.2n {vdd} 165n {vdd} 165.2n 0 205n 0 205.2n {vdd} 245n {vdd} 245.2n 0 285n 0 285.2n {vdd} 325n {vdd} 325.2n 0 365n 0 365.2n {vdd} 405n {vdd} 405.2n 0 445n 0 445.2n {vdd} 485n {vdd} 485.2n 0 525n 0 525.2n {vdd} 565n {vdd} 565.2n 0 605n 0 605.2n {vdd} 645n {vdd} 645.2n 0 685n 0 685.2n {vdd} 725n {vdd} 725.2n 0 765n 0 765.2n {vdd} 805n {vdd} 805.2n 0 845n 0 845.2n {vdd} 885n {vdd} 885.2n 0 925n 0 925.2n {vdd} 985n {vdd} 985.2n 0 1005n 0 1005.2n {vdd} 1025n {vdd} 1025.2n 0 1045n 0 1045.2n {vdd} 1145n {vdd} 1145.2n 0 1165n 0 1165.2n {vdd} 1185n {vdd} 1185.2n 0 1205n 0 1205.2n {vdd} 1305n {vdd} 1305.2n 0 1325n 0 1325.2n {vdd} 1345n {vdd} 1345.2n 0 1365n 0 1365.2n {vdd} 1465n {vdd} 1465.2n 0 1485n 0 1485.2n {vdd} 1505n {vdd} 1505.2n 0 1525n 0 1525.2n {vdd})
+vin_a1 a1_in 0 pwl(0n 0 45n 0 45.2n {vdd} 85n {vdd} 85.2n 0 125n 0 125.2n {vdd} 165n {vdd} 165.2n 0 205n 0 205.2n {vdd} 245n {vdd} 245.2n 0 285n 0 285.2n {vdd} 325n {vdd} 325.2n 0 365n 0 365.2n {vdd} 405n {vdd} 405.2n 0 445n 0 445.2n {vdd} 485n {vdd} 485.2n 0 525n 0 525.2n {vdd} 565n {vdd} 565.2n 0 605n 0 605.2n {vdd} 645n {vdd} 645.2n 0 685n 0 685.2n {vdd} 725n {vdd} 725.2n 0 765n 0 765.2n {vdd} 805n {vdd} 805.2n 0 845n 0 845.2n {vdd} 885n {vdd} 885.2n 0 925n 0 925.2n {vdd} 1005n {vdd} 1005.2n 0 1025n 0 1025.2n {vdd} 1045n {vdd} 1045.2n 0 1065n 0 1065.2n {vdd} 1165n {vdd} 1165.2n 0 1185n 0 1185.2n {vdd} 1205n {vdd} 1205.2n 0 1225n 0 1225.2n {vdd} 1325n {vdd} 1325.2n 0 1345n 0 1345.2n {vdd} 1365n {vdd} 1365.2n 0 1385n 0 1385.2n {vdd} 1485n {vdd} 1485.2n 0 1505n 0 1505.2n {vdd} 1525n {vdd} 1525.2n 0 1545n 0 1545.2n {vdd})
 xin_a1 a1_in a1 vbench 0 input_buffer
-vin_a2 a2_in 0 pwl(0n 0 85n 0 85.2n {vdd} 165n {vdd} 165.2n 0 245n 0 245.2n {vdd} 325n {vdd} 325.2n 0 405n 0 405.2n {vdd} 485n {vdd} 485.2n 0 565n 0 565.2n {vdd} 645n {vdd} 645.2n 0 725n 0 725.2n {vdd} 805n {vdd} 805.2n 0 885n 0 885.2n {vdd} 985n {vdd} 985.2n 0 1005n 0 1005.2n {vdd} 1025n {vdd} 1025.2n 0 1045n 0 1045.2n {vdd} 1065n {vdd} 1065.2n 0 1085n 0 1085.2n {vdd} 1105n {vdd} 1105.2n 0 1125n 0 1125.2n {vdd} 1305n {vdd} 1305.2n 0 1325n 0 1325.2n {vdd} 1345n {vdd} 1345.2n 0 1365n 0 1365.2n {vdd} 1385n {vdd} 1385.2n 0 1405n 0 1405.2n {vdd} 1425n {vdd} 1425.2n 0 1445n 0 1445.2n {vdd})
+vin_a2 a2_in 0 pwl(0n 0 85n 0 85.2n {vdd} 165n {vdd} 165.2n 0 245n 0 245.2n {vdd} 325n {vdd} 325.2n 0 405n 0 405.2n {vdd} 485n {vdd} 485.2n 0 565n 0 565.2n {vdd} 645n {vdd} 645.2n 0 725n 0 725.2n {vdd} 805n {vdd} 805.2n 0 885n 0 885.2n {vdd} 1005n {vdd} 1005.2n 0 1025n 0 1025.2n {vdd} 1045n {vdd} 1045.2n 0 1065n 0 1065.2n {vdd} 1085n {vdd} 1085.2n 0 1105n 0 1105.2n {vdd} 1125n {vdd} 1125.2n 0 1145n 0 1145.2n {vdd} 1325n {vdd} 1325.2n 0 1345n 0 1345.2n {vdd} 1365n {vdd} 1365.2n 0 1385n 0 1385.2n {vdd} 1405n {vdd} 1405.2n 0 1425n 0 1425.2n {vdd} 1445n {vdd} 1445.2n 0 1465n 0 1465.2n {vdd})
 xin_a2 a2_in a2 vbench 0 input_buffer
-vin_a3 a3_in 0 pwl(0n 0 165n 0 165.2n {vdd} 325n {vdd} 325.2n 0 485n 0 485.2n {vdd} 645n {vdd} 645.2n 0 805n 0 805.2n {vdd} 985n {vdd} 985.2n 0 1005n 0 1005.2n {vdd} 1025n {vdd} 1025.2n 0 1045n 0 1045.2n {vdd} 1065n {vdd} 1065.2n 0 1085n 0 1085.2n {vdd} 1105n {vdd} 1105.2n 0 1125n 0 1125.2n {vdd} 1145n {vdd} 1145.2n 0 1165n 0 1165.2n {vdd} 1185n {vdd} 1185.2n 0 1205n 0 1205.2n {vdd} 1225n {vdd} 1225.2n 0 1245n 0 1245.2n {vdd} 1265n {vdd} 1265.2n 0 1285n 0 1285.2n {vdd})
+vin_a3 a3_in 0 pwl(0n 0 165n 0 165.2n {vdd} 325n {vdd} 325.2n 0 485n 0 485.2n {vdd} 645n {vdd} 645.2n 0 805n 0 805.2n {vdd} 1005n {vdd} 1005.2n 0 1025n 0 1025.2n {vdd} 1045n {vdd} 1045.2n 0 1065n 0 1065.2n {vdd} 1085n {vdd} 1085.2n 0 1105n 0 1105.2n {vdd} 1125n {vdd} 1125.2n 0 1145n 0 1145.2n {vdd} 1165n {vdd} 1165.2n 0 1185n 0 1185.2n {vdd} 1205n {vdd} 1205.2n 0 1225n 0 1225.2n {vdd} 1245n {vdd} 1245.2n 0 1265n 0 1265.2n {vdd} 1285n {vdd} 1285.2n 0 1305n 0 1305.2n {vdd})
 xin_a3 a3_in a3 vbench 0 input_buffer
-vin_d0 d0_in 0 pwl(0n 0 25n 0 25.2n {vdd} 45n {vdd} 45.2n 0 65n 0 65.2n {vdd} 85n {vdd} 85.2n 0 105n 0 105.2n {vdd} 125n {vdd} 125.2n 0 145n 0 145.2n {vdd} 165n {vdd} 165.2n 0 185n 0 185.2n {vdd} 205n {vdd} 205.2n 0 225n 0 225.2n {vdd} 245n {vdd} 245.2n 0 265n 0 265.2n {vdd} 285n {vdd} 285.2n 0 305n 0 305.2n {vdd} 325n {vdd} 325.2n 0 645n 0 645.2n {vdd} 665n {vdd} 665.2n 0 685n 0 685.2n {vdd} 705n {vdd} 705.2n 0 725n 0 725.2n {vdd} 745n {vdd} 745.2n 0 765n 0 765.2n {vdd} 785n {vdd} 785.2n 0 805n 0 805.2n {vdd} 825n {vdd} 825.2n 0 845n 0 845.2n {vdd} 865n {vdd} 865.2n 0 885n 0 885.2n {vdd} 905n {vdd} 905.2n 0 925n 0 925.2n {vdd} 945n {vdd} 945.2n 0 965n 0 965.2n {vdd} 985n {vdd} 985.2n 0 1045n 0 1045.2n {vdd} 1065n {vdd} 1065.2n 0 1125n 0 1125.2n {vdd} 1145n {vdd} 1145.2n 0 1205n 0 1205.2n {vdd} 1225n {vdd} 1225.2n 0 1285n 0 1285.2n {vdd} 1305n {vdd} 1305.2n 0 1365n 0 1365.2n {vdd} 1385n {vdd} 1385.2n 0 1445n 0 1445.2n {vdd} 1465n {vdd} 1465.2n 0 1525n 0 1525.2n {vdd} 1545n {vdd} 1545.2n 0)
+vin_d0 d0_in 0 pwl(0n 0 25n 0 25.2n {vdd} 45n {vdd} 45.2n 0 65n 0 65.2n {vdd} 85n {vdd} 85.2n 0 105n 0 105.2n {vdd} 125n {vdd} 125.2n 0 145n 0 145.2n {vdd} 165n {vdd} 165.2n 0 185n 0 185.2n {vdd} 205n {vdd} 205.2n 0 225n 0 225.2n {vdd} 245n {vdd} 245.2n 0 265n 0 265.2n {vdd} 285n {vdd} 285.2n 0 305n 0 305.2n {vdd} 325n {vdd} 325.2n 0 645n 0 645.2n {vdd} 665n {vdd} 665.2n 0 685n 0 685.2n {vdd} 705n {vdd} 705.2n 0 725n 0 725.2n {vdd} 745n {vdd} 745.2n 0 765n 0 765.2n {vdd} 785n {vdd} 785.2n 0 805n 0 805.2n {vdd} 825n {vdd} 825.2n 0 845n 0 845.2n {vdd} 865n {vdd} 865.2n 0 885n 0 885.2n {vdd} 905n {vdd} 905.2n 0 925n 0 925.2n {vdd} 945n {vdd} 945.2n 0 985n 0 985.2n {vdd} 1005n {vdd} 1005.2n 0 1065n 0 1065.2n {vdd} 1085n {vdd} 1085.2n 0 1145n 0 1145.2n {vdd} 1165n {vdd} 1165.2n 0 1225n 0 1225.2n {vdd} 1245n {vdd} 1245.2n 0 1305n 0 1305.2n {vdd} 1325n {vdd} 1325.2n 0 1385n 0 1385.2n {vdd} 1405n {vdd} 1405.2n 0 1465n 0 1465.2n {vdd} 1485n {vdd} 1485.2n 0 1545n 0 1545.2n {vdd} 1565n {vdd} 1565.2n 0)
 xin_d0 d0_in d0 vbench 0 input_buffer
-vin_d1 d1_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0 45n 0 45.2n {vdd} 65n {vdd} 65.2n 0 85n 0 85.2n {vdd} 105n {vdd} 105.2n 0 125n 0 125.2n {vdd} 145n {vdd} 145.2n 0 165n 0 165.2n {vdd} 185n {vdd} 185.2n 0 205n 0 205.2n {vdd} 225n {vdd} 225.2n 0 245n 0 245.2n {vdd} 265n {vdd} 265.2n 0 285n 0 285.2n {vdd} 305n {vdd} 305.2n 0 665n 0 665.2n {vdd} 685n {vdd} 685.2n 0 705n 0 705.2n {vdd} 725n {vdd} 725.2n 0 745n 0 745.2n {vdd} 765n {vdd} 765.2n 0 785n 0 785.2n {vdd} 805n {vdd} 805.2n 0 825n 0 825.2n {vdd} 845n {vdd} 845.2n 0 865n 0 865.2n {vdd} 885n {vdd} 885.2n 0 905n 0 905.2n {vdd} 925n {vdd} 925.2n 0 945n 0 945.2n {vdd} 985n {vdd} 985.2n 0 1045n 0 1045.2n {vdd} 1065n {vdd} 1065.2n 0 1125n 0 1125.2n {vdd} 1145n {vdd} 1145.2n 0 1205n 0 1205.2n {vdd} 1225n {vdd} 1225.2n 0 1285n 0 1285.2n {vdd} 1305n {vdd} 1305.2n 0 1365n 0 1365.2n {vdd} 1385n {vdd} 1385.2n 0 1445n 0 1445.2n {vdd} 1465n {vdd} 1465.2n 0 1525n 0 1525.2n {vdd} 1545n {vdd} 1545.2n 0)
+vin_d1 d1_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0 45n 0 45.2n {vdd} 65n {vdd} 65.2n 0 85n 0 85.2n {vdd} 105n {vdd} 105.2n 0 125n 0 125.2n {vdd} 145n {vdd} 145.2n 0 165n 0 165.2n {vdd} 185n {vdd} 185.2n 0 205n 0 205.2n {vdd} 225n {vdd} 225.2n 0 245n 0 245.2n {vdd} 265n {vdd} 265.2n 0 285n 0 285.2n {vdd} 305n {vdd} 305.2n 0 665n 0 665.2n {vdd} 685n {vdd} 685.2n 0 705n 0 705.2n {vdd} 725n {vdd} 725.2n 0 745n 0 745.2n {vdd} 765n {vdd} 765.2n 0 785n 0 785.2n {vdd} 805n {vdd} 805.2n 0 825n 0 825.2n {vdd} 845n {vdd} 845.2n 0 865n 0 865.2n {vdd} 885n {vdd} 885.2n 0 905n 0 905.2n {vdd} 925n {vdd} 925.2n 0 945n 0 945.2n {vdd} 965n {vdd} 965.2n 0 985n 0 985.2n {vdd} 1005n {vdd} 1005.2n 0 1065n 0 1065.2n {vdd} 1085n {vdd} 1085.2n 0 1145n 0 1145.2n {vdd} 1165n {vdd} 1165.2n 0 1225n 0 1225.2n {vdd} 1245n {vdd} 1245.2n 0 1305n 0 1305.2n {vdd} 1325n {vdd} 1325.2n 0 1385n 0 1385.2n {vdd} 1405n {vdd} 1405.2n 0 1465n 0 1465.2n {vdd} 1485n {vdd} 1485.2n 0 1545n 0 1545.2n {vdd} 1565n {vdd} 1565.2n 0)
 xin_d1 d1_in d1 vbench 0 input_buffer
-vin_d2 d2_in 0 pwl(0n 0 25n 0 25.2n {vdd} 45n {vdd} 45.2n 0 65n 0 65.2n {vdd} 85n {vdd} 85.2n 0 105n 0 105.2n {vdd} 125n {vdd} 125.2n 0 145n 0 145.2n {vdd} 165n {vdd} 165.2n 0 185n 0 185.2n {vdd} 205n {vdd} 205.2n 0 225n 0 225.2n {vdd} 245n {vdd} 245.2n 0 265n 0 265.2n {vdd} 285n {vdd} 285.2n 0 305n 0 305.2n {vdd} 325n {vdd} 325.2n 0 645n 0 645.2n {vdd} 665n {vdd} 665.2n 0 685n 0 685.2n {vdd} 705n {vdd} 705.2n 0 725n 0 725.2n {vdd} 745n {vdd} 745.2n 0 765n 0 765.2n {vdd} 785n {vdd} 785.2n 0 805n 0 805.2n {vdd} 825n {vdd} 825.2n 0 845n 0 845.2n {vdd} 865n {vdd} 865.2n 0 885n 0 885.2n {vdd} 905n {vdd} 905.2n 0 925n 0 925.2n {vdd} 945n {vdd} 945.2n 0 965n 0 965.2n {vdd} 985n {vdd} 985.2n 0 1045n 0 1045.2n {vdd} 1065n {vdd} 1065.2n 0 1125n 0 1125.2n {vdd} 1145n {vdd} 1145.2n 0 1205n 0 1205.2n {vdd} 1225n {vdd} 1225.2n 0 1285n 0 1285.2n {vdd} 1305n {vdd} 1305.2n 0 1365n 0 1365.2n {vdd} 1385n {vdd} 1385.2n 0 1445n 0 1445.2n {vdd} 1465n {vdd} 1465.2n 0 1525n 0 1525.2n {vdd} 1545n {vdd} 1545.2n 0)
+vin_d2 d2_in 0 pwl(0n 0 25n 0 25.2n {vdd} 45n {vdd} 45.2n 0 65n 0 65.2n {vdd} 85n {vdd} 85.2n 0 105n 0 105.2n {vdd} 125n {vdd} 125.2n 0 145n 0 145.2n {vdd} 165n {vdd} 165.2n 0 185n 0 185.2n {vdd} 205n {vdd} 205.2n 0 225n 0 225.2n {vdd} 245n {vdd} 245.2n 0 265n 0 265.2n {vdd} 285n {vdd} 285.2n 0 305n 0 305.2n {vdd} 325n {vdd} 325.2n 0 645n 0 645.2n {vdd} 665n {vdd} 665.2n 0 685n 0 685.2n {vdd} 705n {vdd} 705.2n 0 725n 0 725.2n {vdd} 745n {vdd} 745.2n 0 765n 0 765.2n {vdd} 785n {vdd} 785.2n 0 805n 0 805.2n {vdd} 825n {vdd} 825.2n 0 845n 0 845.2n {vdd} 865n {vdd} 865.2n 0 885n 0 885.2n {vdd} 905n {vdd} 905.2n 0 925n 0 925.2n {vdd} 945n {vdd} 945.2n 0 985n 0 985.2n {vdd} 1005n {vdd} 1005.2n 0 1065n 0 1065.2n {vdd} 1085n {vdd} 1085.2n 0 1145n 0 1145.2n {vdd} 1165n {vdd} 1165.2n 0 1225n 0 1225.2n {vdd} 1245n {vdd} 1245.2n 0 1305n 0 1305.2n {vdd} 1325n {vdd} 1325.2n 0 1385n 0 1385.2n {vdd} 1405n {vdd} 1405.2n 0 1465n 0 1465.2n {vdd} 1485n {vdd} 1485.2n 0 1545n 0 1545.2n {vdd} 1565n {vdd} 1565.2n 0)
 xin_d2 d2_in d2 vbench 0 input_buffer
-vin_d3 d3_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0 45n 0 45.2n {vdd} 65n {vdd} 65.2n 0 85n 0 85.2n {vdd} 105n {vdd} 105.2n 0 125n 0 125.2n {vdd} 145n {vdd} 145.2n 0 165n 0 165.2n {vdd} 185n {vdd} 185.2n 0 205n 0 205.2n {vdd} 225n {vdd} 225.2n 0 245n 0 245.2n {vdd} 265n {vdd} 265.2n 0 285n 0 285.2n {vdd} 305n {vdd} 305.2n 0 665n 0 665.2n {vdd} 685n {vdd} 685.2n 0 705n 0 705.2n {vdd} 725n {vdd} 725.2n 0 745n 0 745.2n {vdd} 765n {vdd} 765.2n 0 785n 0 785.2n {vdd} 805n {vdd} 805.2n 0 825n 0 825.2n {vdd} 845n {vdd} 845.2n 0 865n 0 865.2n {vdd} 885n {vdd} 885.2n 0 905n 0 905.2n {vdd} 925n {vdd} 925.2n 0 945n 0 945.2n {vdd} 985n {vdd} 985.2n 0 1045n 0 1045.2n {vdd} 1065n {vdd} 1065.2n 0 1125n 0 1125.2n {vdd} 1145n {vdd} 1145.2n 0 1205n 0 1205.2n {vdd} 1225n {vdd} 1225.2n 0 1285n 0 1285.2n {vdd} 1305n {vdd} 1305.2n 0 1365n 0 1365.2n {vdd} 1385n {vdd} 1385.2n 0 1445n 0 1445.2n {vdd} 1465n {vdd} 1465.2n 0 1525n 0 1525.2n {vdd} 1545n {vdd} 1545.2n 0)
+vin_d3 d3_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0 45n 0 45.2n {vdd} 65n {vdd} 65.2n 0 85n 0 85.2n {vdd} 105n {vdd} 105.2n 0 125n 0 125.2n {vdd} 145n {vdd} 145.2n 0 165n 0 165.2n {vdd} 185n {vdd} 185.2n 0 205n 0 205.2n {vdd} 225n {vdd} 225.2n 0 245n 0 245.2n {vdd} 265n {vdd} 265.2n 0 285n 0 285.2n {vdd} 305n {vdd} 305.2n 0 665n 0 665.2n {vdd} 685n {vdd} 685.2n 0 705n 0 705.2n {vdd} 725n {vdd} 725.2n 0 745n 0 745.2n {vdd} 765n {vdd} 765.2n 0 785n 0 785.2n {vdd} 805n {vdd} 805.2n 0 825n 0 825.2n {vdd} 845n {vdd} 845.2n 0 865n 0 865.2n {vdd} 885n {vdd} 885.2n 0 905n 0 905.2n {vdd} 925n {vdd} 925.2n 0 945n 0 945.2n {vdd} 965n {vdd} 965.2n 0 985n 0 985.2n {vdd} 1005n {vdd} 1005.2n 0 1065n 0 1065.2n {vdd} 1085n {vdd} 1085.2n 0 1145n 0 1145.2n {vdd} 1165n {vdd} 1165.2n 0 1225n 0 1225.2n {vdd} 1245n {vdd} 1245.2n 0 1305n 0 1305.2n {vdd} 1325n {vdd} 1325.2n 0 1385n 0 1385.2n {vdd} 1405n {vdd} 1405.2n 0 1465n 0 1465.2n {vdd} 1485n {vdd} 1485.2n 0 1545n 0 1545.2n {vdd} 1565n {vdd} 1565.2n 0)
 xin_d3 d3_in d3 vbench 0 input_buffer
-vin_d4 d4_in 0 pwl(0n 0 25n 0 25.2n {vdd} 45n {vdd} 45.2n 0 65n 0 65.2n {vdd} 85n {vdd} 85.2n 0 105n 0 105.2n {vdd} 125n {vdd} 125.2n 0 145n 0 145.2n {vdd} 165n {vdd} 165.2n 0 185n 0 185.2n {vdd} 205n {vdd} 205.2n 0 225n 0 225.2n {vdd} 245n {vdd} 245.2n 0 265n 0 265.2n {vdd} 285n {vdd} 285.2n 0 305n 0 305.2n {vdd} 325n {vdd} 325.2n 0 645n 0 645.2n {vdd} 665n {vdd} 665.2n 0 685n 0 685.2n {vdd} 705n {vdd} 705.2n 0 725n 0 725.2n {vdd} 745n {vdd} 745.2n 0 765n 0 765.2n {vdd} 785n {vdd} 785.2n 0 805n 0 805.2n {vdd} 825n {vdd} 825.2n 0 845n 0 845.2n {vdd} 865n {vdd} 865.2n 0 885n 0 885.2n {vdd} 905n {vdd} 905.2n 0 925n 0 925.2n {vdd} 945n {vdd} 945.2n 0 965n 0 965.2n {vdd} 985n {vdd} 985.2n 0 1045n 0 1045.2n {vdd} 1065n {vdd} 1065.2n 0 1125n 0 1125.2n {vdd} 1145n {vdd} 1145.2n 0 1205n 0 1205.2n {vdd} 1225n {vdd} 1225.2n 0 1285n 0 1285.2n {vdd} 1305n {vdd} 1305.2n 0 1365n 0 1365.2n {vdd} 1385n {vdd} 1385.2n 0 1445n 0 1445.2n {vdd} 1465n {vdd} 1465.2n 0 1525n 0 1525.2n {vdd} 1545n {vdd} 1545.2n 0)
+vin_d4 d4_in 0 pwl(0n 0 25n 0 25.2n {vdd} 45n {vdd} 45.2n 0 65n 0 65.2n {vdd} 85n {vdd} 85.2n 0 105n 0 105.2n {vdd} 125n {vdd} 125.2n 0 145n 0 145.2n {vdd} 165n {vdd} 165.2n 0 185n 0 185.2n {vdd} 205n {vdd} 205.2n 0 225n 0 225.2n {vdd} 245n {vdd} 245.2n 0 265n 0 265.2n {vdd} 285n {vdd} 285.2n 0 305n 0 305.2n {vdd} 325n {vdd} 325.2n 0 645n 0 645.2n {vdd} 665n {vdd} 665.2n 0 685n 0 685.2n {vdd} 705n {vdd} 705.2n 0 725n 0 725.2n {vdd} 745n {vdd} 745.2n 0 765n 0 765.2n {vdd} 785n {vdd} 785.2n 0 805n 0 805.2n {vdd} 825n {vdd} 825.2n 0 845n 0 845.2n {vdd} 865n {vdd} 865.2n 0 885n 0 885.2n {vdd} 905n {vdd} 905.2n 0 925n 0 925.2n {vdd} 945n {vdd} 945.2n 0 985n 0 985.2n {vdd} 1005n {vdd} 1005.2n 0 1065n 0 1065.2n {vdd} 1085n {vdd} 1085.2n 0 1145n 0 1145.2n {vdd} 1165n {vdd} 1165.2n 0 1225n 0 1225.2n {vdd} 1245n {vdd} 1245.2n 0 1305n 0 1305.2n {vdd} 1325n {vdd} 1325.2n 0 1385n 0 1385.2n {vdd} 1405n {vdd} 1405.2n 0 1465n 0 1465.2n {vdd} 1485n {vdd} 1485.2n 0 1545n 0 1545.2n {vdd} 1565n {vdd} 1565.2n 0)
 xin_d4 d4_in d4 vbench 0 input_buffer
-vin_d5 d5_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0 45n 0 45.2n {vdd} 65n {vdd} 65.2n 0 85n 0 85.2n {vdd} 105n {vdd} 105.2n 0 125n 0 125.2n {vdd} 145n {vdd} 145.2n 0 165n 0 165.2n {vdd} 185n {vdd} 185.2n 0 205n 0 205.2n {vdd} 225n {vdd} 225.2n 0 245n 0 245.2n {vdd} 265n {vdd} 265.2n 0 285n 0 285.2n {vdd} 305n {vdd} 305.2n 0 665n 0 665.2n {vdd} 685n {vdd} 685.2n 0 705n 0 705.2n {vdd} 725n {vdd} 725.2n 0 745n 0 745.2n {vdd} 765n {vdd} 765.2n 0 785n 0 785.2n {vdd} 805n {vdd} 805.2n 0 825n 0 825.2n {vdd} 845n {vdd} 845.2n 0 865n 0 865.2n {vdd} 885n {vdd} 885.2n 0 905n 0 905.2n {vdd} 925n {vdd} 925.2n 0 945n 0 945.2n {vdd} 985n {vdd} 985.2n 0 1045n 0 1045.2n {vdd} 1065n {vdd} 1065.2n 0 1125n 0 1125.2n {vdd} 1145n {vdd} 1145.2n 0 1205n 0 1205.2n {vdd} 1225n {vdd} 1225.2n 0 1285n 0 1285.2n {vdd} 1305n {vdd} 1305.2n 0 1365n 0 1365.2n {vdd} 1385n {vdd} 1385.2n 0 1445n 0 1445.2n {vdd} 1465n {vdd} 1465.2n 0 1525n 0 1525.2n {vdd} 1545n {vdd} 1545.2n 0)
+vin_d5 d5_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0 45n 0 45.2n {vdd} 65n {vdd} 65.2n 0 85n 0 85.2n {vdd} 105n {vdd} 105.2n 0 125n 0 125.2n {vdd} 145n {vdd} 145.2n 0 165n 0 165.2n {vdd} 185n {vdd} 185.2n 0 205n 0 205.2n {vdd} 225n {vdd} 225.2n 0 245n 0 245.2n {vdd} 265n {vdd} 265.2n 0 285n 0 285.2n {vdd} 305n {vdd} 305.2n 0 665n 0 665.2n {vdd} 685n {vdd} 685.2n 0 705n 0 705.2n {vdd} 725n {vdd} 725.2n 0 745n 0 745.2n {vdd} 765n {vdd} 765.2n 0 785n 0 785.2n {vdd} 805n {vdd} 805.2n 0 825n 0 825.2n {vdd} 845n {vdd} 845.2n 0 865n 0 865.2n {vdd} 885n {vdd} 885.2n 0 905n 0 905.2n {vdd} 925n {vdd} 925.2n 0 945n 0 945.2n {vdd} 965n {vdd} 965.2n 0 985n 0 985.2n {vdd} 1005n {vdd} 1005.2n 0 1065n 0 1065.2n {vdd} 1085n {vdd} 1085.2n 0 1145n 0 1145.2n {vdd} 1165n {vdd} 1165.2n 0 1225n 0 1225.2n {vdd} 1245n {vdd} 1245.2n 0 1305n 0 1305.2n {vdd} 1325n {vdd} 1325.2n 0 1385n 0 1385.2n {vdd} 1405n {vdd} 1405.2n 0 1465n 0 1465.2n {vdd} 1485n {vdd} 1485.2n 0 1545n 0 1545.2n {vdd} 1565n {vdd} 1565.2n 0)
 xin_d5 d5_in d5 vbench 0 input_buffer
-vin_d6 d6_in 0 pwl(0n 0 25n 0 25.2n {vdd} 45n {vdd} 45.2n 0 65n 0 65.2n {vdd} 85n {vdd} 85.2n 0 105n 0 105.2n {vdd} 125n {vdd} 125.2n 0 145n 0 145.2n {vdd} 165n {vdd} 165.2n 0 185n 0 185.2n {vdd} 205n {vdd} 205.2n 0 225n 0 225.2n {vdd} 245n {vdd} 245.2n 0 265n 0 265.2n {vdd} 285n {vdd} 285.2n 0 305n 0 305.2n {vdd} 325n {vdd} 325.2n 0 645n 0 645.2n {vdd} 665n {vdd} 665.2n 0 685n 0 685.2n {vdd} 705n {vdd} 705.2n 0 725n 0 725.2n {vdd} 745n {vdd} 745.2n 0 765n 0 765.2n {vdd} 785n {vdd} 785.2n 0 805n 0 805.2n {vdd} 825n {vdd} 825.2n 0 845n 0 845.2n {vdd} 865n {vdd} 865.2n 0 885n 0 885.2n {vdd} 905n {vdd} 905.2n 0 925n 0 925.2n {vdd} 945n {vdd} 945.2n 0 965n 0 965.2n {vdd} 985n {vdd} 985.2n 0 1045n 0 1045.2n {vdd} 1065n {vdd} 1065.2n 0 1125n 0 1125.2n {vdd} 1145n {vdd} 1145.2n 0 1205n 0 1205.2n {vdd} 1225n {vdd} 1225.2n 0 1285n 0 1285.2n {vdd} 1305n {vdd} 1305.2n 0 1365n 0 1365.2n {vdd} 1385n {vdd} 1385.2n 0 1445n 0 1445.2n {vdd} 1465n {vdd} 1465.2n 0 1525n 0 1525.2n {vdd} 1545n {vdd} 1545.2n 0)
+vin_d6 d6_in 0 pwl(0n 0 25n 0 25.2n {vdd} 45n {vdd} 45.2n 0 65n 0 65.2n {vdd} 85n {vdd} 85.2n 0 105n 0 105.2n {vdd} 125n {vdd} 125.2n 0 145n 0 145.2n {vdd} 165n {vdd} 165.2n 0 185n 0 185.2n {vdd} 205n {vdd} 205.2n 0 225n 0 225.2n {vdd} 245n {vdd} 245.2n 0 265n 0 265.2n {vdd} 285n {vdd} 285.2n 0 305n 0 305.2n {vdd} 325n {vdd} 325.2n 0 645n 0 645.2n {vdd} 665n {vdd} 665.2n 0 685n 0 685.2n {vdd} 705n {vdd} 705.2n 0 725n 0 725.2n {vdd} 745n {vdd} 745.2n 0 765n 0 765.2n {vdd} 785n {vdd} 785.2n 0 805n 0 805.2n {vdd} 825n {vdd} 825.2n 0 845n 0 845.2n {vdd} 865n {vdd} 865.2n 0 885n 0 885.2n {vdd} 905n {vdd} 905.2n 0 925n 0 925.2n {vdd} 945n {vdd} 945.2n 0 985n 0 985.2n {vdd} 1005n {vdd} 1005.2n 0 1065n 0 1065.2n {vdd} 1085n {vdd} 1085.2n 0 1145n 0 1145.2n {vdd} 1165n {vdd} 1165.2n 0 1225n 0 1225.2n {vdd} 1245n {vdd} 1245.2n 0 1305n 0 1305.2n {vdd} 1325n {vdd} 1325.2n 0 1385n 0 1385.2n {vdd} 1405n {vdd} 1405.2n 0 1465n 0 1465.2n {vdd} 1485n {vdd} 1485.2n 0 1545n 0 1545.2n {vdd} 1565n {vdd} 1565.2n 0)
 xin_d6 d6_in d6 vbench 0 input_buffer
-vin_d7 d7_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0 45n 0 45.2n {vdd} 65n {vdd} 65.2n 0 85n 0 85.2n {vdd} 105n {vdd} 105.2n 0 125n 0 125.2n {vdd} 145n {vdd} 145.2n 0 165n 0 165.2n {vdd} 185n {vdd} 185.2n 0 205n 0 205.2n {vdd} 225n {vdd} 225.2n 0 245n 0 245.2n {vdd} 265n {vdd} 265.2n 0 285n 0 285.2n {vdd} 305n {vdd} 305.2n 0 665n 0 665.2n {vdd} 685n {vdd} 685.2n 0 705n 0 705.2n {vdd} 725n {vdd} 725.2n 0 745n 0 745.2n {vdd} 765n {vdd} 765.2n 0 785n 0 785.2n {vdd} 805n {vdd} 805.2n 0 825n 0 825.2n {vdd} 845n {vdd} 845.2n 0 865n 0 865.2n {vdd} 885n {vdd} 885.2n 0 905n 0 905.2n {vdd} 925n {vdd} 925.2n 0 945n 0 945.2n {vdd} 985n {vdd} 985.2n 0 1045n 0 1045.2n {vdd} 1065n {vdd} 1065.2n 0 1125n 0 1125.2n {vdd} 1145n {vdd} 1145.2n 0 1205n 0 1205.2n {vdd} 1225n {vdd} 1225.2n 0 1285n 0 1285.2n {vdd} 1305n {vdd} 1305.2n 0 1365n 0 1365.2n {vdd} 1385n {vdd} 1385.2n 0 1445n 0 1445.2n {vdd} 1465n {vdd} 1465.2n 0 1525n 0 1525.2n {vdd} 1545n {vdd} 1545.2n 0)
+vin_d7 d7_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0 45n 0 45.2n {vdd} 65n {vdd} 65.2n 0 85n 0 85.2n {vdd} 105n {vdd} 105.2n 0 125n 0 125.2n {vdd} 145n {vdd} 145.2n 0 165n 0 165.2n {vdd} 185n {vdd} 185.2n 0 205n 0 205.2n {vdd} 225n {vdd} 225.2n 0 245n 0 245.2n {vdd} 265n {vdd} 265.2n 0 285n 0 285.2n {vdd} 305n {vdd} 305.2n 0 665n 0 665.2n {vdd} 685n {vdd} 685.2n 0 705n 0 705.2n {vdd} 725n {vdd} 725.2n 0 745n 0 745.2n {vdd} 765n {vdd} 765.2n 0 785n 0 785.2n {vdd} 805n {vdd} 805.2n 0 825n 0 825.2n {vdd} 845n {vdd} 845.2n 0 865n 0 865.2n {vdd} 885n {vdd} 885.2n 0 905n 0 905.2n {vdd} 925n {vdd} 925.2n 0 945n 0 945.2n {vdd} 965n {vdd} 965.2n 0 985n 0 985.2n {vdd} 1005n {vdd} 1005.2n 0 1065n 0 1065.2n {vdd} 1085n {vdd} 1085.2n 0 1145n 0 1145.2n {vdd} 1165n {vdd} 1165.2n 0 1225n 0 1225.2n {vdd} 1245n {vdd} 1245.2n 0 1305n 0 1305.2n {vdd} 1325n {vdd} 1325.2n 0 1385n 0 1385.2n {vdd} 1405n {vdd} 1405.2n 0 1465n 0 1465.2n {vdd} 1485n {vdd} 1485.2n 0 1545n 0 1545.2n {vdd} 1565n {vdd} 1565.2n 0)
 xin_d7 d7_in d7 vbench 0 input_buffer
-vin_d8 d8_in 0 pwl(0n 0 25n 0 25.2n {vdd} 45n {vdd} 45.2n 0 65n 0 65.2n {vdd} 85n {vdd} 85.2n 0 105n 0 105.2n {vdd} 125n {vdd} 125.2n 0 145n 0 145.2n {vdd} 165n {vdd} 165.2n 0 185n 0 185.2n {vdd} 205n {vdd} 205.2n 0 225n 0 225.2n {vdd} 245n {vdd} 245.2n 0 265n 0 265.2n {vdd} 285n {vdd} 285.2n 0 305n 0 305.2n {vdd} 325n {vdd} 325.2n 0 645n 0 645.2n {vdd} 665n {vdd} 665.2n 0 685n 0 685.2n {vdd} 705n {vdd} 705.2n 0 725n 0 725.2n {vdd} 745n {vdd} 745.2n 0 765n 0 765.2n {vdd} 785n {vdd} 785.2n 0 805n 0 805.2n {vdd} 825n {vdd} 825.2n 0 845n 0 845.2n {vdd} 865n {vdd} 865.2n 0 885n 0 885.2n {vdd} 905n {vdd} 905.2n 0 925n 0 925.2n {vdd} 945n {vdd} 945.2n 0 965n 0 965.2n {vdd} 985n {vdd} 985.2n 0 1045n 0 1045.2n {vdd} 1065n {vdd} 1065.2n 0 1125n 0 1125.2n {vdd} 1145n {vdd} 1145.2n 0 1205n 0 1205.2n {vdd} 1225n {vdd} 1225.2n 0 1285n 0 1285.2n {vdd} 1305n {vdd} 1305.2n 0 1365n 0 1365.2n {vdd} 1385n {vdd} 1385.2n 0 1445n 0 1445.2n {vdd} 1465n {vdd} 1465.2n 0 1525n 0 1525.2n {vdd} 1545n {vdd} 1545.2n 0)
+vin_d8 d8_in 0 pwl(0n 0 25n 0 25.2n {vdd} 45n {vdd} 45.2n 0 65n 0 65.2n {vdd} 85n {vdd} 85.2n 0 105n 0 105.2n {vdd} 125n {vdd} 125.2n 0 145n 0 145.2n {vdd} 165n {vdd} 165.2n 0 185n 0 185.2n {vdd} 205n {vdd} 205.2n 0 225n 0 225.2n {vdd} 245n {vdd} 245.2n 0 265n 0 265.2n {vdd} 285n {vdd} 285.2n 0 305n 0 305.2n {vdd} 325n {vdd} 325.2n 0 645n 0 645.2n {vdd} 665n {vdd} 665.2n 0 685n 0 685.2n {vdd} 705n {vdd} 705.2n 0 725n 0 725.2n {vdd} 745n {vdd} 745.2n 0 765n 0 765.2n {vdd} 785n {vdd} 785.2n 0 805n 0 805.2n {vdd} 825n {vdd} 825.2n 0 845n 0 845.2n {vdd} 865n {vdd} 865.2n 0 885n 0 885.2n {vdd} 905n {vdd} 905.2n 0 925n 0 925.2n {vdd} 945n {vdd} 945.2n 0 985n 0 985.2n {vdd} 1005n {vdd} 1005.2n 0 1065n 0 1065.2n {vdd} 1085n {vdd} 1085.2n 0 1145n 0 1145.2n {vdd} 1165n {vdd} 1165.2n 0 1225n 0 1225.2n {vdd} 1245n {vdd} 1245.2n 0 1305n 0 1305.2n {vdd} 1325n {vdd} 1325.2n 0 1385n 0 1385.2n {vdd} 1405n {vdd} 1405.2n 0 1465n 0 1465.2n {vdd} 1485n {vdd} 1485.2n 0 1545n 0 1545.2n {vdd} 1565n {vdd} 1565.2n 0)
 xin_d8 d8_in d8 vbench 0 input_buffer
-vin_d9 d9_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0 45n 0 45.2n {vdd} 65n {vdd} 65.2n 0 85n 0 85.2n {vdd} 105n {vdd} 105.2n 0 125n 0 125.2n {vdd} 145n {vdd} 145.2n 0 165n 0 165.2n {vdd} 185n {vdd} 185.2n 0 205n 0 205.2n {vdd} 225n {vdd} 225.2n 0 245n 0 245.2n {vdd} 265n {vdd} 265.2n 0 285n 0 285.2n {vdd} 305n {vdd} 305.2n 0 665n 0 665.2n {vdd} 685n {vdd} 685.2n 0 705n 0 705.2n {vdd} 725n {vdd} 725.2n 0 745n 0 745.2n {vdd} 765n {vdd} 765.2n 0 785n 0 785.2n {vdd} 805n {vdd} 805.2n 0 825n 0 825.2n {vdd} 845n {vdd} 845.2n 0 865n 0 865.2n {vdd} 885n {vdd} 885.2n 0 905n 0 905.2n {vdd} 925n {vdd} 925.2n 0 945n 0 945.2n {vdd} 985n {vdd} 985.2n 0 1045n 0 1045.2n {vdd} 1065n {vdd} 1065.2n 0 1125n 0 1125.2n {vdd} 1145n {vdd} 1145.2n 0 1205n 0 1205.2n {vdd} 1225n {vdd} 1225.2n 0 1285n 0 1285.2n {vdd} 1305n {vdd} 1305.2n 0 1365n 0 1365.2n {vdd} 1385n {vdd} 1385.2n 0 1445n 0 1445.2n {vdd} 1465n {vdd} 1465.2n 0 1525n 0 1525.2n {vdd} 1545n {vdd} 1545.2n 0)
+vin_d9 d9_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0 45n 0 45.2n {vdd} 65n {vdd} 65.2n 0 85n 0 85.2n {vdd} 105n {vdd} 105.2n 0 125n 0 125.2n {vdd} 145n {vdd} 145.2n 0 165n 0 165.2n {vdd} 185n {vdd} 185.2n 0 205n 0 205.2n {vdd} 225n {vdd} 225.2n 0 245n 0 245.2n {vdd} 265n {vdd} 265.2n 0 285n 0 285.2n {vdd} 305n {vdd} 305.2n 0 665n 0 665.2n {vdd} 685n {vdd} 685.2n 0 705n 0 705.2n {vdd} 725n {vdd} 725.2n 0 745n 0 745.2n {vdd} 765n {vdd} 765.2n 0 785n 0 785.2n {vdd} 805n {vdd} 805.2n 0 825n 0 825.2n {vdd} 845n {vdd} 845.2n 0 865n 0 865.2n {vdd} 885n {vdd} 885.2n 0 905n 0 905.2n {vdd} 925n {vdd} 925.2n 0 945n 0 945.2n {vdd} 965n {vdd} 965.2n 0 985n 0 985.2n {vdd} 1005n {vdd} 1005.2n 0 1065n 0 1065.2n {vdd} 1085n {vdd} 1085.2n 0 1145n 0 1145.2n {vdd} 1165n {vdd} 1165.2n 0 1225n 0 1225.2n {vdd} 1245n {vdd} 1245.2n 0 1305n 0 1305.2n {vdd} 1325n {vdd} 1325.2n 0 1385n 0 1385.2n {vdd} 1405n {vdd} 1405.2n 0 1465n 0 1465.2n {vdd} 1485n {vdd} 1485.2n 0 1545n 0 1545.2n {vdd} 1565n {vdd} 1565.2n 0)
 xin_d9 d9_in d9 vbench 0 input_buffer
-vin_d10 d10_in 0 pwl(0n 0 25n 0 25.2n {vdd} 45n {vdd} 45.2n 0 65n 0 65.2n {vdd} 85n {vdd} 85.2n 0 105n 0 105.2n {vdd} 125n {vdd} 125.2n 0 145n 0 145.2n {vdd} 165n {vdd} 165.2n 0 185n 0 185.2n {vdd} 205n {vdd} 205.2n 0 225n 0 225.2n {vdd} 245n {vdd} 245.2n 0 265n 0 265.2n {vdd} 285n {vdd} 285.2n 0 305n 0 305.2n {vdd} 325n {vdd} 325.2n 0 645n 0 645.2n {vdd} 665n {vdd} 665.2n 0 685n 0 685.2n {vdd} 705n {vdd} 705.2n 0 725n 0 725.2n {vdd} 745n {vdd} 745.2n 0 765n 0 765.2n {vdd} 785n {vdd} 785.2n 0 805n 0 805.2n {vdd} 825n {vdd} 825.2n 0 845n 0 845.2n {vdd} 865n {vdd} 865.2n 0 885n 0 885.2n {vdd} 905n {vdd} 905.2n 0 925n 0 925.2n {vdd} 945n {vdd} 945.2n 0 965n 0 965.2n {vdd} 985n {vdd} 985.2n 0 1045n 0 1045.2n {vdd} 1065n {vdd} 1065.2n 0 1125n 0 1125.2n {vdd} 1145n {vdd} 1145.2n 0 1205n 0 1205.2n {vdd} 1225n {vdd} 1225.2n 0 1285n 0 1285.2n {vdd} 1305n {vdd} 1305.2n 0 1365n 0 1365.2n {vdd} 1385n {vdd} 1385.2n 0 1445n 0 1445.2n {vdd} 1465n {vdd} 1465.2n 0 1525n 0 1525.2n {vdd} 1545n {vdd} 1545.2n 0)
+vin_d10 d10_in 0 pwl(0n 0 25n 0 25.2n {vdd} 45n {vdd} 45.2n 0 65n 0 65.2n {vdd} 85n {vdd} 85.2n 0 105n 0 105.2n {vdd} 125n {vdd} 125.2n 0 145n 0 145.2n {vdd} 165n {vdd} 165.2n 0 185n 0 185.2n {vdd} 205n {vdd} 205.2n 0 225n 0 225.2n {vdd} 245n {vdd} 245.2n 0 265n 0 265.2n {vdd} 285n {vdd} 285.2n 0 305n 0 305.2n {vdd} 325n {vdd} 325.2n 0 645n 0 645.2n {vdd} 665n {vdd} 665.2n 0 685n 0 685.2n {vdd} 705n {vdd} 705.2n 0 725n 0 725.2n {vdd} 745n {vdd} 745.2n 0 765n 0 765.2n {vdd} 785n {vdd} 785.2n 0 805n 0 805.2n {vdd} 825n {vdd} 825.2n 0 845n 0 845.2n {vdd} 865n {vdd} 865.2n 0 885n 0 885.2n {vdd} 905n {vdd} 905.2n 0 925n 0 925.2n {vdd} 945n {vdd} 945.2n 0 985n 0 985.2n {vdd} 1005n {vdd} 1005.2n 0 1065n 0 1065.2n {vdd} 1085n {vdd} 1085.2n 0 1145n 0 1145.2n {vdd} 1165n {vdd} 1165.2n 0 1225n 0 1225.2n {vdd} 1245n {vdd} 1245.2n 0 1305n 0 1305.2n {vdd} 1325n {vdd} 1325.2n 0 1385n 0 1385.2n {vdd} 1405n {vdd} 1405.2n 0 1465n 0 1465.2n {vdd} 1485n {vdd} 1485.2n 0 1545n 0 1545.2n {vdd} 1565n {vdd} 1565.2n 0)
 xin_d10 d10_in d10 vbench 0 input_buffer
-vin_d11 d11_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0 45n 0 45.2n {vdd} 65n {vdd} 65.2n 0 85n 0 85.2n {vdd} 105n {vdd} 105.2n 0 125n 0 125.2n {vdd} 145n {vdd} 145.2n 0 165n 0 165.2n {vdd} 185n {vdd} 185.2n 0 205n 0 205.2n {vdd} 225n {vdd} 225.2n 0 245n 0 245.2n {vdd} 265n {vdd} 265.2n 0 285n 0 285.2n {vdd} 305n {vdd} 305.2n 0 665n 0 665.2n {vdd} 685n {vdd} 685.2n 0 705n 0 705.2n {vdd} 725n {vdd} 725.2n 0 745n 0 745.2n {vdd} 765n {vdd} 765.2n 0 785n 0 785.2n {vdd} 805n {vdd} 805.2n 0 825n 0 825.2n {vdd} 845n {vdd} 845.2n 0 865n 0 865.2n {vdd} 885n {vdd} 885.2n 0 905n 0 905.2n {vdd} 925n {vdd} 925.2n 0 945n 0 945.2n {vdd} 985n {vdd} 985.2n 0 1045n 0 1045.2n {vdd} 1065n {vdd} 1065.2n 0 1125n 0 1125.2n {vdd} 1145n {vdd} 1145.2n 0 1205n 0 1205.2n {vdd} 1225n {vdd} 1225.2n 0 1285n 0 1285.2n {vdd} 1305n {vdd} 1305.2n 0 1365n 0 1365.2n {vdd} 1385n {vdd} 1385.2n 0 1445n 0 1445.2n {vdd} 1465n {vdd} 1465.2n 0 1525n 0 1525.2n {vdd} 1545n {vdd} 1545.2n 0)
+vin_d11 d11_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0 45n 0 45.2n {vdd} 65n {vdd} 65.2n 0 85n 0 85.2n {vdd} 105n {vdd} 105.2n 0 125n 0 125.2n {vdd} 145n {vdd} 145.2n 0 165n 0 165.2n {vdd} 185n {vdd} 185.2n 0 205n 0 205.2n {vdd} 225n {vdd} 225.2n 0 245n 0 245.2n {vdd} 265n {vdd} 265.2n 0 285n 0 285.2n {vdd} 305n {vdd} 305.2n 0 665n 0 665.2n {vdd} 685n {vdd} 685.2n 0 705n 0 705.2n {vdd} 725n {vdd} 725.2n 0 745n 0 745.2n {vdd} 765n {vdd} 765.2n 0 785n 0 785.2n {vdd} 805n {vdd} 805.2n 0 825n 0 825.2n {vdd} 845n {vdd} 845.2n 0 865n 0 865.2n {vdd} 885n {vdd} 885.2n 0 905n 0 905.2n {vdd} 925n {vdd} 925.2n 0 945n 0 945.2n {vdd} 965n {vdd} 965.2n 0 985n 0 985.2n {vdd} 1005n {vdd} 1005.2n 0 1065n 0 1065.2n {vdd} 1085n {vdd} 1085.2n 0 1145n 0 1145.2n {vdd} 1165n {vdd} 1165.2n 0 1225n 0 1225.2n {vdd} 1245n {vdd} 1245.2n 0 1305n 0 1305.2n {vdd} 1325n {vdd} 1325.2n 0 1385n 0 1385.2n {vdd} 1405n {vdd} 1405.2n 0 1465n 0 1465.2n {vdd} 1485n {vdd} 1485.2n 0 1545n 0 1545.2n {vdd} 1565n {vdd} 1565.2n 0)
 xin_d11 d11_in d11 vbench 0 input_buffer
-vin_d12 d12_in 0 pwl(0n 0 25n 0 25.2n {vdd} 45n {vdd} 45.2n 0 65n 0 65.2n {vdd} 85n {vdd} 85.2n 0 105n 0 105.2n {vdd} 125n {vdd} 125.2n 0 145n 0 145.2n {vdd} 165n {vdd} 165.2n 0 185n 0 185.2n {vdd} 205n {vdd} 205.2n 0 225n 0 225.2n {vdd} 245n {vdd} 245.2n 0 265n 0 265.2n {vdd} 285n {vdd} 285.2n 0 305n 0 305.2n {vdd} 325n {vdd} 325.2n 0 645n 0 645.2n {vdd} 665n {vdd} 665.2n 0 685n 0 685.2n {vdd} 705n {vdd} 705.2n 0 725n 0 725.2n {vdd} 745n {vdd} 745.2n 0 765n 0 765.2n {vdd} 785n {vdd} 785.2n 0 805n 0 805.2n {vdd} 825n {vdd} 825.2n 0 845n 0 845.2n {vdd} 865n {vdd} 865.2n 0 885n 0 885.2n {vdd} 905n {vdd} 905.2n 0 925n 0 925.2n {vdd} 945n {vdd} 945.2n 0 965n 0 965.2n {vdd} 985n {vdd} 985.2n 0 1045n 0 1045.2n {vdd} 1065n {vdd} 1065.2n 0 1125n 0 1125.2n {vdd} 1145n {vdd} 1145.2n 0 1205n 0 1205.2n {vdd} 1225n {vdd} 1225.2n 0 1285n 0 1285.2n {vdd} 1305n {vdd} 1305.2n 0 1365n 0 1365.2n {vdd} 1385n {vdd} 1385.2n 0 1445n 0 1445.2n {vdd} 1465n {vdd} 1465.2n 0 1525n 0 1525.2n {vdd} 1545n {vdd} 1545.2n 0)
+vin_d12 d12_in 0 pwl(0n 0 25n 0 25.2n {vdd} 45n {vdd} 45.2n 0 65n 0 65.2n {vdd} 85n {vdd} 85.2n 0 105n 0 105.2n {vdd} 125n {vdd} 125.2n 0 145n 0 145.2n {vdd} 165n {vdd} 165.2n 0 185n 0 185.2n {vdd} 205n {vdd} 205.2n 0 225n 0 225.2n {vdd} 245n {vdd} 245.2n 0 265n 0 265.2n {vdd} 285n {vdd} 285.2n 0 305n 0 305.2n {vdd} 325n {vdd} 325.2n 0 645n 0 645.2n {vdd} 665n {vdd} 665.2n 0 685n 0 685.2n {vdd} 705n {vdd} 705.2n 0 725n 0 725.2n {vdd} 745n {vdd} 745.2n 0 765n 0 765.2n {vdd} 785n {vdd} 785.2n 0 805n 0 805.2n {vdd} 825n {vdd} 825.2n 0 845n 0 845.2n {vdd} 865n {vdd} 865.2n 0 885n 0 885.2n {vdd} 905n {vdd} 905.2n 0 925n 0 925.2n {vdd} 945n {vdd} 945.2n 0 985n 0 985.2n {vdd} 1005n {vdd} 1005.2n 0 1065n 0 1065.2n {vdd} 1085n {vdd} 1085.2n 0 1145n 0 1145.2n {vdd} 1165n {vdd} 1165.2n 0 1225n 0 1225.2n {vdd} 1245n {vdd} 1245.2n 0 1305n 0 1305.2n {vdd} 1325n {vdd} 1325.2n 0 1385n 0 1385.2n {vdd} 1405n {vdd} 1405.2n 0 1465n 0 1465.2n {vdd} 1485n {vdd} 1485.2n 0 1545n 0 1545.2n {vdd} 1565n {vdd} 1565.2n 0)
 xin_d12 d12_in d12 vbench 0 input_buffer
-vin_d13 d13_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0 45n 0 45.2n {vdd} 65n {vdd} 65.2n 0 85n 0 85.2n {vdd} 105n {vdd} 105.2n 0 125n 0 125.2n {vdd} 145n {vdd} 145.2n 0 165n 0 165.2n {vdd} 185n {vdd} 185.2n 0 205n 0 205.2n {vdd} 225n {vdd} 225.2n 0 245n 0 245.2n {vdd} 265n {vdd} 265.2n 0 285n 0 285.2n {vdd} 305n {vdd} 305.2n 0 665n 0 665.2n {vdd} 685n {vdd} 685.2n 0 705n 0 705.2n {vdd} 725n {vdd} 725.2n 0 745n 0 745.2n {vdd} 765n {vdd} 765.2n 0 785n 0 785.2n {vdd} 805n {vdd} 805.2n 0 825n 0 825.2n {vdd} 845n {vdd} 845.2n 0 865n 0 865.2n {vdd} 885n {vdd} 885.2n 0 905n 0 905.2n {vdd} 925n {vdd} 925.2n 0 945n 0 945.2n {vdd} 985n {vdd} 985.2n 0 1045n 0 1045.2n {vdd} 1065n {vdd} 1065.2n 0 1125n 0 1125.2n {vdd} 1145n {vdd} 1145.2n 0 1205n 0 1205.2n {vdd} 1225n {vdd} 1225.2n 0 1285n 0 1285.2n {vdd} 1305n {vdd} 1305.2n 0 1365n 0 1365.2n {vdd} 1385n {vdd} 1385.2n 0 1445n 0 1445.2n {vdd} 1465n {vdd} 1465.2n 0 1525n 0 1525.2n {vdd} 1545n {vdd} 1545.2n 0)
+vin_d13 d13_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0 45n 0 45.2n {vdd} 65n {vdd} 65.2n 0 85n 0 85.2n {vdd} 105n {vdd} 105.2n 0 125n 0 125.2n {vdd} 145n {vdd} 145.2n 0 165n 0 165.2n {vdd} 185n {vdd} 185.2n 0 205n 0 205.2n {vdd} 225n {vdd} 225.2n 0 245n 0 245.2n {vdd} 265n {vdd} 265.2n 0 285n 0 285.2n {vdd} 305n {vdd} 305.2n 0 665n 0 665.2n {vdd} 685n {vdd} 685.2n 0 705n 0 705.2n {vdd} 725n {vdd} 725.2n 0 745n 0 745.2n {vdd} 765n {vdd} 765.2n 0 785n 0 785.2n {vdd} 805n {vdd} 805.2n 0 825n 0 825.2n {vdd} 845n {vdd} 845.2n 0 865n 0 865.2n {vdd} 885n {vdd} 885.2n 0 905n 0 905.2n {vdd} 925n {vdd} 925.2n 0 945n 0 945.2n {vdd} 965n {vdd} 965.2n 0 985n 0 985.2n {vdd} 1005n {vdd} 1005.2n 0 1065n 0 1065.2n {vdd} 1085n {vdd} 1085.2n 0 1145n 0 1145.2n {vdd} 1165n {vdd} 1165.2n 0 1225n 0 1225.2n {vdd} 1245n {vdd} 1245.2n 0 1305n 0 1305.2n {vdd} 1325n {vdd} 1325.2n 0 1385n 0 1385.2n {vdd} 1405n {vdd} 1405.2n 0 1465n 0 1465.2n {vdd} 1485n {vdd} 1485.2n 0 1545n 0 1545.2n {vdd} 1565n {vdd} 1565.2n 0)
 xin_d13 d13_in d13 vbench 0 input_buffer
-vin_d14 d14_in 0 pwl(0n 0 25n 0 25.2n {vdd} 45n {vdd} 45.2n 0 65n 0 65.2n {vdd} 85n {vdd} 85.2n 0 105n 0 105.2n {vdd} 125n {vdd} 125.2n 0 145n 0 145.2n {vdd} 165n {vdd} 165.2n 0 185n 0 185.2n {vdd} 205n {vdd} 205.2n 0 225n 0 225.2n {vdd} 245n {vdd} 245.2n 0 265n 0 265.2n {vdd} 285n {vdd} 285.2n 0 305n 0 305.2n {vdd} 325n {vdd} 325.2n 0 645n 0 645.2n {vdd} 665n {vdd} 665.2n 0 685n 0 685.2n {vdd} 705n {vdd} 705.2n 0 725n 0 725.2n {vdd} 745n {vdd} 745.2n 0 765n 0 765.2n {vdd} 785n {vdd} 785.2n 0 805n 0 805.2n {vdd} 825n {vdd} 825.2n 0 845n 0 845.2n {vdd} 865n {vdd} 865.2n 0 885n 0 885.2n {vdd} 905n {vdd} 905.2n 0 925n 0 925.2n {vdd} 945n {vdd} 945.2n 0 965n 0 965.2n {vdd} 985n {vdd} 985.2n 0 1045n 0 1045.2n {vdd} 1065n {vdd} 1065.2n 0 1125n 0 1125.2n {vdd} 1145n {vdd} 1145.2n 0 1205n 0 1205.2n {vdd} 1225n {vdd} 1225.2n 0 1285n 0 1285.2n {vdd} 1305n {vdd} 1305.2n 0 1365n 0 1365.2n {vdd} 1385n {vdd} 1385.2n 0 1445n 0 1445.2n {vdd} 1465n {vdd} 1465.2n 0 1525n 0 1525.2n {vdd} 1545n {vdd} 1545.2n 0)
+vin_d14 d14_in 0 pwl(0n 0 25n 0 25.2n {vdd} 45n {vdd} 45.2n 0 65n 0 65.2n {vdd} 85n {vdd} 85.2n 0 105n 0 105.2n {vdd} 125n {vdd} 125.2n 0 145n 0 145.2n {vdd} 165n {vdd} 165.2n 0 185n 0 185.2n {vdd} 205n {vdd} 205.2n 0 225n 0 225.2n {vdd} 245n {vdd} 245.2n 0 265n 0 265.2n {vdd} 285n {vdd} 285.2n 0 305n 0 305.2n {vdd} 325n {vdd} 325.2n 0 645n 0 645.2n {vdd} 665n {vdd} 665.2n 0 685n 0 685.2n {vdd} 705n {vdd} 705.2n 0 725n 0 725.2n {vdd} 745n {vdd} 745.2n 0 765n 0 765.2n {vdd} 785n {vdd} 785.2n 0 805n 0 805.2n {vdd} 825n {vdd} 825.2n 0 845n 0 845.2n {vdd} 865n {vdd} 865.2n 0 885n 0 885.2n {vdd} 905n {vdd} 905.2n 0 925n 0 925.2n {vdd} 945n {vdd} 945.2n 0 985n 0 985.2n {vdd} 1005n {vdd} 1005.2n 0 1065n 0 1065.2n {vdd} 1085n {vdd} 1085.2n 0 1145n 0 1145.2n {vdd} 1165n {vdd} 1165.2n 0 1225n 0 1225.2n {vdd} 1245n {vdd} 1245.2n 0 1305n 0 1305.2n {vdd} 1325n {vdd} 1325.2n 0 1385n 0 1385.2n {vdd} 1405n {vdd} 1405.2n 0 1465n 0 1465.2n {vdd} 1485n {vdd} 1485.2n 0 1545n 0 1545.2n {vdd} 1565n {vdd} 1565.2n 0)
 xin_d14 d14_in d14 vbench 0 input_buffer
-vin_d15 d15_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0 45n 0 45.2n {vdd} 65n {vdd} 65.2n 0 85n 0 85.2n {vdd} 105n {vdd} 105.2n 0 125n 0 125.2n {vdd} 145n {vdd} 145.2n 0 165n 0 165.2n {vdd} 185n {vdd} 185.2n 0 205n 0 205.2n {vdd} 225n {vdd} 225.2n 0 245n 0 245.2n {vdd} 265n {vdd} 265.2n 0 285n 0 285.2n {vdd} 305n {vdd} 305.2n 0 665n 0 665.2n {vdd} 685n {vdd} 685.2n 0 705n 0 705.2n {vdd} 725n {vdd} 725.2n 0 745n 0 745.2n {vdd} 765n {vdd} 765.2n 0 785n 0 785.2n {vdd} 805n {vdd} 805.2n 0 825n 0 825.2n {vdd} 845n {vdd} 845.2n 0 865n 0 865.2n {vdd} 885n {vdd} 885.2n 0 905n 0 905.2n {vdd} 925n {vdd} 925.2n 0 945n 0 945.2n {vdd} 985n {vdd} 985.2n 0 1045n 0 1045.2n {vdd} 1065n {vdd} 1065.2n 0 1125n 0 1125.2n {vdd} 1145n {vdd} 1145.2n 0 1205n 0 1205.2n {vdd} 1225n {vdd} 1225.2n 0 1285n 0 1285.2n {vdd} 1305n {vdd} 1305.2n 0 1365n 0 1365.2n {vdd} 1385n {vdd} 1385.2n 0 1445n 0 1445.2n {vdd} 1465n {vdd} 1465.2n 0 1525n 0 1525.2n {vdd} 1545n {vdd} 1545.2n 0)
+vin_d15 d15_in 0 pwl(0n 0 10n 0 10.2n {vdd} 25n {vdd} 25.2n 0 45n 0 45.2n {vdd} 65n {vdd} 65.2n 0 85n 0 85.2n {vdd} 105n {vdd} 105.2n 0 125n 0 125.2n {vdd} 145n {vdd} 145.2n 0 165n 0 165.2n {vdd} 185n {vdd} 185.2n 0 205n 0 205.2n {vdd} 225n {vdd} 225.2n 0 245n 0 245.2n {vdd} 265n {vdd} 265.2n 0 285n 0 285.2n {vdd} 305n {vdd} 305.2n 0 665n 0 665.2n {vdd} 685n {vdd} 685.2n 0 705n 0 705.2n {vdd} 725n {vdd} 725.2n 0 745n 0 745.2n {vdd} 765n {vdd} 765.2n 0 785n 0 785.2n {vdd} 805n {vdd} 805.2n 0 825n 0 825.2n {vdd} 845n {vdd} 845.2n 0 865n 0 865.2n {vdd} 885n {vdd} 885.2n 0 905n 0 905.2n {vdd} 925n {vdd} 925.2n 0 945n 0 945.2n {vdd} 965n {vdd} 965.2n 0 985n 0 985.2n {vdd} 1005n {vdd} 1005.2n 0 1065n 0 1065.2n {vdd} 1085n {vdd} 1085.2n 0 1145n 0 1145.2n {vdd} 1165n {vdd} 1165.2n 0 1225n 0 1225.2n {vdd} 1245n {vdd} 1245.2n 0 1305n 0 1305.2n {vdd} 1325n {vdd} 1325.2n 0 1385n 0 1385.2n {vdd} 1405n {vdd} 1405.2n 0 1465n 0 1465.2n {vdd} 1485n {vdd} 1485.2n 0 1545n 0 1545.2n {vdd} 1565n {vdd} 1565.2n 0)
 xin_d15 d15_in d15 vbench 0 input_buffer
 vin_dly0 dly0_in 0 0
 xin_dly0 dly0_in dly0 vbench 0 input_buffer

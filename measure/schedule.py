@@ -126,20 +126,24 @@ def macro() -> Sequence:
 
     The first write follows the ramp after one clock-low phase of LOW_MIN_NS,
     with both replicas left in their written state, so that phase alone must
-    clear them. Each read of the second pass follows a write of toggling data
-    to word 15, so that words 0 to 14 hold through 16 toggling writes and 16
-    reads, in which every read line toggles.
+    clear them. The second read pass starts with word 15, which still holds
+    its inverse checkerboard, and each of its other reads follows a write of
+    toggling data to word 15; one more such write ends the run. Words 0 to 14
+    thus hold through 16 toggling writes and 16 reads, in which every read
+    line toggles, and every word is read back with both checkerboards.
     """
     cycles = [Cycle("write", 0, checkerboard(0), low_ns=LOW_MIN_NS)] + fill()[1:]
     cycles += [Cycle("read", w) for w in range(WORDS)]
     cycles += fill(lambda w: checkerboard(w) ^ MASK)
     disturb_from = len(cycles)
-    for w in range(WORDS):
-        toggled = MASK if w % 2 == 0 else 0
-        cycles += [Cycle("write", WORDS - 1, toggled), Cycle("read", w)]
-    last = len(cycles) - 1
+    cycles.append(Cycle("read", WORDS - 1))
+    toggles = [MASK if k % 2 == 0 else 0 for k in range(WORDS)]
+    for w in range(WORDS - 1):
+        cycles += [Cycle("write", WORDS - 1, toggles[w]), Cycle("read", w)]
+    cycles.append(Cycle("write", WORDS - 1, toggles[-1]))
+    last_read = len(cycles) - 2
     return Sequence("macro", cycles, ramp=True, q_checks=[WORDS - 1, 3 * WORDS - 1],
-                    q_read_checks=[2 * WORDS - 1, last],
+                    q_read_checks=[2 * WORDS - 1, last_read],
                     energy_cycles=list(range(2 * WORDS, 3 * WORDS)),
                     disturb_from=disturb_from, first_write=0)
 

@@ -60,10 +60,16 @@ def test_macro_fills_reads_and_compares_q_after_each_pass():
     assert [(c.op, c.word, c.data) for c in cycles[32:48]] == [
         ("write", w, checkerboard(w) ^ MASK) for w in range(16)]
     assert sequence.q_checks == [15, 47]
-    assert sequence.q_read_checks == [31, 79]
-    for k in sequence.q_read_checks:
-        assert cycles[k].op == "read" and cycles[k].word == 15
+    assert sequence.q_read_checks == [31, 78]
+    assert (cycles[31].op, cycles[31].word) == ("read", 15)
+    assert (cycles[78].op, cycles[78].word) == ("read", 14)
     assert [c.word for c in cycles[16:32]] == list(range(16))
+    # every word is read back with its checkerboard and with its inverse
+    reads = {}
+    for k, c in enumerate(cycles):
+        if c.op == "read":
+            reads.setdefault(c.word, []).append(sequence.memory_after(k - 1)[c.word])
+    assert reads == {w: [checkerboard(w), checkerboard(w) ^ MASK] for w in range(16)}
     # the energy row takes the writes of the inverse fill, each of which toggles all 16 bits
     assert sequence.energy_cycles == list(range(32, 48))
 
@@ -72,14 +78,15 @@ def test_macro_disturb_part_interleaves_toggling_writes_and_reads():
     sequence = schedule.macro()
     part = sequence.cycles[sequence.disturb_from:]
     assert sequence.disturb_from == 48
-    writes, reads = part[0::2], part[1::2]
+    reads, writes = part[0::2], part[1::2]
     assert all(c.op == "write" and c.word == 15 for c in writes)
     assert [c.data for c in writes] == [MASK, 0] * 8
-    assert [(c.op, c.word) for c in reads] == [("read", w) for w in range(16)]
-    # consecutive reads of words 0 to 14 return opposite data, so every read line toggles
+    assert [(c.op, c.word) for c in reads] == [("read", w) for w in [15] + list(range(15))]
+    # consecutive reads return opposite data, so every read line toggles
     memory = sequence.memory_after(sequence.disturb_from - 1)
-    for w in range(14):
-        assert memory[w] ^ memory[w + 1] == MASK
+    order = [15] + list(range(15))
+    for first, second in zip(order, order[1:]):
+        assert memory[first] ^ memory[second] == MASK
     assert sorted(sequence.held()) == list(range(Q_WORDS))
 
 
