@@ -19,7 +19,7 @@ detector and a programmable guard delay.
 
 Each table below names the bench that gave its figures and what it
 simulated. Most figures come from one run, the sign-off run of ``.ci/run`` on
-a clean clone of commit 744c4ac, called the sign-off run below. Its
+a clean clone of commit b78cf9c, called the sign-off run below. Its
 whole-macro benches simulate the schematic of the control, decoder, drivers,
 read latches and array, with the replica column, completion detector and
 guard delay extracted from their drawn layouts (capacitance only). The model
@@ -328,7 +328,7 @@ detector and guard delay extracted.
      - the setup_hold bench needed 0.70 ns at most (table below)
    * - Read access, CLK rising to DOUT within 10% of its rail
      -
-     - 3.77 ns
+     - 3.78 ns
      - fs_hot, macro bench
 
 The input latches close at CLK rising, so setup and hold are taken about
@@ -410,9 +410,9 @@ at a read's edge before the bitline has been driven again.
    * - Read access
      - 2.34 ns
      - 2.85 ns
-     - 2.43 ns
+     - 2.42 ns
      - 2.37 ns
-     - 3.77 ns
+     - 3.78 ns
    * - Word line falling to CLK falling
      - 4.17 ns
      - 2.96 ns
@@ -686,13 +686,14 @@ extracted.
      - tt
    * - Read energy per cycle
      -
-     - 19.7 pJ
+     - 21.0 pJ
      - tt
 
 The read energy is the energy of a whole read cycle, averaged over the 16
 reads of the second read pass (``read_energy_pj``). Each of those reads
-follows a write of toggling data to word 15 (section 8). The run prints only
-the mean, so the energy of each read cannot be given.
+follows a write to word 15 and returns the opposite data of the read before
+it, so every read line and every DOUT bit toggles (section 8). The run prints
+only the mean, so the energy of each read cannot be given.
 
 The write energy misses its limit by 6.1 pJ. Three recorded designs gave
 29.5, 25.0 and 22.4 pJ on the schematic. The timing repair and the drawn
@@ -717,7 +718,7 @@ corner's own supply, with no limit held:
      - 26.1 pJ
      - 16.3 pJ
      - 33.0 pJ
-     - 16.7 pJ
+     - 16.8 pJ
      - 17.3 pJ
    * - First fill
      - 85.0 pJ
@@ -726,11 +727,11 @@ corner's own supply, with no limit held:
      - 30.1 pJ
      - 37.8 pJ
    * - Read energy per cycle
-     - 19.7 pJ
-     - 11.9 pJ
-     - 25.4 pJ
-     - 12.2 pJ
-     - 12.8 pJ
+     - 21.0 pJ
+     - 12.7 pJ
+     - 27.0 pJ
+     - 13.0 pJ
+     - 13.7 pJ
 
 The split by block comes from the energy-split run of the committed design at
 tt with the wire loads (``make energy``, outside CI), schematic with the
@@ -828,9 +829,9 @@ The hold static noise margin is the side of the smaller square that fits in
 the butterfly of the cell in hold, with M1 off and the bitline at VSS. The
 figures come from the snm bench of the sign-off run, schematic of the cell,
 at 2.7 V and both ends of the temperature range. The limit is at least
-0.7 V. That run swept the curves in 1 mV steps; the bench now sweeps them in
-2 mV steps, and ``signoff sim`` of it at each corner gives every figure of
-this section's tables to the last digit printed.
+0.7 V. The bench sweeps the curves in 2 mV steps, which give every figure of
+this section's tables as 1 mV steps did, to the last digit printed
+(``signoff sim`` of the bench at each corner with both steps).
 
 .. list-table::
    :header-rows: 1
@@ -912,13 +913,14 @@ written with 1, keeps less margin. The snm bench, which holds the bitline at
 VDD, gives 0.23 V for that case at fs_hot and -40 C, the least over the
 corners.
 
-The disturb part of the macro bench, in the sign-off run, is its second read
-pass. Each of its 16 reads, of words 0 to 15 in turn, follows a write to
-word 15 whose data toggles every bit (0xFFFF, 0x0000, and so on), so that
-every bitline and every read line toggles. From the first of those writes to
-the end of the run, every bit of words 0 to 14 is checked to stay within 10%
-of its rail, and node A of every stored 0 is compared with INV1's trip,
-taken on a spare cell of the same deck.
+The disturb part of the macro bench is its second read pass. It reads word
+15 first, while it still holds its inverse checkerboard, and then words 0 to
+14 in turn, each after a write to word 15 whose data toggles every bit
+(0xFFFF, 0x0000, and so on); one more such write ends the run. Every bitline
+and every read line toggles. From the first of those reads to the end of the
+run, every bit of words 0 to 14 is checked to stay within 10% of its rail,
+and node A of every stored 0 is compared with INV1's trip, taken on a spare
+cell of the same deck.
 
 .. list-table::
    :header-rows: 1

@@ -210,8 +210,8 @@ follows.
        read line toggled, and the macro bench compared Q only after each fill.
      - serious
      - The disturb readbacks are the macro bench's second read pass, in
-       which consecutive words hold opposite data, each read following a
-       toggling write to word 15. The macro bench compares every Q after
+       which consecutive reads return opposite data, word 15 first and each
+       read of words 0 to 14 following a toggling write to word 15. The macro bench compares every Q after
        each read pass too, apart from the locked ``bits_ok``.
      - ``macro`` ``bits_ok`` and ``disturb_bits_held`` at every corner;
        ``macro`` ``q_after_read_ok``, project row ``q_after_read``
@@ -335,8 +335,8 @@ and what was done:
 The landing with the drawn replica column, detector and guard delay, the
 model, the SystemVerilog view and the datasheet was read by fresh reviewers,
 who found no serious fault in the circuit. Their findings on the circuit,
-the benches and the records, and one found in the layout check, are closed
-as follows. The figures come from ``signoff sim`` runs of the design as
+the benches and the records, one found in the layout check and one found by
+reading the merged macro sequence, are closed as follows. The figures come from ``signoff sim`` runs of the design as
 committed (schematic, with the replica column, detector and guard delay
 extracted from their layouts), unless the row says otherwise.
 
@@ -482,6 +482,19 @@ extracted from their layouts), unless the row says otherwise.
        the fewest its locked rows allow (``doc/failures/ci_cpu_time.rst``).
        Open in ``signoff/pending`` as ``ci_cpu_time``.
      - README, run times
+   * - G12
+     - Found by reading the merged macro sequence: its toggling writes
+       overwrote word 15's inverse checkerboard before the second read pass
+       reached word 15, which then read back 0x0000, so the odd bits of word
+       15 were never read as 1 and the function row did not read every word
+       with both checkerboards.
+     - moderate
+     - The second read pass reads word 15 first, before the first toggling
+       write, then words 0 to 14 each after one, and a sixteenth toggling
+       write ends the run: the same 80 cycles, 16 toggling writes and 16
+       readbacks (``doc/failures/macro_word15_inverse_unread.rst``).
+     - ``macro`` ``bits_ok`` at every corner, 992 of 992 in the CI run of b78cf9c; a test that every word
+       is read back with both checkerboards (``tests/test_benches.py``)
 
 The layout review's other findings (the guard delay's code capacitors and
 mirror, the replica cells' tracks and word-line positions, and fill) go with

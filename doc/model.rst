@@ -184,7 +184,7 @@ the decks of the previous revision took 429 to 541 CPU-seconds a corner.
 ===============================
 
 The table below is from the model bench of the sign-off run of ``.ci/run``
-on a clean clone of commit 744c4ac, at the five locked corners, with the
+on a clean clone of commit b78cf9c, at the five locked corners, with the
 replica column, the detector and the guard delay extracted and the other
 blocks as schematics with their estimated wire loads. The model row
 ``model_write_time`` takes the larger of the two errors and allows 15%.

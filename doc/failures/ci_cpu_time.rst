@@ -45,8 +45,12 @@ or abstol. An earlier revision of the macro deck, with about as many
 devices, took 0.12 to 0.14 CPU-seconds a point on this machine (1,101 to
 1,282 s a corner for 65 cycles, 9,257 points at tt), and eight copies of one
 50 ns deck run together took 68 to 87 CPU-seconds each against 59 to 62 for
-one alone, so the CPU time of the same run varies with the host and its load
-by more than the margin that the aim leaves.
+one alone. The CI run on all eight cores of b78cf9c, which differs from
+edf56f8 only in the macro bench's read order and the SNM step, took 288.2
+CPU-minutes against 217.6 on two, its macro run at tt 49.4 minutes against
+37.6. The CPU time of
+the same run thus varies with the host and its load by more than the margin
+that the aim leaves.
 
 Fix. None that keeps every locked row at every corner and the solver's
 default accuracy was found: the five macro runs alone took 178 CPU-minutes

@@ -104,7 +104,7 @@ The datasheet, `doc/datasheet.rst`, gives the figures of the macro in full,
 with its plots. The table gives each row of the specification and each row
 of the project's own with its worst figure over the corners it names. All
 figures come from the whole sign-off run of `.ci/run` on a clean clone of
-commit 744c4ac (`signoff run` of each configuration in `signoff/`),
+commit b78cf9c (`signoff run` of each configuration in `signoff/`),
 simulated from the schematic of the control, decoder, drivers, read latches
 and array, with the replica column, the completion detector and the guard
 delay extracted from their drawn layouts (capacitance only). The model rows
@@ -112,18 +112,13 @@ come from the model bench of the same run, whose figures come from the model
 fitted to block simulations at each corner. The replica rows read the
 transistor run of the replica bench's deck that the model bench makes at
 each corner. The guard-delay row runs in `signoff/guard_delay.toml`, on the
-same extracted layout. The later clean-clone run of edf56f8 (section 5, run
-times) gave the same figures, to the digits shown, for every row but the
-SNM sigma, whose worst came to 10.8 mV at sf_cold with the 5 mV sweep steps
-of that commit; the committed 2 mV steps give 11.3 mV at ss_cold, as 1 mV
-steps did (`signoff sim` of the SNM bench at each corner). The one-corner
-row `model_write_time_sf_cold` comes from that run.
+same extracted layout.
 
 | Row | Limit | Worst | Where | Range over the corners |
 |---|---|---|---|---|
 | `function_tt`, `function`: checkerboard and inverse written and read back, 50 MHz | at least 992 bits | 992 | every corner | 992 |
 | `write_slack`: farthest cell settled to the word line falling | at least 0.3 ns | 2.22 ns | tt | 2.22 to 3.62 ns |
-| `write_energy`: supply energy per write cycle, 3.3 V, 27 C | at most 20 pJ | **26.12 pJ, missed** | tt | |
+| `write_energy`: supply energy per write cycle, 3.3 V, 27 C | at most 20 pJ | **26.13 pJ, missed** | tt | |
 | `hold_snm`: hold SNM at 2.7 V, -40 and 125 C | at least 0.7 V | 0.980 V | fs_hot, -40 C | 0.980 to 1.037 V |
 | `snm_mc_mean` (stretch): mean of 50 mismatch samples | at least 0.5 V | 1.008 V | ff_hot | 1.008 to 1.048 V |
 | `snm_mc_sigma` (stretch): sigma of 50 mismatch samples | at most 0.05 V | 0.0113 V | ss_cold | 0.0068 to 0.0113 V |
@@ -153,16 +148,18 @@ row `model_write_time_sf_cold` comes from that run.
 | `model_write_time_sf_cold` (own): `model_write_time` at sf_cold alone, the planted model fault's row | at most 15% | 9.5% | sf_cold | |
 
 The macro bench also prints the read access from CLK rising to DOUT: 2.34 ns
-at tt and 3.77 ns at fs_hot, the slowest corner. Its second read pass
-alternates with 16 writes to word 15, toggling every bit each time, so that
-the disturb row and the node-A margin come from the same run as the
-function rows. The planted faults are run by sign-off, each on a short bench:
+at tt and 3.78 ns at fs_hot, the slowest corner. Its second read pass reads
+word 15 first, while it still holds its inverse checkerboard, and then each
+of words 0 to 14 after a write to word 15 that toggles every bit; one more
+such write ends the run. Every word is thus read back with both
+checkerboards, and the disturb row and the node-A margin come from the same
+run as the function rows. The planted faults are run by sign-off, each on a short bench:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `detector_stuck_low` | the done pull-up stack's drain misnamed in the completion detector's schematic and layout, so done never rises | `completion_done_delay` in `signoff/completion.toml`, which prints no delay |
 | `blen_without_end` | the bitline enable set without its end-of-write term | `bitlines_released_clock_high`: the bitlines written 1 stay at 3.6 V |
-| `access_device_long` | M1 of the data cells drawn 6.0 um long | `model_write_time_sf_cold`, the model's write-time row at sf_cold alone, since the drawn replica cells no longer track the data cells (73.7% against 15% in the run of edf56f8) |
+| `access_device_long` | M1 of the data cells drawn 6.0 um long | `model_write_time_sf_cold`, the model's write-time row at sf_cold alone, since the drawn replica cells no longer track the data cells (73.7% against 15% in the run of b78cf9c) |
 | `bias_string_via_missing` | a Via1 left out of the drawn guard delay | LVS in `signoff/guard_delay.toml` |
 
 The drawn blocks' own configurations (`signoff/completion.toml`,
@@ -275,6 +272,13 @@ against about 42 a corner in the run), and documents.
 | `signoff/replica_column.toml` | 5 | 1.1 |
 | the rest: layout, rule check, pytest, SystemVerilog, DRC, LVS, extraction | | 0.3 |
 | whole `bash .ci/run` | | 217.6 |
+
+The clean-clone run of b78cf9c, which gave the figures of section 3, ran on
+all eight cores (sign-off's default) and took 54 minutes and 288.2
+CPU-minutes, against 217.6 on two cores: with up to eight runs at once the
+same work cost a third more CPU time (the macro run at tt took 49.4 minutes
+against 37.6 alone). Its changes after edf56f8, the macro bench's read order
+and the SNM step, keep the count of cycles and runs.
 
 The macro bench writes and reads 80 cycles at each of the five corners that
 its locked rows name, which is the fewest those rows allow, at 23 to 28
