@@ -256,7 +256,8 @@ runs did on the same cores, so the shares are upper bounds and the last part
 is what remains of the measured total. The commits after it change the SNM
 bench's sweep step from 5 mV to 2 mV, which costs about 2 CPU-minutes more
 (65 and 68 CPU-seconds for the 52 runs of that bench at tt and ss_cold,
-against about 42 a corner in the run), and documents.
+against about 42 a corner in the run), the order of the macro bench's reads
+in its disturb part, with the same 80 cycles, and documents.
 
 | Part of the run | Runs | CPU-minutes |
 |---|---|---|
