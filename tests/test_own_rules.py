@@ -452,7 +452,7 @@ def test_garbage_file_fails(tmp_path):
 
 
 def swallowed_endel(tmp_path):
-    """Two Metal1 boxes whose first XY record is 4 bytes long enough to swallow its ENDEL."""
+    """Two Metal1 boxes, the first XY record's length grown by 4 bytes so that it swallows its ENDEL."""
     path = write(tmp_path, lines(METAL1, 0.5, 0.25, 0.2, 5.0), "missing_endel.gds")
     data = bytearray(path.read_bytes())
     at = 0
