@@ -280,7 +280,7 @@ CPU-minutes, against 217.6 on two cores: with up to eight runs at once the
 same work cost a third more CPU time (the macro run at tt took 49.4 minutes
 against 37.6 alone). Its changes after edf56f8, the macro bench's read order
 and the SNM step, keep the count of cycles and runs. A last clean-clone run
-of 3096687, whose only change after b78cf9c is a test's docstring, on all
+of 3096687, whose changes after b78cf9c are documents and a test's docstring, on all
 eight cores under `/usr/bin/time -v`, was green in 52 minutes and 278.0
 CPU-minutes, with every figure of section 3 the same.
 
