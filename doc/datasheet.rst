@@ -223,8 +223,10 @@ of the 0.59 ns between the word line's fall and CLK falling at fs_hot. Read
 from the table below, code 1 would leave about 0.06 ns there, which was not
 simulated. The drawn code capacitors extract at about 1 : 1.4 : 2.1 instead
 of 1 : 2 : 4, so code 4 adds only 0.02 to 0.06 ns over code 3 (listed in
-``signoff/pending``). The delay from done to wl_end, the longer of the two
-writes, is:
+``signoff/pending``). The guard bench raises done about 3 ns after run, before
+the bias has settled, so the table gives longer delays than a write does: in a
+write, code 0 takes the times of section 5 (0.51 to 0.81 ns from done to
+wl_end). The delay from done to wl_end, the longer of the two writes, is:
 
 .. list-table::
    :header-rows: 1
@@ -1033,4 +1035,7 @@ falling ends it, and all 16 bits are still written.
 The kit rates the thick-oxide sg13_hv devices at 3.3 V at 27 C. The specified
 3.6 V rail exceeds that rating by 0.3 V. The macro is simulated up to 3.6 V at
 125 C, and no reliability figure beyond the kit's own is claimed for that
-range.
+range. Node A of each cell is coupled beyond the rails when its word line
+switches: above VDD in a write that leaves a 1, and below VSS after a write
+of 0. INV1's gate therefore sees more than VDD, and no reliability figure is
+claimed for that either.

@@ -335,8 +335,8 @@ and what was done:
 The landing with the drawn replica column, detector and guard delay, the
 model, the SystemVerilog view and the datasheet was read by fresh reviewers,
 who found no serious fault in the circuit. Their findings on the circuit,
-the benches and the records, one found in the layout check and one found by
-reading the merged macro sequence, are closed as follows. The figures come from ``signoff sim`` runs of the design as
+the benches and the records, one found in the layout check, one found by
+reading the merged macro sequence and one found by reading the documents, are closed as follows. The figures come from ``signoff sim`` runs of the design as
 committed (schematic, with the replica column, detector and guard delay
 extracted from their layouts), unless the row says otherwise.
 
@@ -495,6 +495,13 @@ extracted from their layouts), unless the row says otherwise.
        readbacks (``doc/failures/macro_word15_inverse_unread.rst``).
      - ``macro`` ``bits_ok`` at every corner, 992 of 992 in the CI run of b78cf9c; a test that every word
        is read back with both checkerboards (``tests/test_benches.py``)
+   * - G13
+     - The ratings omitted node A beyond the rails, the guard-delay table
+       omitted its bench's early done, and a power-up note gave an
+       unsupported duration.
+     - minor
+     - Sentences added; the duration withdrawn.
+     - datasheet sections 3 and 10, README section 4
 
 The layout review's other findings (the guard delay's code capacitors and
 mirror, the replica cells' tracks and word-line positions, and fill) go with

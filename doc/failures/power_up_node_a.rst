@@ -6,10 +6,10 @@ idle ones included, and printed a write energy of 124 pJ per write cycle.
 
 Every cell comes out of the supply ramp holding 0, with node A left at about
 1.0 V. Node A is then held only through M2, a PMOS that passes a low level no
-further than its threshold, and M1's leakage into the grounded bitline takes
-hundreds of microseconds at 27 C, and longer cold, to pull it down. 1.0 V lies
-0.4 V under INV1's trip point at tt, so each cell's INV1 conducts about 6.4 uA
-until the cell is first written, when M1 drives node A to a rail.
+further than its threshold, and M1's leakage into the grounded bitline pulls
+it down only slowly, and more slowly cold. 1.0 V lies 0.4 V under INV1's trip
+point at tt, so each cell's INV1 conducts about 6.4 uA until the cell is first
+written, when M1 drives node A to a rail.
 
 This is how the cell behaves after power-up, and it is kept as a stated
 property of the macro: every word must be written once after power-up before

@@ -214,7 +214,10 @@ transistor logic.
 The kit rates the thick-oxide sg13_hv devices at 3.3 V at 27 C. The
 specification's 3.6 V rail exceeds that rating by 0.3 V. The macro is simulated
 up to 3.6 V at 125 C, and no reliability figure beyond the kit's own is claimed
-for that range.
+for that range. Node A of each cell is coupled beyond the rails when its word
+line switches: above VDD in a write that leaves a 1, and below VSS after a
+write of 0. INV1's gate therefore sees more than VDD, and no reliability
+figure is claimed for that either.
 
 ## 5 Use
 
