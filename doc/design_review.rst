@@ -500,8 +500,9 @@ extracted from their layouts), unless the row says otherwise.
        omitted its bench's early done, and a power-up note gave an
        unsupported duration.
      - minor
-     - Sentences added; the duration withdrawn.
-     - datasheet sections 3 and 10, README section 4
+     - Sentences added; duration withdrawn.
+     - datasheet sections 3 and 10, README section 4,
+       ``doc/failures/power_up_node_a.rst``
 
 The layout review's other findings (the guard delay's code capacitors and
 mirror, the replica cells' tracks and word-line positions, and fill) go with
